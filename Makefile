@@ -1,0 +1,47 @@
+# donforcebalance build: leaf netlists, bench sensor, sign-off and tests
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all deps netlists sensor signoff test clean
+
+all: netlists sensor
+
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlists: $(NETLISTS)
+
+# xschem writes the leaf as a .subckt; the private HOME keeps parallel runs apart
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem_home/.xschem
+	HOME=$(abspath $(BUILD)/xschem_home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)/xschem) -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete, see $(BUILD)/xschem/$*.log"; exit 1; }
+
+sensor: $(BUILD)/mems_sensor.osdi
+
+$(BUILD)/mems_sensor.osdi: bench/mems_sensor.va
+	@mkdir -p $(BUILD)
+	openvaf $< -o $@
+
+signoff: deps all
+	signoff run signoff/donforcebalance.toml
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

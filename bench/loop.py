@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Loop bench: the transistor macro for 256 cycles at +2 g, started from the model's settled state."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop as loopmodel  # noqa: E402
+from model import measure  # noqa: E402
+
+ACCEL_G = 2.0
+CYCLES = 256  # a shorter run, for design work only: --cycles
+WINDOW = 128
+SETTLE_CYCLES = 10000
+PERIOD = 2e-6
+READ_AT = 1990e-9  # bs is settled 15 ns after phi_cmp and holds until the next decision
+FIRST_TRANSFER = 1950e-9
+VDDD = 1.2
+BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
+AMPLIFIERS = ("xca.xcore", "xp.xamp", "xi.xamp")
+FLIP_FLOP = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def fail(message):
+    print(f"loop bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def corner_settings():
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vrail": float(os.environ["SIGNOFF_VRAIL"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+        }
+    except KeyError as missing:
+        fail(f"{missing} is not set; run this bench through signoff")
+
+
+def initial_conditions(state, vdd, bias):
+    """.ic lines for every state that outlives a cycle, from the model's state at the rise of phi_fb."""
+    x_nm = state.x[0] * 1e9
+    v_mm = state.v[0] * 1e3
+    lines = [f".ic v(sx)={x_nm:.6g} v(sv)={v_mm:.6g}"]
+    lines += block_conditions(state, vdd, bias)
+    return lines
+
+
+def block_conditions(state, vdd, bias):
+    """Lasting block states. bias holds each OTA's vbn from the operating point, where its CMFB settles."""
+    bit = bool(state.bit[0])
+    integrator = state.integrator[0]
+    held = state.held_sample[0]
+    vcm, vcmi = 1.5, 1.25
+    lines = [
+        # charge amplifier: CMFB hold and refresh caps, summing nodes
+        f".ic v(xdut.ca_p)={vcm} v(xdut.ca_n)={vcm} v(xdut.xca.xcore.inp)={vcm} v(xdut.xca.xcore.inm)={vcm}",
+        f".ic v(xdut.xca.sump)={vcmi} v(xdut.xca.sumn)={vcmi} v(xdut.xca.xcore.vcmfb)={bias['xca.xcore']:.6g}",
+        f".ic v(xdut.xca.xcore.csap)={vcm} v(xdut.xca.xcore.csan)={vcm}",
+        f".ic v(xdut.xca.xcore.csbp)={bias['xca.xcore']:.6g} v(xdut.xca.xcore.csbn)={bias['xca.xcore']:.6g}",
+    ]
+    for stage, amplifier in (("xp", "xp.xamp"), ("xi", "xi.xamp")):
+        vbn = bias[amplifier]
+        lines += [
+            f".ic v(xdut.{stage}.cmc)={vbn:.6g} v(xdut.{amplifier}.csp)={vcm} v(xdut.{amplifier}.csn)={vcm}",
+            f".ic v(xdut.{amplifier}.csb1)={vbn:.6g} v(xdut.{amplifier}.csb2)={vbn:.6g}",
+            f".ic v(xdut.{stage}.sump)={vcm} v(xdut.{stage}.sumn)={vcm}",
+            f".ic v(xdut.{stage}.xnet.x)=0 v(xdut.{stage}.xnet.xb)={vdd} v(xdut.{stage}.xnet.tr)=0 v(xdut.{stage}.xnet.trb)={vdd}",
+        ]
+    lines += [
+        # lead: the toggle flips in phi_rst, so with q = 0 now, cap A transfers last cycle's sample
+        f".ic v(xdut.xp.xnet.q)=0 v(xdut.xp.xnet.qb)={vdd} v(xdut.xp.xnet.m)=0 v(xdut.xp.xnet.mb)={vdd}",
+        f".ic v(xdut.xp.xnet.aap)={vcm - held / 2:.6g} v(xdut.xp.xnet.aan)={vcm + held / 2:.6g}",
+        # integrator: C4 holds the settled output
+        f".ic v(xdut.xi.xnet.bp)={vcm + integrator / 2:.6g} v(xdut.xi.xnet.bn)={vcm - integrator / 2:.6g}",
+        # comparator latch and the pm and cref latches
+        f".ic v(xdut.bit)={vdd if bit else 0} v(xdut.bitb)={0 if bit else vdd}",
+        f".ic v(xdut.xfb.pm_on)={vdd} v(xdut.xfb.pm_off)=0 v(xdut.xfb.cref_on)=0 v(xdut.xfb.cref_off)={vdd}",
+    ]
+    return lines
+
+
+def write_deck(folder, name, settings, conditions, analysis):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    includes = [f".include {settings['header']}", f".include {settings['netlist']}"]
+    includes += [f".include {ROOT / block}" for block in BLOCKS]
+    includes += [f".include {ROOT / name}" for name in ("bench/clocks.inc", "bench/sensor.inc")]
+    includes += [f".include {pdk / FLIP_FLOP}"]
+    vdd = settings["vdd"]
+    body = f"""donforcebalance loop at +{ACCEL_G:g} g from the model's settled state
+{chr(10).join(includes)}
+
+* supplies and bias reference, each through its source impedance
+vdd_src vdd_s 0 {vdd}
+rvdd vdd_s vdd 1
+vrail_src vrail_s 0 {settings['vrail']}
+rvrail vrail_s vrail 1
+vddd_src vddd_s 0 {VDDD}
+rvddd vddd_s vddd 1
+iref_src vdd iref_s 10u
+riref vdd iref_s 10meg
+viref_meter iref_s iref 0
+
+* phases and static gain pins: Kp = 1, top ki code, integral path on
+xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd}
+vkp1 kp1 0 0
+vkp0 kp0 0 {vdd}
+vki1 ki1 0 {vdd}
+vki0 ki0 0 {vdd}
+vponly p_only 0 0
+
+* macro, sensor pins through pad and bond, bitstream into a kit flip-flop
+xdut vdd 0 vrail vddd iref phi_fb phi_rst phi_sns phi_tr phi_cmp kp1 kp0 ki1 ki0 p_only ep en pm bs donforcebalance
+xpad_ep ep ep_s bench_pad
+xpad_en en en_s bench_pad
+xpad_pm pm pm_s bench_pad
+xload q qn ff_clk bs vddd vddd 0 sg13g2_dfrbp_1
+vff_clk ff_clk 0 0
+vacc acc 0 {ACCEL_G}
+xsensor ep_s en_s pm_s acc sx sv bench_sensor
+
+* floating capacitor nodes get a path to ground for the operating point
+.option rshunt=1e12
+* a looser truncation-error bound than the default 7: the first 8 cycles gave the same bits and P within 3 uV
+.option trtol=20
+{chr(10).join(conditions)}
+{chr(10).join(analysis)}
+.end
+"""
+    path = folder / f"{name}.sp"
+    path.write_text(body)
+    return path
+
+
+def run_ngspice(folder, deck):
+    """Run one deck; returns its log text and the CPU seconds it took."""
+    log_path = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|aborted|too small|could not be simulated", text, re.M):
+        fail(f"ngspice failed, see {log_path}")
+    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def bias_points(folder, settings):
+    """Each OTA's vbn at the operating point: the level its SC CMFB holds in steady state.
+
+    A plain .op fails on the floating capacitor nodes, so this is the initial point of a short transient
+    that starts from the same conditions as the loop with the CMFB nodes guessed.
+    """
+    echoes = []
+    for index, amplifier in enumerate(AMPLIFIERS):
+        echoes += [f"let vbn{index} = v(xdut.{amplifier}.vbn)[0]", f'echo "vbn {amplifier} $&vbn{index}"']
+    analysis = [".control", "tran 1n 2n", *echoes, ".endc"]
+    guess = {amplifier: 1.0 for amplifier in AMPLIFIERS}
+    conditions = initial_conditions(loopmodel.State.rest(), settings["vdd"], guess)
+    deck = write_deck(folder, "bias", settings, conditions, analysis)
+    text, _ = run_ngspice(folder, deck)
+    found = dict(re.findall(r"^vbn (\S+) (\S+)$", text, re.M))
+    try:
+        return {amplifier: float(found[amplifier]) for amplifier in AMPLIFIERS}
+    except (KeyError, ValueError):
+        fail(f"the operating point gave no vbn for every OTA, see {deck.with_suffix('.log')}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    cycles = parser.parse_args().cycles
+    window = min(WINDOW, cycles // 2)
+    settings = corner_settings()
+    folder = settings["folder"]
+    nominal = loopmodel.Loop(vrail=settings["vrail"])
+    simulator = loopmodel.Simulator(nominal)
+
+    # model: settle, then the same cycles as the transistors
+    settled = loopmodel.settle(nominal, ACCEL_G, SETTLE_CYCLES)
+    _, trace = simulator.run(ACCEL_G, cycles, settled, record=("integrator", "p"))
+    model_bits = trace["bit"][:, 0]
+
+    # transistors from the same state
+    bias = bias_points(folder, settings)
+    conditions = initial_conditions(settled, settings["vdd"], bias)
+    saved = ["v(bs)", "v(sx)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.p_p)", "v(xdut.p_n)", "v(iref)",
+             "i(vdd_src)", "i(vrail_src)", "i(vddd_src)", "i(viref_meter)"]
+    analysis = [".save " + " ".join(saved), ".control", f"tran 20n {cycles * PERIOD:.6g} 0 20n", "write loop.raw",
+                ".endc"]
+    deck = write_deck(folder, "loop", settings, conditions, analysis)
+    _, cpu_seconds = run_ngspice(folder, deck)
+
+    waves = measure.read_waveforms(folder / "loop.raw", [name for name in saved if name != "v(sx)"] + ["v(sx)"])
+    time = waves["time"]
+    bits = measure.bitstream(time, waves["v(bs)"], READ_AT, PERIOD, cycles, VDDD)
+    density = measure.density(bits[-window:])
+    model_density = measure.density(model_bits[-window:])
+    supplies = [(np.full_like(time, settings["vdd"]), waves["i(vdd_src)"]),
+                (np.full_like(time, settings["vrail"]), waves["i(vrail_src)"]),
+                (np.full_like(time, VDDD), waves["i(vddd_src)"]),
+                (waves["v(iref)"], -waves["i(viref_meter)"])]
+    power = measure.mean_power(time, supplies, 0.0, cycles * PERIOD)
+    first = [FIRST_TRANSFER]
+    integrator = measure.sample(time, waves["v(xdut.i_p)"] - waves["v(xdut.i_n)"], first)[0]
+    proportional = measure.sample(time, waves["v(xdut.p_p)"] - waves["v(xdut.p_n)"], first)[0]
+    displacement = measure.mean_displacement(time, waves["v(sx)"], 0.0, cycles * PERIOD)
+
+    print(f"density = {density:.6f}")
+    print(f"model_density = {model_density:.6f}")
+    print(f"density_agreement = {abs(density - model_density):.6f}")
+    print(f"density_all_cycles = {measure.density(bits):.6f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"integrator_first_mv = {integrator * 1e3:.3f}")
+    print(f"model_integrator_first_mv = {trace['integrator'][0, 0] * 1e3:.3f}")
+    print(f"p_first_mv = {proportional * 1e3:.3f}")
+    print(f"model_p_first_mv = {trace['p'][0, 0] * 1e3:.3f}")
+    print(f"mean_x_nm = {displacement:.4f}")
+    print(f"loop_cpu_s = {cpu_seconds:.1f}")
+
+
+if __name__ == "__main__":
+    main()

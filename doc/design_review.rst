@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it: headroom, range,
+stability and start-up at the worst corner, the sequences of the switches, and the CPU time of the longest run.
+Each fault below was shown by such a case. The fix is in the design, and the last column names the run that
+covers it. "Now" means the run exists and prints the figure in every sign-off; "later" means the part it needs is
+not built yet and the item stands in ``signoff/pending``.
+
+Faults found in the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With three microseconds from sense to force, the relay limit cycle ran near 30 cycles, so a 128-cycle window
+       missed the mean density by 0.04 to 0.057. A pure P path at one cycle of delay still tones at 11 to 17 cycles.
+     - blocker
+     - Decide in the same cycle (sample at 1700 ns, force from 2000 ns) and give the P stage a one-sample lead,
+       Kp((1 + a)x[n] - a x[n-1]) with a = 1.
+     - Now: ``python3 -m model`` prints the tone period and worst window error of the first model; loop bench rows
+       density_typical, density and agreement. Later: the model bench prints them at each corner.
+   * - 2
+     - The loop bench set only x and v. An integrator started at the wrong charge moves the mass by tens of nm and
+       the density by up to 0.36, and that error outlasts the 256-cycle run.
+     - major
+     - Every state that outlives a cycle is set from the model by ``.ic``: x, v, the integrator capacitors, the
+       lead's held sample, the CMFB capacitors, the latches.
+     - Now: the loop bench prints the integrator output after the first phi_tr beside the model's.
+   * - 3
+     - phi_sns ended where phi_fb began, so the sense switches, the falling pm and the electrode drivers shared one
+       edge and put a bit-dependent charge on the held summing nodes.
+     - blocker
+     - phi_sns ends at 1700 ns where P and I sample; pm and the electrode drivers move only on phi_fb, 300 ns later.
+     - Later: the model bench's block simulation of the bit-dependent error at the P sample (budget 1 mV).
+   * - 4
+     - Off switches couple the electrode edges into the held CA output with the sign of the bit, and the integrator
+       then nulls a biased value.
+     - major
+     - The CA output is sampled before any feedback edge, and vcmi = vrail/2 makes the reset steps of ep and en
+       equal and opposite.
+     - Later: the same block simulation as finding 3.
+   * - 5
+     - The CA feedback factor is 0.10, not 0.13, once the sensor's fixed capacitance and the CDS capacitor are
+       counted, so the planned 30 MHz OTA misses 0.1 % in 400 ns.
+     - major
+     - Budget beta = 0.10 and f_u above 45 MHz loaded with 60 degrees in sense. The P sampling capacitors load the
+       CA, and the stability bench covers reset, sense and hold.
+     - Now: settle and stability benches at every corner.
+   * - 6
+     - A 2.5 pF Cref left the sensor's fixed 0.5 pF uncancelled, a 0.16 to 0.25 V jump of the OTA input common mode
+       in every sense phase.
+     - minor
+     - Cref is 3.0 pF.
+     - Now: the settle bench prints the input common-mode excursion in sense.
+   * - 7
+     - An integral corner of 75 to 300 Hz needed C3/C4 near 1/1000, below the smallest MIM capacitor, and the corner
+       scales as 1/Kp, reaching 600 Hz at Kp = 0.5.
+     - major
+     - The integrator is weighted w = 1/4 at the comparator, C4 = 4 pF, and C3 = 6 to 24 fF is sized at the lowest
+       Kp so the corner never exceeds 240 Hz. The integrator keeps the auto-zeroed form on the CA sample.
+     - Now: ``python3 -m model`` prints the nominal corner of every code. Later: the model bench prints each corner
+       from block simulations.
+   * - 8
+     - Past +6 g the integrator rails and, back at 0 g, holds the mass about 230 nm off centre for 4 ms.
+     - major
+     - The integrator output is clamped so that w times its swing stays under half the P swing.
+     - Later: the model bench prints the recovery time after 5 ms at +8 g.
+   * - 9
+     - Three of the blocks were xschem cells holding another cell, against the rule that xschem stays at the leaves.
+     - minor
+     - Eight leaves, none holding another; the blocks above them are SPICE.
+     - Now: the sign-off cell list. Later: LVS of ca_core.
+   * - 10
+     - A linear range of +-300 nm needs +-0.94 V a side, beyond the +-0.6 V swing.
+     - minor
+     - The linear range is stated as +-190 nm.
+     - Now: settle bench (1 V differential step).
+   * - 11
+     - The electrode floats at its drive level for the 20 ns gap after phi_fb, so the pulse is about 1.02 us long:
+       full scale is near 6.1 g and the ideal +2 g density 0.664.
+     - minor
+     - The model carries the real pulse length.
+     - Now: loop bench agreement row.
+   * - 12
+     - A 1 ns cap on the transient step makes the 256-cycle run about 512k steps, five times its CPU budget.
+     - minor
+     - No step cap, and only the nodes needed are saved.
+     - Now: the loop bench prints its CPU time.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A reversed or dead integral path in the macro goes unseen: from the settled state the integrator moves only
+       a few mV in 256 cycles, the P path absorbs it with under 1 nm, and density and agreement still pass. On
+       silicon the integrator would run to its clamp, 40 nm and about 1 g off.
+     - major
+     - A short macro run starts the integrator 40 mV away from its settled value and must see it return at the
+       model's rate and with the model's sign.
+     - Later: not built yet, listed in ``signoff/pending``.
+   * - 14
+     - The CA load counted C1 alone. At Kp = 4 the P stage samples x[n] on 2 pF and holds another 1 pF for the lead,
+       so the load nearly doubles and 0.1 % settling takes about 440 ns, while the settle bench named no gain code.
+     - major
+     - The settling budget counts the whole sampling load at Kp = 4 with C3, and the settle bench loads the CA with
+       the real P and I networks at the highest kp and ki codes.
+     - Now: settle bench.

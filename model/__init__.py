@@ -1,0 +1,1 @@
+"""Loop model and measurements of the donforcebalance force-feedback readout."""

@@ -1,0 +1,124 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M1 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long mirror devices for matching and low offset in the OTA tails} 340 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 70 0 1 {name=l1 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode diode: iref sits near 2 Vgs} 660 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 70 0 1 {name=l5 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 600 100 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 640 130 0 1 {name=l7 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 640 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 100 0 0 {name=M3 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA to the charge amplifier} 980 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 70 0 1 {name=l9 sig_type=std_logic lab=s_ca}
+C {lab_pin.sym} 920 100 0 0 {name=l10 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 960 130 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 100 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode holds the current from 1.2 V up} 1300 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 70 0 1 {name=l13 sig_type=std_logic lab=ib_ca}
+C {lab_pin.sym} 1240 100 0 0 {name=l14 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1280 130 0 1 {name=l15 sig_type=std_logic lab=s_ca}
+C {lab_pin.sym} 1280 100 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 100 0 0 {name=M5 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA to the P stage} 1620 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 70 0 1 {name=l17 sig_type=std_logic lab=s_p}
+C {lab_pin.sym} 1560 100 0 0 {name=l18 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1600 130 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 100 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 1 {name=l21 sig_type=std_logic lab=ib_p}
+C {lab_pin.sym} 1880 100 0 0 {name=l22 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1920 130 0 1 {name=l23 sig_type=std_logic lab=s_p}
+C {lab_pin.sym} 1920 100 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 340 0 0 {name=M7 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA to the integrator} 340 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 310 0 1 {name=l25 sig_type=std_logic lab=s_i}
+C {lab_pin.sym} 280 340 0 0 {name=l26 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 320 370 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 340 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 340 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 310 0 1 {name=l29 sig_type=std_logic lab=ib_i}
+C {lab_pin.sym} 600 340 0 0 {name=l30 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 640 370 0 1 {name=l31 sig_type=std_logic lab=s_i}
+C {lab_pin.sym} 640 340 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 940 340 0 0 {name=R1 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {ten equal units of 12.5 kOhm: 20 uA from vrail, ratios by count} 980 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 310 0 1 {name=l33 sig_type=std_logic lab=vrail}
+C {lab_pin.sym} 940 370 0 1 {name=l34 sig_type=std_logic lab=upper3}
+C {sg13g2_pr/rhigh.sym} 1260 340 0 0 {name=R2 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 310 0 1 {name=l35 sig_type=std_logic lab=upper3}
+C {lab_pin.sym} 1260 370 0 1 {name=l36 sig_type=std_logic lab=upper2}
+C {sg13g2_pr/rhigh.sym} 1580 340 0 0 {name=R3 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1580 310 0 1 {name=l37 sig_type=std_logic lab=upper2}
+C {lab_pin.sym} 1580 370 0 1 {name=l38 sig_type=std_logic lab=upper1}
+C {sg13g2_pr/rhigh.sym} 1900 340 0 0 {name=R4 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 310 0 1 {name=l39 sig_type=std_logic lab=upper1}
+C {lab_pin.sym} 1900 370 0 1 {name=l40 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/rhigh.sym} 300 580 0 0 {name=R5 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {one unit from vcm = 0.6 vrail to vcmi = 0.5 vrail} 340 510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 550 0 1 {name=l41 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 300 610 0 1 {name=l42 sig_type=std_logic lab=vcmi}
+C {sg13g2_pr/rhigh.sym} 620 580 0 0 {name=R6 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 550 0 1 {name=l43 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 620 610 0 1 {name=l44 sig_type=std_logic lab=lower4}
+C {sg13g2_pr/rhigh.sym} 940 580 0 0 {name=R7 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 550 0 1 {name=l45 sig_type=std_logic lab=lower4}
+C {lab_pin.sym} 940 610 0 1 {name=l46 sig_type=std_logic lab=lower3}
+C {sg13g2_pr/rhigh.sym} 1260 580 0 0 {name=R8 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 550 0 1 {name=l47 sig_type=std_logic lab=lower3}
+C {lab_pin.sym} 1260 610 0 1 {name=l48 sig_type=std_logic lab=lower2}
+C {sg13g2_pr/rhigh.sym} 1580 580 0 0 {name=R9 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1580 550 0 1 {name=l49 sig_type=std_logic lab=lower2}
+C {lab_pin.sym} 1580 610 0 1 {name=l50 sig_type=std_logic lab=lower1}
+C {sg13g2_pr/rhigh.sym} 1900 580 0 0 {name=R10 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 550 0 1 {name=l51 sig_type=std_logic lab=lower1}
+C {lab_pin.sym} 1900 610 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 820 0 0 {name=C1 model=cap_cmim w=50u l=50u m=8 spiceprefix=X}
+T {30 pF: the electrode reset charge steps cancel to a few mV} 340 750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 790 0 1 {name=l53 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 300 850 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 620 820 0 0 {name=C2 model=cap_cmim w=50u l=50u m=3 spiceprefix=X}
+T {11 pF against the CMFB charge kicks} 660 750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 790 0 1 {name=l55 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 620 850 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 820 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {estimated wire loads} 980 750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 790 0 1 {name=l57 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 940 850 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1260 820 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 790 0 1 {name=l59 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1260 850 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1580 820 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+T {routes to the OTAs} 1620 750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 790 0 1 {name=l61 sig_type=std_logic lab=ib_ca}
+C {lab_pin.sym} 1580 850 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 820 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1900 790 0 1 {name=l63 sig_type=std_logic lab=ib_p}
+C {lab_pin.sym} 1900 850 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1060 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 1030 0 1 {name=l65 sig_type=std_logic lab=ib_i}
+C {lab_pin.sym} 300 1090 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 620 1060 0 0 {name=C8 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 1 {name=l67 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 620 1090 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 1060 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 940 1030 0 1 {name=l69 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 940 1090 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {ipin.sym} -200 -400 0 0 {name=p1 lab=iref}
+C {iopin.sym} -200 -380 0 0 {name=p2 lab=ib_ca}
+C {iopin.sym} -200 -360 0 0 {name=p3 lab=ib_p}
+C {iopin.sym} -200 -340 0 0 {name=p4 lab=ib_i}
+C {opin.sym} -200 -320 0 0 {name=p5 lab=vcm}
+C {opin.sym} -200 -300 0 0 {name=p6 lab=vcmi}
+C {iopin.sym} -200 -280 0 0 {name=p7 lab=vrail}
+C {iopin.sym} -200 -260 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -200 -240 0 0 {name=p9 lab=vss}

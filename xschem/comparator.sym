@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 120 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=pp dir=in}
+L 7 -120 0 -100 0 {}
+T {pp} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=pn dir=in}
+L 7 -120 20 -100 20 {}
+T {pn} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ip dir=in}
+L 7 -120 40 -100 40 {}
+T {ip} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=in dir=in}
+L 7 -120 60 -100 60 {}
+T {in} -95 54 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=bit dir=out}
+L 7 120 0 100 0 {}
+T {bit} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=bitb dir=out}
+L 7 120 20 100 20 {}
+T {bitb} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=bs dir=out}
+L 7 120 40 100 40 {}
+T {bs} 95 34 0 1 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=phi_cmp dir=in}
+L 7 -120 80 -100 80 {}
+T {phi_cmp} -95 74 0 0 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=vdd dir=inout}
+L 7 120 60 100 60 {}
+T {vdd} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=vddd dir=inout}
+L 7 120 80 100 80 {}
+T {vddd} 95 74 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=vss dir=inout}
+L 7 120 100 100 100 {}
+T {vss} 95 94 0 1 0.2 0.2 {}
+T {@symname} -40 125 0 0 0.3 0.3 {}
+T {@name} 100 -40 0 0 0.2 0.2 {}
