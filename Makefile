@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all deps netlists sensor signoff test clean
+.PHONY: all deps netlists schematics sensor signoff test clean
 
 all: netlists sensor
 
@@ -30,6 +30,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete, see $(BUILD)/xschem/$*.log"; exit 1; }
+
+# ota_fc, p_network and i_network are drawn by script; the other leaves are edited in xschem
+schematics:
+	cd xschem/gen && $(PYTHON) ota.py && $(PYTHON) pnet.py && $(PYTHON) inet.py
 
 sensor: $(BUILD)/mems_sensor.osdi
 
