@@ -27,7 +27,6 @@ FIRST_TRANSFER = 1950e-9
 VDDD = 1.2
 BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
 AMPLIFIERS = ("xca.xcore", "xp.xamp", "xi.xamp")
-FLIP_FLOP = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def fail(message):
@@ -93,22 +92,23 @@ def block_conditions(state, vdd, bias):
 
 
 def write_deck(folder, name, settings, conditions, analysis):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     includes = [f".include {settings['header']}", f".include {settings['netlist']}"]
     includes += [f".include {ROOT / block}" for block in BLOCKS]
     includes += [f".include {ROOT / name}" for name in ("bench/clocks.inc", "bench/sensor.inc")]
-    includes += [f".include {pdk / FLIP_FLOP}"]
     vdd = settings["vdd"]
     body = f"""donforcebalance loop at +{ACCEL_G:g} g from the model's settled state
 {chr(10).join(includes)}
 
-* supplies and bias reference, each through its source impedance
+* supplies through their source impedance and board decoupling, and the bias reference
 vdd_src vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
+cvdd vdd 0 10n
 vrail_src vrail_s 0 {settings['vrail']}
 rvrail vrail_s vrail 1
+cvrail vrail 0 10n
 vddd_src vddd_s 0 {VDDD}
 rvddd vddd_s vddd 1
+cvddd vddd 0 10n
 iref_src vdd iref_s 10u
 riref vdd iref_s 10meg
 viref_meter iref_s iref 0
@@ -133,8 +133,9 @@ xsensor ep_s en_s pm_s acc sx sv bench_sensor
 
 * floating capacitor nodes get a path to ground for the operating point
 .option rshunt=1e12
-* a looser truncation-error bound than the default 7: the first 8 cycles gave the same bits and P within 3 uV
-.option trtol=20
+* a looser truncation-error bound than the default 7: the first 8 cycles gave the same bits and P within 3 uV.
+* More Newton iterations a time point: at fast_cold the StrongARM reset once stopped the run with the default 10.
+.option trtol=20 itl4=40
 {chr(10).join(conditions)}
 {chr(10).join(analysis)}
 .end

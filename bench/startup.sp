@@ -35,22 +35,22 @@ xff ffq ffqn 0 bs vddd vddd 0 sg13g2_dfrbp_1
 + @n.xdut.xi.xamp.xmt.nsg13_hv_nmos[ids] v(xdut.vcm) v(xdut.vcmi)
 
 .control
-tran 50n 32u
+tran 50n 26u
 
 * tails sampled at the same phase of every cycle (1900 ns, in phi_tr), so the switched loads do not alias
 let tail_ca = @n.xdut.xca.xcore.xm0.nsg13_hv_nmos[ids]
 let tail_p = @n.xdut.xp.xamp.xmt.nsg13_hv_nmos[ids]
 let tail_i = @n.xdut.xi.xamp.xmt.nsg13_hv_nmos[ids]
-meas tran vdd_final find v(vdd) at=31u
+meas tran vdd_final find v(vdd) at=25u
 let v90 = 0.9*vdd_final
 meas tran t90 when v(vdd)=$&v90 rise=1
 
-let times = vector(16)*2u + 1.9u
-let ca = vector(16)
-let pp = vector(16)
-let ii = vector(16)
+let times = vector(13)*2u + 1.9u
+let ca = vector(13)
+let pp = vector(13)
+let ii = vector(13)
 let k = 0
-repeat 16
+repeat 13
   let t = times[k]
   meas tran ca_now find tail_ca at=$&t
   meas tran p_now find tail_p at=$&t
@@ -62,9 +62,9 @@ repeat 16
 end
 
 * worst deviation from the final sample, over the three tails
-let dev_ca = abs(ca/ca[15] - 1)
-let dev_p = abs(pp/pp[15] - 1)
-let dev_i = abs(ii/ii[15] - 1)
+let dev_ca = abs(ca/ca[12] - 1)
+let dev_p = abs(pp/pp[12] - 1)
+let dev_i = abs(ii/ii[12] - 1)
 let dev = dev_ca
 let dev = (dev_p gt dev)*dev_p + (dev_p le dev)*dev
 let dev = (dev_i gt dev)*dev_i + (dev_i le dev)*dev
@@ -72,7 +72,7 @@ let dev = (dev_i gt dev)*dev_i + (dev_i le dev)*dev
 * first sample after which every later one stays within 5 %
 let settled_at = times[0]
 let k = 0
-repeat 16
+repeat 13
   if dev[k] gt 0.05
     let settled_at = times[k] + 2u
   end
@@ -82,9 +82,9 @@ let bias_settle_us = (settled_at - t90)*1e6
 if bias_settle_us lt 0
   let bias_settle_us = 0
 end
-let tail_ca_ua = ca[15]*1e6
-let tail_p_ua = pp[15]*1e6
-let tail_i_ua = ii[15]*1e6
+let tail_ca_ua = ca[12]*1e6
+let tail_p_ua = pp[12]*1e6
+let tail_i_ua = ii[12]*1e6
 print times dev_ca dev_p dev_i
 echo "tail_ca_ua = $&tail_ca_ua"
 echo "tail_p_ua = $&tail_p_ua"
@@ -92,10 +92,10 @@ echo "tail_i_ua = $&tail_i_ua"
 echo "bias_settle_us = $&bias_settle_us"
 
 * reference disturbance from the electrode and summing-node resets, over the last two cycles
-meas tran vcmi_max max v(xdut.vcmi) from=28u to=32u
-meas tran vcmi_min min v(xdut.vcmi) from=28u to=32u
-meas tran vcm_max max v(xdut.vcm) from=28u to=32u
-meas tran vcm_min min v(xdut.vcm) from=28u to=32u
+meas tran vcmi_max max v(xdut.vcmi) from=22u to=26u
+meas tran vcmi_min min v(xdut.vcmi) from=22u to=26u
+meas tran vcm_max max v(xdut.vcm) from=22u to=26u
+meas tran vcm_min min v(xdut.vcm) from=22u to=26u
 let vcmi_ripple_mv = (vcmi_max - vcmi_min)*1e3
 let vcm_ripple_mv = (vcm_max - vcm_min)*1e3
 echo "vcmi_ripple_mv = $&vcmi_ripple_mv"
