@@ -189,7 +189,7 @@ def main():
     nominal = loopmodel.Loop(vrail=settings["vrail"])
     simulator = loopmodel.Simulator(nominal)
 
-    # model: settle, then the same cycles as the transistors
+    # first model, nominal block values without fitted errors or noise: settle, then the same cycles
     settled = loopmodel.settle(nominal, ACCEL_G, SETTLE_CYCLES)
     _, trace = simulator.run(ACCEL_G, cycles, settled, record=("integrator", "p"))
     model_bits = trace["bit"][:, 0]

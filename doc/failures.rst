@@ -58,6 +58,29 @@ Output common mode 30 to 100 mV off vcm
    The mirror drain voltages differed from the reference diode's. L = 2 um current sources and a higher NMOS
    cascode bias bring it within about 30 mV.
 
+Comparator, feedback switches and bias
+--------------------------------------
+
+Comparator offset depended on the held bit
+   With the StrongARM outputs driving the NAND latch directly, the held bit loaded one side more than the other,
+   a 1.33 mV offset that made +1 mV fail from bit = 1. Two inverters now buffer each side (0 mV measured).
+
+Unused phase inputs stopped ngspice
+   A phase node with nothing but its 200 ohm bench resistor gave "timestep too small" at its edges. The comparator
+   bench loads every unused phase with 10 fF.
+
+``.ic`` on a port net did nothing
+   ``bit`` and ``bitb`` are ports of the comparator, so inside it they carry the parent's net names. The loop bench
+   sets them on the macro's nets.
+
+Electrode edges of 6.5 ns
+   pm falls by 2.5 V through the 3 pF sensor capacitance on the same edge, which about triples the charge the
+   24 um PMOS had to supply. The drivers are 48 um wide now: 4.4 ns at tt, 5.9 ns at slow_hot.
+
+Start-up run stopped at slow_cold
+   With the phases running during the supply ramp, ngspice stopped at 3.1 us with "timestep too small" at vdd.
+   The bench phases now start at 12 us, after the ramp.
+
 Loop bench and sensor
 ---------------------
 
