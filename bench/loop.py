@@ -131,8 +131,9 @@ vff_clk ff_clk 0 0
 vacc acc 0 {ACCEL_G}
 xsensor ep_s en_s pm_s acc sx sv bench_sensor
 
-* floating capacitor nodes get a path to ground for the operating point
-.option rshunt=1e12
+* Every node gets 100 pS to ground: floating capacitor nodes need a DC path for the operating point, and the
+* long run stopped at some StrongARM edges with "timestep too small" at 1 pS. C4 still holds for 40 ms.
+.option rshunt=1e10 gmin=1e-11
 * a looser truncation-error bound than the default 7: the first 8 cycles gave the same bits and P within 3 uV.
 * More Newton iterations a time point: at fast_cold the StrongARM reset once stopped the run with the default 10.
 .option trtol=20 itl4=40

@@ -39,14 +39,15 @@ Faults found in the plan
        edge and put a bit-dependent charge on the held summing nodes.
      - blocker
      - phi_sns ends at 1700 ns where P and I sample; pm and the electrode drivers move only on phi_fb, 300 ns later.
-     - Later: the model bench's block simulation of the bit-dependent error at the P sample (budget 1 mV).
+     - Now: the coupling bench (charge amplifier, P and I stages and feedback switches, balanced sensor) prints
+       the bit-dependent error at the P sample; the project's row bit_error holds it within 1 mV at every corner.
    * - 4
      - Off switches couple the electrode edges into the held CA output with the sign of the bit, and the integrator
        then nulls a biased value.
      - major
      - The CA output is sampled before any feedback edge, and vcmi = vrail/2 makes the reset steps of ep and en
        equal and opposite.
-     - Later: the same block simulation as finding 3.
+     - Now: the coupling bench, as for finding 3.
    * - 5
      - The CA feedback factor is 0.10, not 0.13, once the sensor's fixed capacitance and the CDS capacitor are
        counted, so the planned 30 MHz OTA misses 0.1 % in 400 ns.
@@ -66,13 +67,14 @@ Faults found in the plan
      - major
      - The integrator is weighted w = 1/4 at the comparator, C4 = 4 pF, and C3 = 6 to 24 fF is sized at the lowest
        Kp so the corner never exceeds 240 Hz. The integrator keeps the auto-zeroed form on the CA sample.
-     - Now: ``python3 -m model`` prints the nominal corner of every code. Later: the model bench prints each corner
-       from block simulations.
+     - Now: the gains bench prints the corner of every kp and ki code from the measured stage gains at each
+       corner, and the row integral_corner_highest holds Kp = 0.5 with the top code under 240 Hz.
    * - 8
      - Past +6 g the integrator rails and, back at 0 g, holds the mass about 230 nm off centre for 4 ms.
      - major
      - The integrator output is clamped so that w times its swing stays under half the P swing.
-     - Later: the model bench prints the recovery time after 5 ms at +8 g.
+     - Now: the istage bench prints the clamp level. Later: the model bench prints the recovery time after 5 ms at
+       +8 g.
    * - 9
      - Three of the blocks were xschem cells holding another cell, against the rule that xschem stays at the leaves.
      - minor
