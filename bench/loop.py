@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -27,6 +28,12 @@ FIRST_TRANSFER = 1950e-9
 VDDD = 1.2
 BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
 AMPLIFIERS = ("xca.xcore", "xp.xamp", "xi.xamp")
+CHUNK = 16  # cycles a transient run; each chunk starts from every node voltage at the end of the last
+STEP_LIMITS = (20e-9, 17e-9, 23e-9)  # a chunk that stops with "timestep too small" is run again with the next
+SAVED = ["v(bs)", "v(sx)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.p_p)", "v(xdut.p_n)", "v(iref)",
+         "i(vdd_src)", "i(vrail_src)", "i(vddd_src)", "i(viref_meter)"]
+# nodes held by bench sources, which an .ic would fight
+DRIVEN = {"vdd_s", "vrail_s", "vddd_s", "kp1", "kp0", "ki1", "ki0", "p_only", "acc", "ff_clk", "0"}
 
 
 def fail(message):
@@ -131,11 +138,9 @@ vff_clk ff_clk 0 0
 vacc acc 0 {ACCEL_G}
 xsensor ep_s en_s pm_s acc sx sv bench_sensor
 
-* Every node gets 100 pS to ground: floating capacitor nodes need a DC path for the operating point, and the
-* long run stopped at some StrongARM edges with "timestep too small" at 1 pS. C4 still holds for 40 ms.
-.option rshunt=1e10 gmin=1e-11
-* a looser truncation-error bound than the default 7: the first 8 cycles gave the same bits and P within 3 uV.
-* More Newton iterations a time point: at fast_cold the StrongARM reset once stopped the run with the default 10.
+* floating capacitor nodes get a path to ground for the operating point
+.option rshunt=1e12
+* a looser truncation-error bound than the default 7: the first 8 cycles gave the same bits and P within 3 uV
 .option trtol=20 itl4=40
 {chr(10).join(conditions)}
 {chr(10).join(analysis)}
@@ -146,17 +151,18 @@ xsensor ep_s en_s pm_s acc sx sv bench_sensor
     return path
 
 
-def run_ngspice(folder, deck):
-    """Run one deck; returns its log text and the CPU seconds it took."""
+def run_ngspice(folder, deck, required=True):
+    """Run one deck; returns whether it finished, its log text and the CPU seconds it took."""
     log_path = deck.with_suffix(".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|aborted|too small|could not be simulated", text, re.M):
+    finished = result.returncode == 0 and not re.search(r"^\s*Error|aborted|too small|could not be simulated", text, re.M)
+    if required and not finished:
         fail(f"ngspice failed, see {log_path}")
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return finished, text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def bias_points(folder, settings):
@@ -172,7 +178,7 @@ def bias_points(folder, settings):
     guess = {amplifier: 1.0 for amplifier in AMPLIFIERS}
     conditions = initial_conditions(loopmodel.State.rest(), settings["vdd"], guess)
     deck = write_deck(folder, "bias", settings, conditions, analysis)
-    text, _ = run_ngspice(folder, deck)
+    _, text, _ = run_ngspice(folder, deck)
     found = dict(re.findall(r"^vbn (\S+) (\S+)$", text, re.M))
     try:
         return {amplifier: float(found[amplifier]) for amplifier in AMPLIFIERS}
@@ -180,10 +186,73 @@ def bias_points(folder, settings):
         fail(f"the operating point gave no vbn for every OTA, see {deck.with_suffix('.log')}")
 
 
+def chunk_conditions(folder, index):
+    """.ic lines for every node at the end of a chunk, so that the next chunk starts where it stopped."""
+    state = folder / f"state{index}.raw"
+    try:
+        raw = RawRead(str(state))
+        names = raw.get_trace_names()
+        values = {name: float(np.real(raw.get_trace(name).get_wave()[-1])) for name in names}
+    except Exception as error:
+        fail(f"cannot read the state at the end of chunk {index}: {error}")
+    lines = []
+    for name, value in values.items():
+        match = re.fullmatch(r"v\((.+)\)", name, re.I)
+        if not match or "#" in match.group(1) or match.group(1).lower() in DRIVEN or match.group(1).lower().startswith(("xclk.", "phi_")):
+            continue
+        if not np.isfinite(value):
+            fail(f"the state at the end of chunk {index} is not finite at {name}")
+        lines.append(f".ic v({match.group(1)})={value:.9g}")
+    if len(lines) < 100:
+        fail(f"the state at the end of chunk {index} has only {len(lines)} nodes")
+    return lines
+
+
+def simulate(folder, settings, conditions, cycles, chunk):
+    """The transistor run in chunks of whole cycles. A chunk that ngspice cannot finish is run again with
+    another step limit; the number of such reruns is printed."""
+    saved = " ".join(SAVED)
+    chunks = []
+    cpu_total, reruns, done = 0.0, 0, 0
+    while done < cycles:
+        index = len(chunks)
+        length = min(chunk, cycles - done)
+        for step in STEP_LIMITS:
+            analysis = [".control", f"tran {PERIOD:.6g} {length * PERIOD:.6g} 0 {step:.6g}",
+                        f"write chunk{index}.raw {saved}", "linearize", f"write state{index}.raw", ".endc"]
+            deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis)
+            finished, _, cpu = run_ngspice(folder, deck, required=False)
+            cpu_total += cpu
+            if finished:
+                break
+            reruns += 1
+        else:
+            fail(f"chunk {index} failed with every step limit, see {deck.with_suffix('.log')}")
+        chunks.append(folder / f"chunk{index}.raw")
+        conditions = chunk_conditions(folder, index)
+        done += length
+    return chunks, cpu_total, reruns
+
+
+def joined_waveforms(chunks, chunk):
+    names = [name for name in SAVED]
+    parts = [measure.read_waveforms(path, names) for path in chunks]
+    joined = {}
+    for key in ["time"] + names:
+        pieces = []
+        for index, part in enumerate(parts):
+            values = part[key] + (index * chunk * PERIOD if key == "time" else 0.0)
+            pieces.append(values if index == 0 else values[1:])
+        joined[key] = np.concatenate(pieces)
+    return joined
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES)
-    cycles = parser.parse_args().cycles
+    parser.add_argument("--chunk", type=int, default=CHUNK)
+    arguments = parser.parse_args()
+    cycles, chunk = arguments.cycles, arguments.chunk
     window = min(WINDOW, cycles // 2)
     settings = corner_settings()
     folder = settings["folder"]
@@ -197,15 +266,9 @@ def main():
 
     # transistors from the same state
     bias = bias_points(folder, settings)
-    conditions = initial_conditions(settled, settings["vdd"], bias)
-    saved = ["v(bs)", "v(sx)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.p_p)", "v(xdut.p_n)", "v(iref)",
-             "i(vdd_src)", "i(vrail_src)", "i(vddd_src)", "i(viref_meter)"]
-    analysis = [".save " + " ".join(saved), ".control", f"tran 20n {cycles * PERIOD:.6g} 0 20n", "write loop.raw",
-                ".endc"]
-    deck = write_deck(folder, "loop", settings, conditions, analysis)
-    _, cpu_seconds = run_ngspice(folder, deck)
+    chunks, cpu_seconds, reruns = simulate(folder, settings, initial_conditions(settled, settings["vdd"], bias), cycles, chunk)
 
-    waves = measure.read_waveforms(folder / "loop.raw", [name for name in saved if name != "v(sx)"] + ["v(sx)"])
+    waves = joined_waveforms(chunks, chunk)
     time = waves["time"]
     bits = measure.bitstream(time, waves["v(bs)"], READ_AT, PERIOD, cycles, VDDD)
     density = measure.density(bits[-window:])
@@ -231,6 +294,7 @@ def main():
     print(f"model_p_first_mv = {trace['p'][0, 0] * 1e3:.3f}")
     print(f"mean_x_nm = {displacement:.4f}")
     print(f"loop_cpu_s = {cpu_seconds:.1f}")
+    print(f"loop_reruns = {reruns}")
 
 
 if __name__ == "__main__":
