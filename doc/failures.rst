@@ -93,7 +93,17 @@ Mass kicked by 2.8 mm/s at the start of the loop run
    The bond wire and pad of each electrode ring near 4 GHz with a Q near 50 after every edge, and the default
    truncation-error bound tracked that ring for thousands of steps per cycle. The bench sensor now reaches each
    plate through 200 ohm of interconnect, and the loop deck sets ``trtol = 20``; the first 8 cycles gave the same
-   bits and P samples within 3 uV as the default setting.
+   bits and P samples within 3 uV as the default setting. The run still takes about 58 CPU minutes a corner,
+   against a budget of 15: the macro has about 360 PSP transistors and each cycle needs about 600 time points.
+
+Loop transient stopped with "timestep too small"
+   Long runs stopped after 2 to 84 cycles, at phase edges near the comparator's decision and reset, with ngspice
+   naming vdd as the trouble node and the step cut to 2.5e-20 s. The cause was not found: board decoupling, more
+   Newton iterations and a larger node shunt each moved the stop to another cycle, and any change of step limit or
+   tolerance let that one run past it. The loop bench now runs 16 cycles at a time, each chunk starting from every
+   node voltage at the end of the last, and reruns a chunk that stops with a different step limit. It prints the
+   number of reruns. At fast_cold this is not enough: one chunk stopped at the comparator's reset edge (phi_cmp
+   falling, about 1976 ns into the cycle) with all three step limits, so the fast_cold loop rows are still open.
 
 Wrong comparator decisions with a loose time step
    At ``trtol = 40`` the StrongARM decided the wrong way on a 3.6 mV input: the truncation-error bound then

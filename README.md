@@ -19,7 +19,41 @@ reads a = (2d - 1) x 6.1 g, so +2 g gives about 0.664. Everything runs on sg13_h
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor schematics with the kit's device models, junction areas and estimated wire
+loads; nothing is extracted yet. They come from one whole sign-off run (`.ci/run` on commit 27fb153, 2026-12-20), at the four corners of the locked limits: tt (3.3 V, 27 C), slow_hot (ss,
+3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6719 | 0.6719 | 0.6562 | stops, see below |
+| density agreement with the first model | at most 0.02 | 0.0078 | 0.0078 | 0.0078 | stops, see below |
+| power (mW) | at most 3.0 at tt | 1.74 | 1.58 | 1.57 | |
+| integrator output after the first phi_tr, transistors / model (mV) | | 5.20 / 5.20 | 5.21 / 5.20 | 5.20 / 5.20 | |
+| loop transient CPU time (min, one thread) | budget 15 | 58 | 57 | 60 | |
+| settling, 1 V differential step (ns) | at most 400 | 265 | 338 | 263 | 219 |
+| phase margin, CA differential (deg) | at least 55 | 77.4 | 74.4 | 75.2 | 78.3 |
+| phase margin, CA common mode (deg) | at least 55 | 88.9 | 89.0 | 89.3 | 88.7 |
+| phase margin, P stage (deg) | at least 55 | 89.7 | 94.0 | 91.3 | 87.6 |
+| phase margin, integrator (deg) | at least 55 | 71.4 | 66.7 | 70.4 | 74.1 |
+| bias start-up (us) | at most 20 | 3.9 | 5.9 | not finished | 3.9 |
+| CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 14.9 | | |
+| CA offset after CDS, 10 mismatch samples (uV) | reported | mean -104, sigma 208 | | | |
+| bit-dependent error at the P sample (mV) | project: within 1 | 0.00005 | 0.00001 | 0.00002 | 0.00014 |
+| integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 232 | 230 | 227 | 231 |
+| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 118 | 117 | 116 | 118 |
+| integrator DC gain | project: at least 1000 | 16300 | 21800 | 49900 | 8160 |
+| comparator, 1 mV decided right from either held bit | project | yes | yes | yes | yes |
+| comparator resolve time (ns) | project: at most 5 | 1.00 | 1.56 | 1.13 | 0.61 |
+| slowest electrode edge (ns) | project: at most 10 | 4.4 | 5.9 | 4.8 | 3.3 |
+
+At fast_cold the loop transient stops at the comparator's reset edge with "timestep too small" whatever step limit
+is tried, so density and agreement are not measured there. The start-up bench runs the whole macro through a supply
+ramp, and at slow_cold it did not finish within its 30-minute time-out. Both stand in `signoff/pending`. The loop
+transient takes about 58 CPU minutes a corner, four times its 15-minute budget, so a whole sign-off takes about 70
+minutes on 8 cores. The first loop model (`python3 -m model`, nominal block
+values) gives a limit-cycle tone of about 6 cycles and a worst 128-cycle window error of 0.0150 at +2 g, on the
+edge of its 0.015 budget. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted model, and
+the decimator rows the decimator; both are listed in `signoff/pending` with the drawn core and the planted faults.
 
 ## Tools and set-up
 
@@ -29,7 +63,7 @@ to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is s
 that everything that failed is listed in `signoff/pending`, which CI prints.
 
 On a fresh machine these two commands do all the set-up. The first builds the leaf netlists and the bench sensor
-and runs the whole sign-off (about 80 minutes on 8 cores, most of it the loop transient). The second passes the
+and runs the whole sign-off (about 70 minutes on 8 cores, most of it the loop transient). The second passes the
 tests.
 
 ```
