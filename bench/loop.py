@@ -235,7 +235,7 @@ def simulate(folder, settings, conditions, cycles, chunk):
 
 
 def joined_waveforms(chunks, chunk):
-    names = [name for name in SAVED]
+    names = list(SAVED)
     parts = [measure.read_waveforms(path, names) for path in chunks]
     joined = {}
     for key in ["time"] + names:

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 stability and start-up at the worst corner, the sequences of the switches, and the CPU time of the longest run.
 Each fault below was shown by such a case. The fix is in the design, and the last column names the run that
 covers it. "Now" means the run exists and prints the figure in every sign-off; "later" means the part it needs is
-not built yet and the item stands in ``signoff/pending``.
+not built yet and the item stands in ``signoff/pending``. The figures in the failing cases are hand calculations
+on the plan, not simulations.
 
 Faults found in the plan
 ------------------------

@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each failure met while bringing up the first transistor loop, with its cause and the fix that went in.
+Each failure met while bringing up the first transistor loop, with its cause and the fix that went in. The figures
+here come from schematic simulations of the block benches (and of the loop bench for the last three) run through
+``signoff sim`` while each fix was made, at tt unless a corner is named. The current figures are in the results
+table of the README.
 
 Charge amplifier
 ----------------
