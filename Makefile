@@ -9,6 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
+CONFIGS := signoff/donforcebalance.toml signoff/ca_core.toml
 
 .PHONY: all deps netlists schematics sensor signoff test clean
 
@@ -41,8 +42,9 @@ $(BUILD)/mems_sensor.osdi: bench/mems_sensor.va
 	@mkdir -p $(BUILD)
 	openvaf $< -o $@
 
+# every configuration runs even when an earlier one fails
 signoff: deps all
-	signoff run signoff/donforcebalance.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -4,52 +4,22 @@ Bit-dependent error at the P sample: feedback in either direction, sensor balanc
 .include spice/p_stage.spice
 .include spice/i_stage.spice
 
-* supplies and references
 vdd vdd 0 {vdd}
-vrl vrl 0 {vrail}
-vcmi vcmi 0 {vrail/2}
-vcm vcm 0 1.5
-iib ib 0 10u
-rib ib 0 10meg
-
 xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd}
 
-* feedback switches with a bit pattern that changes in phi_cmp: 1 1 0 0 1 0 1 1 0 0 1 0
+* bit pattern that changes in phi_cmp: 1 1 0 0 1 0 1 1 0 0 1 0
 vbit bitd 0 pwl(0 {vdd} 3950n {vdd} 3951.5n 0 7950n 0 7951.5n {vdd} 9950n {vdd} 9951.5n 0 11950n 0 11951.5n {vdd} 15950n {vdd} 15951.5n 0 19950n 0 19951.5n {vdd} 21950n {vdd} 21951.5n 0)
 vbitb bitbd 0 pwl(0 0 3950n 0 3951.5n {vdd} 7950n {vdd} 7951.5n 0 9950n 0 9951.5n {vdd} 11950n {vdd} 11951.5n 0 15950n 0 15951.5n {vdd} 19950n {vdd} 19951.5n 0 21950n 0 21951.5n {vdd})
 rbit bitd bit 200
 rbitb bitbd bitb 200
-xfb bit bitb ep en pm cref phi_fb phi_rst phi_sns vrl vdd 0 fb_switches
-.ic v(xfb.pm_on)={vdd} v(xfb.pm_off)=0 v(xfb.cref_on)=0 v(xfb.cref_off)={vdd}
 
-* sensor at balance, made of fixed capacitors
-xpadp ep epb bench_pad
-xpadn en enb bench_pad
-xpadm pm pmb bench_pad
-csenp epb pmb 3.0p
-csenn enb pmb 3.0p
-
-xca ep en cref outp outn vcmi vcm ib phi_fb phi_rst phi_sns vdd 0 charge_amp
-
-* sampling load and P sample: P stage at Kp = 4, integrator at the top ki code
-vkhi khi 0 {vdd}
-iibp ibp 0 10u
-ribp ibp 0 10meg
-iibi ibi 0 10u
-ribi ibi 0 10meg
-xp outp outn pp pn khi khi vcm ibp phi_fb phi_rst phi_sns phi_tr vdd 0 p_stage
-xi outp outn ip in khi khi 0 vcm ibi phi_fb phi_rst phi_sns phi_tr vdd 0 i_stage
-.ic v(xp.cmc)=1.05 v(xp.xnet.az)={vdd} v(xp.xnet.tr)=0 v(xp.xnet.q)=0 v(xp.xnet.qb)={vdd}
-.ic v(xi.cmc)=1.05 v(xi.xnet.az)={vdd} v(xi.xnet.tr)=0
-
-* settled common mode, with Cc and Cs holding vcm - vbn (about 0.55 V)
-.ic v(outp)=1.5 v(outn)=1.5 v(xca.xcore.inp)=1.5 v(xca.xcore.inm)=1.5
-.ic v(xca.sump)=1.25 v(xca.sumn)=1.25 v(xca.xcore.vcmfb)=0.95
-.ic v(xca.xcore.csap)=1.5 v(xca.xcore.csan)=1.5 v(xca.xcore.csbp)=0.95 v(xca.xcore.csbn)=0.95
+* sensor at balance
+.param csense_p=3.0p csense_n=3.0p
+.include bench/ca_fixture.inc
 
 .control
 save outp outn pp pn bit
-tran 0.5n 24u 0 2n
+tran 0.5n 24u 0 20n
 let vd = v(outp) - v(outn)
 let vp = v(pp) - v(pn)
 

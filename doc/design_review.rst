@@ -117,7 +117,9 @@ Cases from the second reading
      - major
      - A short macro run starts the integrator 40 mV away from its settled value and must see it return at the
        model's rate and with the model's sign.
-     - Later: not built yet, listed in ``signoff/pending``.
+     - Now: the recovery bench, 64 macro cycles from the settled state at +2 g with the integrator 40 mV above and
+       40 mV below, at every corner. The row recovery_rate holds the decay rate within 25 % of the model's, and
+       the planted fault that crosses the integrator wires at the comparator must fail it.
    * - 14
      - The CA load counted C1 alone. At Kp = 4 the P stage samples x[n] on 2 pF and holds another 1 pF for the lead,
        so the load nearly doubles and 0.1 % settling takes about 440 ns, while the settle bench named no gain code.
@@ -125,3 +127,58 @@ Cases from the second reading
      - The settling budget counts the whole sampling load at Kp = 4 with C3, and the settle bench loads the CA with
        the real P and I networks at the highest kp and ki codes.
      - Now: settle bench.
+
+Cases from the review of the first circuit
+------------------------------------------
+
+These came from reading the first circuit's netlists and a whole sign-off run, and from repeating some of its
+runs with other settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The whole-loop transient took 58 CPU minutes a corner against 15 and stopped at fast_cold with "timestep too
+       small" 0.5 to 2 ns after a phase edge. About 750 of the 860 accepted points a cycle fell in the 50 ns after
+       the five phase edges.
+     - blocker
+     - The cause was looked for in the macro's answer to a phase edge, keeping real edges; see the loop entries of
+       the design failures.
+     - Now: the loop bench prints its CPU time and its reruns as project rows at every corner.
+   * - 16
+     - vcmi took the 15 pC that the Cref plates push into it in every phi_rst from 30 pF on a 28 kOhm ladder, so it
+       swung 335 to 376 mV a cycle and pulled vcm, the CMFB reference of every OTA, up to 200 mV with it.
+     - major
+     - vcmi comes from a buffer that sinks the reset charge, fed from a ladder tap that carries no load.
+     - Now: the startup bench prints vcm and vcmi and holds vcmi within 10 mV of vrail/2 at the end of phi_rst.
+   * - 17
+     - The integrator nulls the CA sample, not the mass, so a CA output offset of 1 mV moves the PI mass position
+       by more than the P-only loop leaves, and the displacement ratio fails.
+     - blocker
+     - The CA output offset after CDS, with no mismatch, is budgeted at 0.3 mV at every corner.
+     - Now: the coupling bench (real feedback switches, balanced sensor) and the row ca_output_offset. Later: the
+       model bench prints the fitted offset and the displacement ratio.
+   * - 18
+     - Once ca_core is extracted its devices are renumbered and may be split a finger each, so the startup bench's
+       probe of the CA tail by name fails, and the loop grows by about 90 devices.
+     - major
+     - No bench probes a ca_core device by name, and the loop's CPU budget counts the extracted core.
+     - Now: startup, loop and stability benches on the extracted core.
+   * - 19
+     - A fitted model with noise drifts out of step with the transistors within a few tone periods, so the
+       agreement row would fail about one run in three.
+     - major
+     - Agreement compares with the fitted model with its noise off, from the same state over the same cycles, and
+       prints the first cycle at which the two bitstreams part.
+     - Later: the model bench and the fitted model, listed in ``signoff/pending``.
+   * - 20
+     - A sinc3 by 128 has a gain of 2^21, so +1/-1 bits overflow a 22-bit output after 382 ones in a row.
+     - major
+     - Bits are taken as 0 or 1 on 22-bit registers and 2^20 is subtracted at the output.
+     - Later: the decimator bench, listed in ``signoff/pending``.

@@ -76,3 +76,17 @@ def mean_power(time, supplies, start, stop):
 
 def mean_displacement(time, x, start, stop):
     return time_average(time, x, start, stop)
+
+
+def decay_rate(error):
+    """Decay per cycle of a sampled error that keeps its sign, from a least-squares line through log |e|.
+
+    A growing error gives a negative rate.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < 3 or not np.all(np.isfinite(error)):
+        raise ValueError("the error needs at least three finite samples")
+    if not (np.all(error > 0) or np.all(error < 0)):
+        raise ValueError("the error is zero or changes sign, so it has no rate")
+    slope, _ = np.polyfit(np.arange(error.size), np.log(np.abs(error)), 1)
+    return float(-slope)

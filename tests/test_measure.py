@@ -84,3 +84,24 @@ def test_power_of_a_known_supply():
     current = np.where(time < 0.5e-6, -1e-3, -3e-3)  # drawn from the supply: negative into its + terminal
     power = measure.mean_power(time, [(volts, current)], 0.0, 1e-6)
     assert power == pytest.approx(3.3 * 2e-3, rel=2e-2)
+
+
+def test_decay_rate_of_a_known_exponential():
+    error = 0.04 * np.exp(-np.arange(64) / 670)
+    assert measure.decay_rate(error) == pytest.approx(1 / 670, rel=1e-9)
+
+
+def test_decay_rate_keeps_the_sign_of_a_reversed_path():
+    cycles = np.arange(64)
+    decaying = 0.04 * np.exp(-cycles / 500)
+    growing = 0.04 * np.exp(cycles / 250)
+    assert measure.decay_rate(decaying) == pytest.approx(1 / 500, rel=1e-9)
+    assert measure.decay_rate(growing) == pytest.approx(-1 / 250, rel=1e-9)
+    assert measure.decay_rate(-decaying) == pytest.approx(1 / 500, rel=1e-9)
+
+
+def test_decay_rate_refuses_garbled_errors():
+    for garbled in ([0.04, 0.039], [0.04, np.nan, 0.038, 0.037], np.zeros(8), [0.04, -0.01, 0.03],
+                    [[0.04, 0.039, 0.038]]):
+        with pytest.raises(ValueError):
+            measure.decay_rate(garbled)

@@ -1,0 +1,38 @@
+* Charge amplifier in its macro surroundings: the real feedback switches, a sensor of fixed capacitors behind
+* its pads, and the P stage (Kp = 4) and integrator (top ki code) as its sampling load. The deck gives vdd, the
+* phases, bit and bitb, and the sensor capacitors as csense_p and csense_n.
+
+* references
+vrl vrl 0 {vrail}
+vcmi vcmi 0 {vrail/2}
+vcm vcm 0 1.5
+iib ib 0 10u
+rib ib 0 10meg
+
+xfb bit bitb ep en pm cref phi_fb phi_rst phi_sns vrl vdd 0 fb_switches
+.ic v(xfb.pm_on)={vdd} v(xfb.pm_off)=0 v(xfb.cref_on)=0 v(xfb.cref_off)={vdd}
+
+* sensor
+xpadp ep epb bench_pad
+xpadn en enb bench_pad
+xpadm pm pmb bench_pad
+csenp epb pmb {csense_p}
+csenn enb pmb {csense_n}
+
+xca ep en cref outp outn vcmi vcm ib phi_fb phi_rst phi_sns vdd 0 charge_amp
+
+* sampling load
+vkhi khi 0 {vdd}
+iibp ibp 0 10u
+ribp ibp 0 10meg
+iibi ibi 0 10u
+ribi ibi 0 10meg
+xp outp outn pp pn khi khi vcm ibp phi_fb phi_rst phi_sns phi_tr vdd 0 p_stage
+xi outp outn ip in khi khi 0 vcm ibi phi_fb phi_rst phi_sns phi_tr vdd 0 i_stage
+.ic v(xp.cmc)=1.05 v(xp.xnet.az)={vdd} v(xp.xnet.tr)=0 v(xp.xnet.q)=0 v(xp.xnet.qb)={vdd}
+.ic v(xi.cmc)=1.05 v(xi.xnet.az)={vdd} v(xi.xnet.tr)=0
+
+* settled common mode, with Cc and Cs holding vcm - vbn (about 0.55 V)
+.ic v(outp)=1.5 v(outn)=1.5 v(xca.xcore.inp)=1.5 v(xca.xcore.inm)=1.5
+.ic v(xca.sump)=1.25 v(xca.sumn)=1.25 v(xca.xcore.vcmfb)=0.95
+.ic v(xca.xcore.csap)=1.5 v(xca.xcore.csan)=1.5 v(xca.xcore.csbp)=0.95 v(xca.xcore.csbn)=0.95
