@@ -9,10 +9,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all deps netlists schematics sensor signoff test clean
+.PHONY: all deps netlists schematics sensor layout picture signoff test clean
 
-all: netlists sensor
+all: netlists sensor layout
 
 deps: $(BUILD)/deps.stamp
 
@@ -40,6 +41,16 @@ sensor: $(BUILD)/mems_sensor.osdi
 $(BUILD)/mems_sensor.osdi: bench/mems_sensor.va
 	@mkdir -p $(BUILD)
 	openvaf $< -o $@
+
+layout: $(BUILD)/gds/ca_core.gds
+
+$(BUILD)/gds/ca_core.gds: layout/ca_core.py
+	@mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) layout/ca_core.py $@
+
+# the picture is committed, so it is remade on request only
+picture: $(BUILD)/gds/ca_core.gds
+	klayout -b -r layout/picture.py -rd gds=$< -rd png=doc/ca_core_layout.png
 
 signoff: deps all
 	signoff run signoff/donforcebalance.toml

@@ -232,23 +232,3 @@ C {lab_pin.sym} 1480 1040 0 0 {name=l138 lab=phi_fb}
 C {lab_pin.sym} 1520 1070 0 1 {name=l139 lab=csbn}
 C {lab_pin.sym} 1520 1040 0 1 {name=l140 lab=vss}
 T {as MS1} 1480 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1040 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 1010 0 1 {name=l141 lab=inm}
-C {lab_pin.sym} 1800 1070 0 1 {name=l142 lab=vss}
-T {gate wiring} 1780 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1040 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 1010 0 1 {name=l143 lab=inp}
-C {lab_pin.sym} 2100 1070 0 1 {name=l144 lab=vss}
-T {as C7} 2080 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l145 lab=foldp}
-C {lab_pin.sym} 0 1330 0 1 {name=l146 lab=vss}
-T {folding node wiring} -20 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 1 {name=l147 lab=foldn}
-C {lab_pin.sym} 300 1330 0 1 {name=l148 lab=vss}
-T {as C9} 280 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 1 {name=l149 lab=vcmfb}
-C {lab_pin.sym} 600 1330 0 1 {name=l150 lab=vss}
-T {CMFB wiring} 580 1230 0 0 0.2 0.2 {}
