@@ -112,3 +112,21 @@ Wrong comparator decisions with a loose time step
    At ``trtol = 40`` the StrongARM decided the wrong way on a 3.6 mV input: the truncation-error bound then
    allows tens of mV of error on its 10 fF internal nodes. ``trtol = 20`` and ``reltol = 1e-4`` keep the decisions
    of the default setting.
+
+Drawn core
+----------
+
+These came from the kit's KLayout DRC deck on the first GDS of ca_core, run through ``signoff run
+signoff/ca_core.toml --only drc,lvs``.
+
+NWell enclosure of the NWell ties (NW.e1)
+   The PMOS rows had their NWell drawn 0.5 um beyond the ntap1 guard ring, but inside ThickGateOx the deck wants
+   0.62 um. The NWell now extends 0.8 um beyond the ring.
+
+Metal4 area below 0.144 um2 (M4.d)
+   A net that has a single track got a Metal4 trunk only as long as its via, and the via stacks from the MIM
+   plates had 0.3 um Metal4 landings. Trunks now run 0.4 um past their last via and the landings are 0.4 um.
+
+Metal1 notches at the guard ring corners (M1.b)
+   The ptap1 and ntap1 bars stop their own Metal1 short of their ends, so two abutted bars left a 0.145 um notch.
+   One Metal1 loop is now drawn over the whole ring.
