@@ -1,4 +1,4 @@
-# Charge amplifier core, drawn from the SG13_dev PCells: python3 layout/ca_core.py OUT.gds
+# Charge amplifier core from the SG13_dev PCells: $PYTHON_EXE layout/ca_core.py OUT.gds
 import os
 import sys
 
@@ -45,13 +45,13 @@ def square(name, x, y, size):
 def place(kind, x, y, **params):
     key = (kind, tuple(sorted(params.items())))
     if key not in pcells:
-        pcells[key] = layout.create_cell(kind, "SG13_dev", {k: v for k, v in params.items()})
+        pcells[key] = layout.create_cell(kind, "SG13_dev", dict(params))
     top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(snap(x), snap(y))))
 
 
 # Device rows
-# Every finger is its own single-finger instance, so the matched pairs can be interleaved freely and Magic
-# sees one device a finger either way. Each entry is (name, kind, w, l, drain, gate, source).
+# Each finger is a single-finger instance of its own. Matched pairs can then be interleaved in any order, and
+# Magic reports one device a finger anyway. An entry is (name, kind, w, l, drain, gate, source).
 
 def fingers(name, kind, count, w, l, drain, gate, source):
     return [(name, kind, w, l, drain, gate, source)] * count
@@ -119,8 +119,9 @@ CAP_ROWS = [
     [("C1", 36.46, "inm", "sump"), ("C2", 36.46, "inp", "sumn")],
 ]
 
-# Risers: (x, y, net, layer); the router-free wiring takes each terminal straight up or down to a track of
-# its own net in the channel beside its row, and every track runs right to one vertical trunk a net.
+# Wiring
+# Every terminal rises straight up or down (x, y, net, layer) to its net's Metal3 track in the channel beside
+# its row. Each track runs right to the Metal4 trunk of its net, one trunk a net.
 trunk_tracks = {}
 
 
@@ -147,18 +148,17 @@ def channel(risers, upward, edge):
 
 
 def draw_mos_row(devices, bottom):
-    kind = devices[0][1]
-    pmos = kind == "pmosHV"
+    pmos = devices[0][1] == "pmosHV"
     gate_nets = {device[5] for device in devices}
     tallest = max(device[2] for device in devices)
 
-    # device origin sits above the gate channel, ring and gate contacts
-    ring = 0.78 if not pmos else 1.0
+    # fingers above the gate channel, ring and gate contacts
+    ring = 1.0 if pmos else 0.78  # an ntap1 narrower than 1 um fails NBL.a
     gate_channel = REGION_GAP + len(gate_nets) * TRACK_PITCH
     y0 = bottom + gate_channel + ring + RING_GAP + 0.67
     x = ring + RING_GAP
     up, down = [], []
-    for name, kind, w, l, drain, gate, source in devices:
+    for _, kind, w, l, drain, gate, source in devices:
         place(kind, x, y0, w=f"{w}u", l=f"{l}u", ng="1")
         active = l + 0.68
         for strip, net in ((x + 0.15, drain), (x + active - 0.15, source)):
@@ -184,10 +184,12 @@ def draw_mos_row(devices, bottom):
     place(tap, 0, top_edge - ring, w=f"{snap(right):.3f}u", l=f"{ring}u")
     place(tap, 0, ring_bottom + ring, w=f"{ring}u", l=f"{snap(inner_height):.3f}u")
     place(tap, right - ring, ring_bottom + ring, w=f"{ring}u", l=f"{snap(inner_height):.3f}u")
+
     # one Metal1 loop over the bars, because the PCells' own Metal1 leaves notches at the corners
     for x1, y1, x2, y2 in ((0, ring_bottom, right, ring_bottom + ring), (0, top_edge - ring, right, top_edge),
                            (0, ring_bottom, ring, top_edge), (right - ring, ring_bottom, right, top_edge)):
         rect("Metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
     for corner_x in (0.5, right - 0.5):
         square("Via1", corner_x, top_edge - ring / 2, VIA)
         up.append((corner_x, top_edge - ring / 2 - WIRE / 2, rail, "Metal2"))
@@ -205,7 +207,7 @@ def draw_cap_row(caps, bottom):
     x = 0.6
     channel_nets = len({net for cap in caps for net in cap[2:]})
     y0 = bottom + REGION_GAP + channel_nets * TRACK_PITCH + 3.0
-    for name, side, top_plate, bottom_plate in caps:
+    for _, side, top_plate, bottom_plate in caps:
         place("cmim", x, y0, w=f"{side}u", l=f"{side}u")
 
         # top plate comes down on TopMetal1 to a Metal5 landing clear of the bottom plate
