@@ -14,6 +14,9 @@ LAYERS = {
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal4.text": (50, 25),
 }
 PORTS = ["sump", "sumn", "outp", "outn", "tapp", "tapn", "vcm", "ib", "phi_fb", "phi_rst", "vdd", "vss"]
+TWINS = [("sumn", "sump"), ("inp", "inm"), ("outn", "outp"), ("tapn", "tapp"), ("foldn", "foldp"),
+         ("botn", "botp"), ("csan", "csap"), ("csbn", "csbp")]
+TWIN = {**dict(TWINS), **{p: n for n, p in TWINS}}
 
 TRACK_PITCH = 0.8
 WIRE = 0.3
@@ -21,6 +24,7 @@ VIA = 0.19
 DEVICE_GAP = 0.8
 RING_GAP = 1.0
 REGION_GAP = 1.2
+CAP_GAP = 4.0
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -33,25 +37,36 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def rect(name, x1, y1, x2, y2):
+# Mirror about x = 0
+# Everything left of the axis is drawn twice, once as is and once mirrored, and the mirror image carries the twin
+# nets (the p half). Shapes that straddle the axis are drawn from their left end to x = 0 and join their image.
+
+def rect(name, x1, y1, x2, y2, mirror=True):
     box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
     top.shapes(layer[name]).insert(box)
+    if mirror:
+        top.shapes(layer[name]).insert(box.transformed(pya.DTrans.M90))
 
 
-def square(name, x, y, size):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def square(name, x, y, size, mirror=True):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, mirror)
 
 
-def place(kind, x, y, **params):
+def place(kind, x, y, mirror=True, **params):
     key = (kind, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(kind, "SG13_dev", dict(params))
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(snap(x), snap(y))))
+    index = pcells[key].cell_index()
+    top.insert(pya.DCellInstArray(index, pya.DTrans(snap(x), snap(y))))
+    if mirror:
+        top.insert(pya.DCellInstArray(index, pya.DTrans(pya.DTrans.M90, -snap(x), snap(y))))
 
 
-# Device rows
-# Each finger is a single-finger instance of its own. Matched pairs can then be interleaved in any order, and
-# Magic reports one device a finger anyway. An entry is (name, kind, w, l, drain, gate, source).
+# Device rows, left half
+# Each finger is a single-finger instance of its own, and Magic reports one device a finger anyway. An entry is
+# (name, kind, w, l, drain, gate, source). Only the left half is listed, from the outer edge to the axis. A pair
+# whose fingers straddle the axis uses an order that turns into its twin under the mirror (ABBA BAAB), so the
+# pair stays common-centroid. A shared device is split into two half-width fingers, one on each side.
 
 def fingers(name, kind, count, w, l, drain, gate, source):
     return [(name, kind, w, l, drain, gate, source)] * count
@@ -66,63 +81,56 @@ def dummy(kind, w, l, rail):
     return ("dummy", kind, w, l, rail, rail, rail)
 
 
-PAIR_A = fingers("M1", "nmosHV", 16, 10, 0.8, "foldn", "inp", "tail")
-PAIR_B = fingers("M2", "nmosHV", 16, 10, 0.8, "foldp", "inm", "tail")
-input_pair = ([dummy("nmosHV", 10, 0.8, "vss")]
-              + interleave("ABBA" * 8, A=PAIR_A, B=PAIR_B)
-              + [dummy("nmosHV", 10, 0.8, "vss")])
+def half(name, kind, w, l, drain, gate, source):
+    return (name, kind, w / 2, l, drain, gate, source)
 
-TAIL = fingers("M0", "nmosHV", 18, 4, 2, "tail", "vbn", "vss")
-tail_and_bias = (TAIL[:9] + [("MB3", "nmosHV", 4, 2, "vbn", "vbn", "vss")] + TAIL[9:]
-                 + [("MB6", "nmosHV", 2, 2, "vbpc", "vbn", "vss"),
-                    ("MB5", "nmosHV", 1, 7, "vbnc", "vbnc", "vss")])
 
-CASCODE_A = fingers("M7", "nmosHV", 2, 5, 1, "outn", "vbnc", "botn")
-CASCODE_B = fingers("M8", "nmosHV", 2, 5, 1, "outp", "vbnc", "botp")
-SINK_A = fingers("M9", "nmosHV", 4, 4, 2, "botn", "vcmfb", "vss")
-SINK_B = fingers("M10", "nmosHV", 4, 4, 2, "botp", "vcmfb", "vss")
-cascodes_and_switches = (interleave("ABBA", A=CASCODE_A, B=CASCODE_B)
-                         + interleave("ABABABAB", A=SINK_A, B=SINK_B)
-                         + [("MR1", "nmosHV", 4, 0.45, "inm", "phi_rst", "tapp"),
-                            ("MR3", "nmosHV", 4, 0.45, "inp", "phi_rst", "tapn"),
-                            ("MI1", "nmosHV", 2, 0.45, "rstb", "phi_rst", "vss"),
-                            ("MS1", "nmosHV", 1, 0.45, "tapp", "phi_rst", "csap"),
-                            ("MS2", "nmosHV", 1, 0.45, "vcm", "phi_fb", "csap"),
-                            ("MS3", "nmosHV", 1, 0.45, "vcmfb", "phi_rst", "csbp"),
-                            ("MS4", "nmosHV", 1, 0.45, "vbn", "phi_fb", "csbp"),
-                            ("MS5", "nmosHV", 1, 0.45, "tapn", "phi_rst", "csan"),
-                            ("MS6", "nmosHV", 1, 0.45, "vcm", "phi_fb", "csan"),
+PAIR_A = fingers("M1", "nmosHV", 8, 10, 0.8, "foldn", "inp", "tail")
+PAIR_B = fingers("M2", "nmosHV", 8, 10, 0.8, "foldp", "inm", "tail")
+input_pair = [dummy("nmosHV", 10, 0.8, "vss")] + interleave("ABBABAAB" * 2, A=PAIR_A, B=PAIR_B)
+
+tail_and_bias = (fingers("M0", "nmosHV", 9, 4, 2, "tail", "vbn", "vss")
+                 + [half("MB5", "nmosHV", 1, 7, "vbnc", "vbnc", "vss"),
+                    half("MB6", "nmosHV", 2, 2, "vbpc", "vbn", "vss"),
+                    half("MB3", "nmosHV", 4, 2, "vbn", "vbn", "vss")])
+
+CASCODE = fingers("M7", "nmosHV", 2, 5, 1, "outn", "vbnc", "botn")
+SINK_A = fingers("M9", "nmosHV", 2, 4, 2, "botn", "vcmfb", "vss")
+SINK_B = fingers("M10", "nmosHV", 2, 4, 2, "botp", "vcmfb", "vss")
+cascodes_and_switches = (CASCODE
+                         + interleave("ABBA", A=SINK_A, B=SINK_B)
+                         + [("MS8", "nmosHV", 1, 0.45, "vbn", "phi_fb", "csbn"),
                             ("MS7", "nmosHV", 1, 0.45, "vcmfb", "phi_rst", "csbn"),
-                            ("MS8", "nmosHV", 1, 0.45, "vbn", "phi_fb", "csbn")])
+                            ("MS6", "nmosHV", 1, 0.45, "vcm", "phi_fb", "csan"),
+                            ("MS5", "nmosHV", 1, 0.45, "tapn", "phi_rst", "csan"),
+                            ("MR3", "nmosHV", 4, 0.45, "inp", "phi_rst", "tapn"),
+                            half("MI1", "nmosHV", 2, 0.45, "rstb", "phi_rst", "vss")])
 
-FOLD_A = fingers("M3", "pmosHV", 13, 8, 2, "foldn", "ib", "vdd")
-FOLD_B = fingers("M4", "pmosHV", 13, 8, 2, "foldp", "ib", "vdd")
-folding_sources = ([("MB1", "pmosHV", 8, 2, "ib", "ib", "vdd")]
-                   + interleave("AB" * 13, A=FOLD_A, B=FOLD_B)
-                   + [("MB2", "pmosHV", 8, 2, "vbn", "ib", "vdd"),
-                      ("MB4", "pmosHV", 4, 2, "vbnc", "ib", "vdd"),
-                      ("MB7", "pmosHV", 1, 2.2, "vbpc", "vbpc", "vdd")])
+FOLD_A = fingers("M3", "pmosHV", 7, 8, 2, "foldn", "ib", "vdd")
+FOLD_B = fingers("M4", "pmosHV", 6, 8, 2, "foldp", "ib", "vdd")
+folding_sources = ([half("MB1", "pmosHV", 8, 2, "ib", "ib", "vdd"),
+                    half("MB2", "pmosHV", 8, 2, "vbn", "ib", "vdd"),
+                    half("MB4", "pmosHV", 4, 2, "vbnc", "ib", "vdd"),
+                    half("MB7", "pmosHV", 1, 2.2, "vbpc", "vbpc", "vdd")]
+                   + interleave("ABABABABABABA", A=FOLD_A, B=FOLD_B))
 
-PCASCODE_A = fingers("M5", "pmosHV", 4, 5, 0.5, "outn", "vbpc", "foldn")
-PCASCODE_B = fingers("M6", "pmosHV", 4, 5, 0.5, "outp", "vbpc", "foldp")
-pmos_cascodes = (interleave("ABBAABBA", A=PCASCODE_A, B=PCASCODE_B)
-                 + [("MR2", "pmosHV", 8, 0.45, "inm", "rstb", "tapp"),
-                    ("MR4", "pmosHV", 8, 0.45, "inp", "rstb", "tapn"),
-                    ("MI2", "pmosHV", 4, 0.45, "rstb", "phi_rst", "vdd")])
+pmos_cascodes = (fingers("M5", "pmosHV", 4, 5, 0.5, "outn", "vbpc", "foldn")
+                 + [("MR4", "pmosHV", 8, 0.45, "inp", "rstb", "tapn"),
+                    half("MI2", "pmosHV", 4, 0.45, "rstb", "phi_rst", "vdd")])
 
 MOS_ROWS = [input_pair, tail_and_bias, cascodes_and_switches, folding_sources, pmos_cascodes]
 
-# Capacitor rows: (name, side, top plate, bottom plate), the top plate first as in the schematic
+# Capacitor rows, left half: (name, side, top plate, bottom plate), the top plate first as in the schematic
 CAP_ROWS = [
-    [("C3", 11.49, "vcmfb", "tapp"), ("C5", 11.49, "csbp", "csap"),
-     ("C6", 11.49, "csbn", "csan"), ("C4", 11.49, "vcmfb", "tapn")],
-    [("C1", 36.46, "inm", "sump"), ("C2", 36.46, "inp", "sumn")],
+    [("C4", 11.49, "vcmfb", "tapn"), ("C6", 11.49, "csbn", "csan")],
+    [("C2", 36.46, "inp", "sumn")],
 ]
 
 # Wiring
 # Every terminal rises straight up or down (x, y, net, layer) to its net's Metal3 track in the channel beside
-# its row. Each track runs right to the Metal4 trunk of its net, one trunk a net.
-trunk_tracks = {}
+# its row. Each track runs out to the Metal4 trunk of its net at the left edge. A shared net's track runs on to
+# the axis and joins its image, and so do the trunks of the two sides.
+tracks = []
 
 
 def channel(risers, upward, edge):
@@ -142,8 +150,8 @@ def channel(risers, upward, edge):
             square("Metal4", x, track, 0.4)
             square("Via3", x, track, VIA)
     for net in nets:
-        left = min(x for x, _, n, _ in risers if n == net)
-        trunk_tracks.setdefault(net, []).append((left, height[net]))
+        inner = 0.0 if net not in TWIN else max(x for x, _, n, _ in risers if n == net)
+        tracks.append((net, height[net], inner))
     return edge + (REGION_GAP + len(nets) * TRACK_PITCH) * (1 if upward else -1)
 
 
@@ -156,7 +164,8 @@ def draw_mos_row(devices, bottom):
     ring = 1.0 if pmos else 0.78  # an ntap1 narrower than 1 um fails NBL.a
     gate_channel = REGION_GAP + len(gate_nets) * TRACK_PITCH
     y0 = bottom + gate_channel + ring + RING_GAP + 0.67
-    x = ring + RING_GAP
+    span = sum(device[3] + 0.68 for device in devices) + (len(devices) - 1) * DEVICE_GAP
+    x = -DEVICE_GAP / 2 - span
     up, down = [], []
     for _, kind, w, l, drain, gate, source in devices:
         place(kind, x, y0, w=f"{w}u", l=f"{l}u", ng="1")
@@ -172,41 +181,40 @@ def draw_mos_row(devices, bottom):
         square("Via1", gate_x, y0 - 0.52, VIA)
         down.append((gate_x, y0 - 0.52 + WIRE / 2, gate, "Metal2"))
         x += active + DEVICE_GAP
-    right = x - DEVICE_GAP + RING_GAP + ring
+    left = snap(-DEVICE_GAP / 2 - span - RING_GAP - ring)
     top_edge = y0 + tallest + 0.5 + RING_GAP + ring
     ring_bottom = y0 - 0.67 - RING_GAP - ring
 
     # guard ring, bulk to its rail
+    # The bars that cross the axis are single PCells centred on it, so they are placed once.
     rail = "vdd" if pmos else "vss"
     tap = "ntap1" if pmos else "ptap1"
     inner_height = top_edge - ring_bottom - 2 * ring
-    place(tap, 0, ring_bottom, w=f"{snap(right):.3f}u", l=f"{ring}u")
-    place(tap, 0, top_edge - ring, w=f"{snap(right):.3f}u", l=f"{ring}u")
-    place(tap, 0, ring_bottom + ring, w=f"{ring}u", l=f"{snap(inner_height):.3f}u")
-    place(tap, right - ring, ring_bottom + ring, w=f"{ring}u", l=f"{snap(inner_height):.3f}u")
+    for bar_y in (ring_bottom, top_edge - ring):
+        place(tap, left, bar_y, mirror=False, w=f"{-2 * left:.3f}u", l=f"{ring}u")
+    place(tap, left, ring_bottom + ring, w=f"{ring}u", l=f"{snap(inner_height):.3f}u")
 
     # one Metal1 loop over the bars, because the PCells' own Metal1 leaves notches at the corners
-    for x1, y1, x2, y2 in ((0, ring_bottom, right, ring_bottom + ring), (0, top_edge - ring, right, top_edge),
-                           (0, ring_bottom, ring, top_edge), (right - ring, ring_bottom, right, top_edge)):
-        rect("Metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+    rect("Metal1", left + 0.1, ring_bottom + 0.1, 0, ring_bottom + ring - 0.1)
+    rect("Metal1", left + 0.1, top_edge - ring + 0.1, 0, top_edge - 0.1)
+    rect("Metal1", left + 0.1, ring_bottom + 0.1, left + ring - 0.1, top_edge - 0.1)
 
-    for corner_x in (0.5, right - 0.5):
-        square("Via1", corner_x, top_edge - ring / 2, VIA)
-        up.append((corner_x, top_edge - ring / 2 - WIRE / 2, rail, "Metal2"))
+    square("Via1", left + 0.5, top_edge - ring / 2, VIA)
+    up.append((left + 0.5, top_edge - ring / 2 - WIRE / 2, rail, "Metal2"))
     if pmos:
-        rect("pSD", ring + RING_GAP - 0.4, y0 - 1.07, right - ring - RING_GAP + 0.4, y0 + tallest + 0.9)
-        rect("NWell", -0.8, ring_bottom - 0.8, right + 0.8, top_edge + 0.8)
+        rect("pSD", left + ring + RING_GAP - 0.4, y0 - 1.07, 0, y0 + tallest + 0.9)
+        rect("NWell", left - 0.8, ring_bottom - 0.8, 0, top_edge + 0.8)
 
     channel(down, False, ring_bottom)
-    return channel(up, True, top_edge), right
+    return channel(up, True, top_edge), left
 
 
 def draw_cap_row(caps, bottom):
-    gap = 4.0
     risers = []
-    x = 0.6
     channel_nets = len({net for cap in caps for net in cap[2:]})
     y0 = bottom + REGION_GAP + channel_nets * TRACK_PITCH + 3.0
+    x = -CAP_GAP / 2 - sum(cap[1] + 1.2 for cap in caps) - (len(caps) - 1) * CAP_GAP + 0.6
+    left = x - 0.6
     for _, side, top_plate, bottom_plate in caps:
         place("cmim", x, y0, w=f"{side}u", l=f"{side}u")
 
@@ -218,33 +226,59 @@ def draw_cap_row(caps, bottom):
         risers.append((top_x, y0 - 1.6, top_plate, "Metal5"))
         bottom_x = x + snap(side * 0.75)
         risers.append((bottom_x, y0 - 0.6, bottom_plate, "Metal5"))
-        x += side + 1.2 + gap
+        x += side + 1.2 + CAP_GAP
     channel(risers, False, y0 - 2.2)
-    return y0 + max(cap[1] for cap in caps) + 0.6, x - gap
+    return y0 + max(cap[1] for cap in caps) + 0.6, left
 
 
 # Rows, bottom to top
 y = 0.0
-width = 0.0
+edge = 0.0
 for devices in MOS_ROWS:
-    y, right = draw_mos_row(devices, y)
-    width = max(width, right)
+    y, left = draw_mos_row(devices, y)
+    edge = min(edge, left)
 mos_top = y
 for caps in CAP_ROWS:
-    y, right = draw_cap_row(caps, y)
-    width = max(width, right)
-rect("ThickGateOx", -1.0, -1.0, width + 1.0, mos_top)
+    y, left = draw_cap_row(caps, y)
+    edge = min(edge, left)
+rect("ThickGateOx", edge - 1.0, -1.0, 0, mos_top)
 
-# Trunks, one a net, with the ports labelled on them
-trunk_x = width + 3.0
-for index, net in enumerate(sorted(trunk_tracks, key=lambda net: (net not in PORTS, net))):
-    x = trunk_x + index * TRACK_PITCH
-    heights = [height for _, height in trunk_tracks[net]]
-    for left, height in trunk_tracks[net]:
-        rect("Metal3", left - WIRE / 2, height - WIRE / 2, x + WIRE / 2, height + WIRE / 2)
-        square("Via3", x, height, VIA)
+# Trunks, one a net on each side
+left_nets = sorted({net for net, _, _ in tracks}, key=lambda net: (net not in PORTS, net))
+trunk_x = {net: edge - 3.0 - index * TRACK_PITCH for index, net in enumerate(left_nets)}
+
+# Crossovers below the input pair
+# A twin pair with fingers on both sides reaches both trunks of each net, and the two nets must cross once
+# somewhere. The crossing is a Metal3 step for one net under a Metal4 bridge for the other. It is kept under
+# the input pair, away from every clock, because it is the only place where the halves differ.
+crossed = [(n, p) for n, p in TWINS if n in trunk_x and p in trunk_x]
+for index, (n, p) in enumerate(crossed):
+    high = -REGION_GAP - index * 4 * TRACK_PITCH
+    middle, low = high - TRACK_PITCH, high - 2 * TRACK_PITCH
+    step = 1.0
+    n_out, p_out = trunk_x[n], trunk_x[p]
+    for x1, y1, x2, y2 in ((n_out, low, -step, low), (-step, low, -step, middle), (-step, middle, step, middle),
+                           (step, middle, step, high), (step, high, -p_out, high),
+                           (p_out, high, 0, high), (0, low, -n_out, low)):
+        rect("Metal3", x1 - WIRE / 2, y1 - WIRE / 2, x2 + WIRE / 2, y2 + WIRE / 2, mirror=False)
+    rect("Metal4", -WIRE / 2, low - WIRE / 2, WIRE / 2, high + WIRE / 2, mirror=False)
+    for x, height in ((n_out, low), (-p_out, high), (p_out, high), (0, high), (0, low), (-n_out, low)):
+        square("Via3", x, height, VIA, mirror=False)
+    tracks += [(n, low, None), (p, high, None)]
+
+# Tracks out to the trunks, ports labelled on the trunk tops
+for net in left_nets:
+    x = trunk_x[net]
+    heights = [height for name, height, _ in tracks if name == net]
+    for name, height, inner in tracks:
+        if name == net and inner is not None:
+            rect("Metal3", x - WIRE / 2, height - WIRE / 2, inner + WIRE / 2, height + WIRE / 2)
+            square("Via3", x, height, VIA)
     rect("Metal4", x - WIRE / 2, min(heights) - 0.4, x + WIRE / 2, max(heights) + 0.4)
-    if net in PORTS:
-        top.shapes(layer["Metal4.text"]).insert(pya.DText(net, pya.DTrans(x, max(heights))))
+for net in PORTS:
+    x = trunk_x[net] if net in trunk_x else -trunk_x[TWIN[net]]
+    label_net = net if net in trunk_x else TWIN[net]
+    height = max(height for name, height, _ in tracks if name == label_net)
+    top.shapes(layer["Metal4.text"]).insert(pya.DText(net, pya.DTrans(x, height)))
 
 layout.write(sys.argv[1])
