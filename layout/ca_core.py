@@ -244,7 +244,10 @@ for caps in CAP_ROWS:
 rect("ThickGateOx", edge - 1.0, -1.0, 0, mos_top)
 
 # Trunks, one a net on each side
-left_nets = sorted({net for net, _, _ in tracks}, key=lambda net: (net not in PORTS, net))
+# The inp and inm trunks sit between those of vdd and vss, innermost. Next to the rstb trunk, the floating CDS
+# nodes picked up 11 fF each, a common-mode step of about 18 mV at the end of reset.
+SHIELDED = ["vdd", "inp", "inm", "vss"]
+left_nets = SHIELDED + sorted({net for net, _, _ in tracks} - set(SHIELDED), key=lambda net: (net not in PORTS, net))
 trunk_x = {net: edge - 3.0 - index * TRACK_PITCH for index, net in enumerate(left_nets)}
 
 # Crossovers below the input pair
