@@ -130,3 +130,20 @@ Metal4 area below 0.144 um2 (M4.d)
 Metal1 notches at the guard ring corners (M1.b)
    The ptap1 and ntap1 bars stop their own Metal1 short of their ends, so two abutted bars left a 0.145 um notch.
    One Metal1 loop is now drawn over the whole ring.
+
+Output offset of 102.7 mV with the extracted core
+   The coupling bench at tt printed ca_output_offset_mv = 102.7 with the extracted core of commit a836cba, where
+   the schematic gives about 0.00001 mV. The first layout was not mirror-symmetric, so the two halves coupled
+   differently to moving nets. For example inp saw 6.5 fF to rstb and inm less than 2 fF, and 6.5 fF times the
+   3.3 V edge of rstb at the end of reset is about 10 mV at the OTA input. The script now draws the n half and
+   its mirror image about one axis, and the image carries the p nets. Shared devices are split into two
+   half-width fingers, one on each side, and shared tracks run across the axis. The input pair takes an ABBA
+   BAAB order, which stays common-centroid under the mirror. The three twin pairs with fingers on both sides
+   (inp and inm, foldn and foldp, botn and botp) cross once each, below the input pair and away from every
+   clock. In the extracted netlist the largest difference between a p net's and its n twin's coupling to any
+   third net is now 0.025 fF (botp and botn to vss), and zero to every clock.
+
+   The mirror left inp and inm with 11 fF each to rstb, equal but a common-mode step of about 18 mV, because
+   their trunks ran beside the rstb trunk. They now sit innermost between the vdd and vss trunks, which brings
+   this to 5.4 fF. With the extracted core of commit 1dad8b7 at tt, the coupling bench gives
+   ca_output_offset_mv = 0.0013 and the offset bench (no mismatch) offset_out_mv = 0.0013.

@@ -63,10 +63,10 @@ def place(kind, x, y, mirror=True, **params):
 
 
 # Device rows, left half
-# Each finger is a single-finger instance of its own, and Magic reports one device a finger anyway. An entry is
-# (name, kind, w, l, drain, gate, source). Only the left half is listed, from the outer edge to the axis. A pair
-# whose fingers straddle the axis uses an order that turns into its twin under the mirror (ABBA BAAB), so the
-# pair stays common-centroid. A shared device is split into two half-width fingers, one on each side.
+# An entry is (name, kind, w, l, drain, gate, source), listed from the outer edge to the axis, and each finger is
+# a single-finger instance of its own. A pair with fingers on both sides takes an order that the mirror turns
+# into its twin's (ABBA BAAB), so it stays common-centroid. A shared device is split into two half-width
+# fingers, one on each side.
 
 def fingers(name, kind, count, w, l, drain, gate, source):
     return [(name, kind, w, l, drain, gate, source)] * count
@@ -244,8 +244,8 @@ for caps in CAP_ROWS:
 rect("ThickGateOx", edge - 1.0, -1.0, 0, mos_top)
 
 # Trunks, one a net on each side
-# The inp and inm trunks sit between those of vdd and vss, innermost. Next to the rstb trunk, the floating CDS
-# nodes picked up 11 fF each, a common-mode step of about 18 mV at the end of reset.
+# The inp and inm trunks are kept innermost, between those of vdd and vss. Beside the rstb trunk each floating
+# CDS node took 11 fF from the reset edge, a common-mode step of about 18 mV.
 SHIELDED = ["vdd", "inp", "inm", "vss"]
 left_nets = SHIELDED + sorted({net for net, _, _ in tracks} - set(SHIELDED), key=lambda net: (net not in PORTS, net))
 trunk_x = {net: edge - 3.0 - index * TRACK_PITCH for index, net in enumerate(left_nets)}
