@@ -27,14 +27,9 @@ def offset_state(settled, offset):
     return state
 
 
-def model_errors(nominal, settled, cycles):
-    """Half the difference of the integrator between runs started 40 mV above and below the settled state."""
-    simulator = loopmodel.Simulator(nominal)
-    runs = []
-    for sign in (1, -1):
-        _, trace = simulator.run(ACCEL_G, cycles, offset_state(settled, sign * OFFSET), record=("integrator",))
-        runs.append(trace["integrator"][:, 0])
-    return (runs[0] - runs[1]) / 2
+def model_integrator(nominal, state, cycles):
+    _, trace = loopmodel.Simulator(nominal).run(ACCEL_G, cycles, state, record=("integrator",))
+    return trace["integrator"][:, 0]
 
 
 def transistor_integrator(settings, bias, state, name, cycles, chunk):
@@ -56,19 +51,17 @@ def main():
     settings = loopbench.corner_settings()
     nominal = loopmodel.Loop(vrail=settings["vrail"])
     settled = loopmodel.settle(nominal, ACCEL_G, loopbench.SETTLE_CYCLES)
-    model_error = model_errors(nominal, settled, arguments.cycles)
+    started = offset_state(settled, OFFSET)
+    reference = model_integrator(nominal, settled, arguments.cycles)
+    model_error = model_integrator(nominal, started, arguments.cycles) - reference
 
-    # both signs, so that the settled value and its ripple drop out of the difference
+    # One transistor run, measured against the model's settled trajectory. A transistor equilibrium that sits
+    # d mV away from the model's tilts the rate by about d / 40; the bench prints both so that it shows.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     bias = loopbench.bias_points(settings["folder"], settings)
-    runs, reruns = [], 0
-    for sign, name in ((1, "above"), (-1, "below")):
-        integrator, count = transistor_integrator(settings, bias, offset_state(settled, sign * OFFSET), name,
-                                                  arguments.cycles, arguments.chunk)
-        runs.append(integrator)
-        reruns += count
+    integrator, reruns = transistor_integrator(settings, bias, started, "run", arguments.cycles, arguments.chunk)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    error = (runs[0] - runs[1]) / 2
+    error = integrator - reference
 
     rate = measure.decay_rate(error)
     model_rate = measure.decay_rate(model_error)
@@ -78,8 +71,8 @@ def main():
     print(f"error_first_mv = {error[0] * 1e3:.3f}")
     print(f"error_last_mv = {error[-1] * 1e3:.3f}")
     print(f"model_error_last_mv = {model_error[-1] * 1e3:.3f}")
-    print(f"settled_integrator_mv = {(runs[0][-1] + runs[1][-1]) / 2 * 1e3:.3f}")
-    print(f"model_settled_integrator_mv = {settled.integrator[0] * 1e3:.3f}")
+    print(f"integrator_last_mv = {integrator[-1] * 1e3:.3f}")
+    print(f"model_integrator_last_mv = {(reference[-1] + model_error[-1]) * 1e3:.3f}")
     print(f"recovery_reruns = {reruns}")
     print(f"recovery_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
 

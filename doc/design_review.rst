@@ -117,9 +117,9 @@ Cases from the second reading
      - major
      - A short macro run starts the integrator 40 mV away from its settled value and must see it return at the
        model's rate and with the model's sign.
-     - Now: the recovery bench, 64 macro cycles from the settled state at +2 g with the integrator 40 mV above and
-       40 mV below, at every corner. The row recovery_rate holds the decay rate within 25 % of the model's, and
-       the planted fault that crosses the integrator wires at the comparator must fail it.
+     - Now: the recovery bench, 64 macro cycles from the settled state at +2 g with the integrator 40 mV off, at
+       every corner. The row recovery_rate holds the decay rate within 25 % of the model's, and the planted fault
+       that crosses the integrator wires at the comparator must fail it.
    * - 14
      - The CA load counted C1 alone. At Kp = 4 the P stage samples x[n] on 2 pF and holds another 1 pF for the lead,
        so the load nearly doubles and 0.1 % settling takes about 440 ns, while the settle bench named no gain code.
