@@ -28,7 +28,7 @@ FIRST_TRANSFER = 1950e-9
 VDDD = 1.2
 BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
 AMPLIFIERS = ("xca.xcore", "xp.xamp", "xi.xamp")
-CHUNK = 16  # cycles a transient run; each chunk starts from every node voltage at the end of the last
+CHUNK = 32  # cycles a transient run; each chunk starts from every node voltage at the end of the last
 STEP_LIMITS = (20e-9, 17e-9, 23e-9)  # a chunk that stops with "timestep too small" is run again with the next
 SAVED = ["v(bs)", "v(sx)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.p_p)", "v(xdut.p_n)", "v(iref)",
          "i(vdd_src)", "i(vrail_src)", "i(vddd_src)", "i(viref_meter)"]
@@ -140,8 +140,8 @@ xsensor ep_s en_s pm_s acc sx sv bench_sensor
 
 * floating capacitor nodes get a path to ground for the operating point
 .option rshunt=1e12
-* a looser truncation-error bound than the default 7: the first 8 cycles gave the same bits and P within 3 uV
-.option trtol=20 itl4=40
+* looser than the sign-off's reltol = 1e-4 and the default trtol = 7, which would take about an hour a corner
+.option reltol=1e-3 abstol=1e-10 chgtol=1e-13 trtol=20 itl4=40
 {chr(10).join(conditions)}
 {chr(10).join(analysis)}
 .end
@@ -159,6 +159,9 @@ def run_ngspice(folder, deck, required=True):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log_path.read_text(errors="replace")
+    ignored = re.findall(r"IC on non-existent node\s*(\S+?),? ignored", text)
+    if ignored or "IC on non-existent node" in text:
+        fail(f"an .ic names a node that does not exist ({', '.join(ignored) or 'see the log'}), see {log_path}")
     finished = result.returncode == 0 and not re.search(r"^\s*Error|aborted|too small|could not be simulated", text, re.M)
     if required and not finished:
         fail(f"ngspice failed, see {log_path}")
@@ -252,6 +255,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--chunk", type=int, default=CHUNK)
     arguments = parser.parse_args()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     cycles, chunk = arguments.cycles, arguments.chunk
     window = min(WINDOW, cycles // 2)
     settings = corner_settings()
@@ -293,7 +297,11 @@ def main():
     print(f"p_first_mv = {proportional * 1e3:.3f}")
     print(f"model_p_first_mv = {trace['p'][0, 0] * 1e3:.3f}")
     print(f"mean_x_nm = {displacement:.4f}")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    every_run = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     print(f"loop_cpu_s = {cpu_seconds:.1f}")
+    print(f"loop_cpu_min = {every_run / 60:.2f}")
+    print(f"loop_points_per_cycle = {time.size / cycles:.0f}")
     print(f"loop_reruns = {reruns}")
 
 
