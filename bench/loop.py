@@ -189,65 +189,91 @@ def bias_points(folder, settings):
         fail(f"the operating point gave no vbn for every OTA, see {deck.with_suffix('.log')}")
 
 
-def chunk_conditions(folder, index):
-    """.ic lines for every node at the end of a chunk, so that the next chunk starts where it stopped."""
+def chunk_conditions(folder, index, cycle=None):
+    """.ic lines for every node at the end of a chunk, or at the start of one of its cycles, so that the next
+    chunk starts from there."""
     state = folder / f"state{index}.raw"
     try:
         raw = RawRead(str(state))
         names = raw.get_trace_names()
-        values = {name: float(np.real(raw.get_trace(name).get_wave()[-1])) for name in names}
+        time = np.abs(np.real(raw.get_trace("time").get_wave()))
+        point = -1 if cycle is None else int(np.argmin(np.abs(time - cycle * PERIOD)))
+        if cycle is not None and abs(time[point] - cycle * PERIOD) > 1e-12:
+            fail(f"the state of chunk {index} has no point at the start of its cycle {cycle}")
+        values = {name: float(np.real(raw.get_trace(name).get_wave()[point])) for name in names}
     except Exception as error:
-        fail(f"cannot read the state at the end of chunk {index}: {error}")
+        fail(f"cannot read the state of chunk {index}: {error}")
     lines = []
     for name, value in values.items():
         match = re.fullmatch(r"v\((.+)\)", name, re.I)
         if not match or "#" in match.group(1) or match.group(1).lower() in DRIVEN or match.group(1).lower().startswith(("xclk.", "phi_")):
             continue
         if not np.isfinite(value):
-            fail(f"the state at the end of chunk {index} is not finite at {name}")
+            fail(f"the state of chunk {index} is not finite at {name}")
         lines.append(f".ic v({match.group(1)})={value:.9g}")
     if len(lines) < 100:
-        fail(f"the state at the end of chunk {index} has only {len(lines)} nodes")
+        fail(f"the state of chunk {index} has only {len(lines)} nodes")
     return lines
 
 
 def simulate(folder, settings, conditions, cycles, chunk):
-    """The transistor run in chunks of whole cycles. A chunk that ngspice cannot finish is run again with
-    another step limit; the number of such reruns is printed."""
+    """The transistor run in chunks of whole cycles, each starting from every node voltage where the last one
+    ended. A chunk that ngspice stops is kept up to its last whole cycle, and the next one starts there with
+    the next step limit. Every stop counts as a rerun. Returns [(raw file, cycles kept)], CPU s, reruns."""
     saved = " ".join(SAVED)
     chunks = []
-    cpu_total, reruns, done = 0.0, 0, 0
+    cpu_total, reruns, done, attempt = 0.0, 0, 0, 0
     while done < cycles:
         index = len(chunks)
         length = min(chunk, cycles - done)
-        for step in STEP_LIMITS:
-            analysis = [".control", f"tran {PERIOD:.6g} {length * PERIOD:.6g} 0 {step:.6g}",
-                        f"write chunk{index}.raw {saved}", "linearize", f"write state{index}.raw", ".endc"]
-            deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis)
-            finished, _, cpu = run_ngspice(folder, deck, required=False)
-            cpu_total += cpu
-            if finished:
-                break
+        step = STEP_LIMITS[attempt % len(STEP_LIMITS)]
+        analysis = [".control", f"tran {PERIOD:.6g} {length * PERIOD:.6g} 0 {step:.6g}",
+                    f"write chunk{index}.raw {saved}", "linearize", f"write state{index}.raw", ".endc"]
+        deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis)
+        finished, text, cpu = run_ngspice(folder, deck, required=False)
+        cpu_total += cpu
+        kept = length
+        if not finished:
+            stopped = re.search(r"Timestep too small; time = (\S+)", text)
+            if not stopped:
+                fail(f"ngspice failed, see {deck.with_suffix('.log')}")
             reruns += 1
-        else:
-            fail(f"chunk {index} failed with every step limit, see {deck.with_suffix('.log')}")
-        chunks.append(folder / f"chunk{index}.raw")
-        conditions = chunk_conditions(folder, index)
-        done += length
+            attempt += 1
+            deck.with_suffix(".log").rename(folder / f"chunk{index}.stopped.log")
+
+            # restart at the last cycle that began at least 1 ns before the stop
+            kept = int((float(stopped.group(1)) - 1e-9) // PERIOD)
+            print(f"chunk {index} stopped at {stopped.group(1)} s with a {step:.3g} s step limit; "
+                  f"{kept} of its cycles are kept", file=sys.stderr)
+            if kept == 0:
+                if attempt % len(STEP_LIMITS) == 0:
+                    fail(f"chunk {index} stopped in its first cycle with every step limit, see "
+                         f"{folder / f'chunk{index}.stopped.log'}")
+                continue
+        chunks.append((folder / f"chunk{index}.raw", kept))
+        conditions = chunk_conditions(folder, index, kept)
+        done += kept
     return chunks, cpu_total, reruns
 
 
-def joined_waveforms(chunks, chunk):
+def joined_waveforms(chunks, chunk=None):
+    """The saved traces of every chunk on one time axis, from simulate's [(raw file, cycles kept)]. A plain list
+    of raw files with chunk cycles each is read too."""
     names = list(SAVED)
-    parts = [measure.read_waveforms(path, names) for path in chunks]
-    joined = {}
-    for key in ["time"] + names:
-        pieces = []
-        for index, part in enumerate(parts):
-            values = part[key] + (index * chunk * PERIOD if key == "time" else 0.0)
-            pieces.append(values if index == 0 else values[1:])
-        joined[key] = np.concatenate(pieces)
-    return joined
+    if chunks and not isinstance(chunks[0], tuple):
+        chunks = [(path, chunk) for path in chunks]
+    parts = [(measure.read_waveforms(path, names), cycles) for path, cycles in chunks]
+    joined = {key: [] for key in ["time"] + names}
+    start = 0.0
+    for index, (part, cycles) in enumerate(parts):
+        length = cycles * PERIOD
+        keep = part["time"] <= length * (1 + 1e-9)
+        if index:
+            keep[0] = False
+        for key in joined:
+            joined[key].append(part[key][keep] + (start if key == "time" else 0.0))
+        start += length
+    return {key: np.concatenate(pieces) for key, pieces in joined.items()}
 
 
 def main():

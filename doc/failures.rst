@@ -112,3 +112,21 @@ Wrong comparator decisions with a loose time step
    At ``trtol = 40`` the StrongARM decided the wrong way on a 3.6 mV input: the truncation-error bound then
    allows tens of mV of error on its 10 fF internal nodes. ``trtol = 20`` and ``reltol = 1e-4`` keep the decisions
    of the default setting.
+
+Loop transient stopped at phase edges, cause found
+   The stops all came from one failed Newton solve in the middle of a phase edge. After a breakpoint at the start
+   of an edge, ngspice doubles the step, and by about 0.45 ns into the ramp it tries a 0.6 ns step while the
+   switches on that phase begin to conduct and the latches flip. When that solve fails, ngspice retries with a
+   smaller step, but the transistors are compiled Verilog-A (PSP through OSDI), which ngspice evaluates at the
+   last Newton iterate with no predicted starting point. Every retry therefore starts from the diverged iterate
+   and fails as well, down to 2.5e-20 s. The trouble node vdd is only the first free node of the matrix. With
+   reltol = 1e-3 at tt, the old pulse sources reproduced this twice in eight cycles, at 2000.45 ns and
+   4000.45 ns (both 0.45 ns into phi_fb rising).
+
+   The stack nodes that float between two off transistors do go past the rails (the comparator's stack_p to
+   -0.37 V, sp_cr in the feedback switches to -0.37 V, t1_m of the P and I networks to 3.52 V), but they are
+   not the cause: 5 fF on each of the 34 such nodes did not move the stop at 4000.45 ns.
+
+   The bench phase sources now write every 1.5 ns ramp as six 0.25 ns pieces. The waveform is the same straight
+   ramp through 200 ohm, but each corner is a breakpoint, so no step spans more than a sixth of an edge and the
+   solve in the middle of an edge starts close to its answer. The same eight cycles then ran through.
