@@ -234,7 +234,7 @@ def simulate(folder, settings, conditions, cycles, chunk):
         cpu_total += cpu
         kept = length
         if not finished:
-            stopped = re.search(r"Timestep too small; time = (\S+)", text)
+            stopped = re.search(r"Timestep too small; time = ([-+.0-9eE]+)", text)
             if not stopped:
                 fail(f"ngspice failed, see {deck.with_suffix('.log')}")
             reruns += 1

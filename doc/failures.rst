@@ -113,20 +113,24 @@ Wrong comparator decisions with a loose time step
    allows tens of mV of error on its 10 fF internal nodes. ``trtol = 20`` and ``reltol = 1e-4`` keep the decisions
    of the default setting.
 
-Loop transient stopped at phase edges, cause found
-   The stops all came from one failed Newton solve in the middle of a phase edge. After a breakpoint at the start
-   of an edge, ngspice doubles the step, and by about 0.45 ns into the ramp it tries a 0.6 ns step while the
-   switches on that phase begin to conduct and the latches flip. When that solve fails, ngspice retries with a
-   smaller step, but the transistors are compiled Verilog-A (PSP through OSDI), which ngspice evaluates at the
-   last Newton iterate with no predicted starting point. Every retry therefore starts from the diverged iterate
-   and fails as well, down to 2.5e-20 s. The trouble node vdd is only the first free node of the matrix. With
-   reltol = 1e-3 at tt, the old pulse sources reproduced this twice in eight cycles, at 2000.45 ns and
-   4000.45 ns (both 0.45 ns into phi_fb rising).
+Loop transient stopped at phase edges, the mechanism
+   Every stop seen starts with one failed Newton solve during a phase edge. ngspice then retries with a step
+   eight times shorter, but the transistors are compiled Verilog-A (PSP through OSDI), and ngspice evaluates
+   those at the last Newton iterate. Its own built-in models start a retry from a value predicted from the
+   accepted points, these do not. Every retry therefore starts from the diverged iterate and fails as well,
+   down to 2.5e-20 s, which is why no step limit or tolerance cured a stop and any change only moved it. The
+   trouble node vdd is only the first free node of the matrix. With ``reltol = 1e-3`` at tt, the bench's pulse
+   sources reproduced this twice in eight cycles, both times 0.45 ns into phi_fb rising, after the step had
+   doubled from 0.15 ns to 0.6 ns across the middle of the ramp.
 
-   The stack nodes that float between two off transistors do go past the rails (the comparator's stack_p to
-   -0.37 V, sp_cr in the feedback switches to -0.37 V, t1_m of the P and I networks to 3.52 V), but they are
-   not the cause: 5 fF on each of the 34 such nodes did not move the stop at 4000.45 ns.
+   The stack nodes that float between two off transistors do go past the rails (the comparator's stack_p and
+   sp_cr in the feedback switches to -0.37 V, t1_m of the P and I networks to 3.52 V), but they are not the
+   trigger: 5 fF on each of the 34 such nodes left the stop at 4000.45 ns where it was.
 
-   The bench phase sources now write every 1.5 ns ramp as six 0.25 ns pieces. The waveform is the same straight
-   ramp through 200 ohm, but each corner is a breakpoint, so no step spans more than a sixth of an edge and the
-   solve in the middle of an edge starts close to its answer. The same eight cycles then ran through.
+   Two changes went in. The bench phase sources write every 1.5 ns ramp as six 0.25 ns pieces, the same
+   straight ramp through 200 ohm, so that each corner is a breakpoint and no step spans more than a sixth of an
+   edge. The eight cycles above then ran through, but longer runs still stop now and then (tt, chunk 1 of the
+   first 256-cycle run: 6000.0 ns and 19940.6 ns, at the start of phi_fb and 0.6 ns into phi_cmp rising). A
+   stopped chunk is therefore no longer rerun from its start. Its whole cycles are kept, and the next chunk
+   starts from every node voltage at the start of the cycle in which it stopped, with the next step limit.
+   Each stop is still counted as a rerun, and the project row for reruns stays open until none is needed.
