@@ -54,7 +54,7 @@ to rise, where the comparator regenerates. The bench keeps the whole cycles of a
 one from the last of them, and it counts every stop as a rerun. It takes 40 to 50 CPU minutes a corner, about
 three times its 15-minute budget. The start-up bench runs the whole macro through a supply ramp, and at slow_cold
 it did not finish within its 30-minute time-out. All three stand in `signoff/pending`, and Design failures
-explains the stops and the CPU time. A whole sign-off takes about an hour on 8 cores. The first loop model (`python3 -m model`, nominal block
+explains the stops and the CPU time. The first loop model (`python3 -m model`, nominal block
 values) gives a limit-cycle tone of about 6 cycles and a worst 128-cycle window error of 0.0150 at +2 g, on the
 edge of its 0.015 budget. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted model, and
 the decimator rows the decimator; both are listed in `signoff/pending` with the drawn core and the planted faults.
@@ -67,7 +67,7 @@ to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is s
 that everything that failed is listed in `signoff/pending`, which CI prints.
 
 On a fresh machine these two commands do all the set-up. The first builds the leaf netlists and the bench sensor
-and runs the whole sign-off (about an hour on 8 cores, most of it the loop transient). The second passes the
+and runs the whole sign-off (most of its time is the loop transient). The second passes the
 tests.
 
 ```
