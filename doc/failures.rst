@@ -123,9 +123,10 @@ Loop transient stopped at phase edges, the mechanism
    sources reproduced this twice in eight cycles, both times 0.45 ns into phi_fb rising, after the step had
    doubled from 0.15 ns to 0.6 ns across the middle of the ramp.
 
-   The solves that fail are those across a regenerative event. At tt the 256-cycle runs stopped twice 0.6 ns
-   into phi_cmp rising, where the StrongARM starts to regenerate on 2 to 3 fF nodes, and at phi_fb rising, where
-   the P and I networks' toggle latches flip. A step longer than the regeneration time leaves Newton to choose
+   The solves that fail are those across a regenerative event. With the present bench every logged stop of the
+   256-cycle runs came 0.6 to 2 ns into phi_cmp rising (tt at 1940.6 ns of a cycle twice and at 1942.0 ns,
+   slow_cold at 1941.7 ns and 1940.8 ns), where the StrongARM regenerates on 2 to 3 fF nodes. The short runs
+   with pulse sources stopped at phi_fb rising, where the P and I networks' toggle latches flip. A step longer than the regeneration time leaves Newton to choose
    between the two states of the latch. This agrees with the fast_cold chunk that ran through once the
    comparator's tail and drain nodes had 20 fF instead of 2 fF.
 

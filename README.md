@@ -49,8 +49,8 @@ bench, on commit 7171375 at tt and 04b3357 at fast_cold.
 | comparator resolve time (ns) | project: at most 5 | 1.00 | 1.56 | 1.13 | 0.61 |
 | slowest electrode edge (ns) | project: at most 10 | 4.4 | 5.9 | 4.8 | 3.3 |
 
-The loop transient still stops now and then with "timestep too small", always within 2 ns after phi_cmp starts
-to rise, where the comparator regenerates. The bench keeps the whole cycles of a stopped chunk and starts the next
+The loop transient still stops now and then with "timestep too small". Every stop logged with the present bench
+came within 2 ns after phi_cmp starts to rise, where the comparator regenerates. The bench keeps the whole cycles of a stopped chunk and starts the next
 one from the last of them, and it counts every stop as a rerun. It takes 40 to 50 CPU minutes a corner, about
 three times its 15-minute budget. The start-up bench runs the whole macro through a supply ramp, and at slow_cold
 it did not finish within its 30-minute time-out. All three stand in `signoff/pending`, and Design failures
