@@ -159,7 +159,7 @@ def run_ngspice(folder, deck, required=True):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log_path.read_text(errors="replace")
-    ignored = re.findall(r"IC on non-existent node\s*(\S+?),? ignored", text)
+    ignored = re.findall(r"IC on non-existent node\s*-?\s*(\S+?),? ignored", text)
     if ignored or "IC on non-existent node" in text:
         fail(f"an .ic names a node that does not exist ({', '.join(ignored) or 'see the log'}), see {log_path}")
     finished = result.returncode == 0 and not re.search(r"^\s*Error|aborted|too small|could not be simulated", text, re.M)
