@@ -114,48 +114,47 @@ Wrong comparator decisions with a loose time step
    of the default setting.
 
 Loop transient stopped at phase edges, the mechanism
-   Every stop seen starts with one failed Newton solve during a phase edge. ngspice then retries with a step
-   eight times shorter, but the transistors are compiled Verilog-A (PSP through OSDI), and ngspice evaluates
-   those at the last Newton iterate. Its own built-in models start a retry from a value predicted from the
-   accepted points, these do not. Every retry therefore starts from the diverged iterate and fails as well,
-   down to 2.5e-20 s, which is why no step limit or tolerance cured a stop and any change only moved it. The
-   trouble node vdd is only the first free node of the matrix. With ``reltol = 1e-3`` at tt, the bench's pulse
-   sources reproduced this twice in eight cycles, both times 0.45 ns into phi_fb rising, after the step had
-   doubled from 0.15 ns to 0.6 ns across the middle of the ramp.
+   Every stop seen starts with one failed Newton solve during a phase edge. ngspice then retries with a step eight
+   times shorter, but the transistors are compiled Verilog-A (PSP through OSDI), and ngspice evaluates those at the
+   last Newton iterate. Its own built-in models start a retry from a value predicted from the accepted points,
+   these do not. Every retry therefore starts from the diverged iterate and fails as well, down to 2.5e-20 s, which
+   is why no step limit or tolerance cured a stop and any change only moved it. The trouble node vdd is only the
+   first free node of the matrix. With ``reltol = 1e-3`` at tt, the bench's pulse sources reproduced this in each
+   of three runs of two to eight cycles, 0.45 ns into phi_fb rising (at 2000.45 ns or 4000.45 ns), after the step
+   had doubled from 0.15 ns to 0.6 ns across the middle of the ramp.
 
    The solves that fail are those across a regenerative event. With the present bench every logged stop of the
    256-cycle runs came 0.6 to 2 ns into phi_cmp rising (tt at 1940.6 ns of a cycle twice and at 1942.0 ns,
-   slow_cold at 1941.7 ns and 1940.8 ns), where the StrongARM regenerates on 2 to 3 fF nodes. The short runs
-   with pulse sources stopped at phi_fb rising, where the P and I networks' toggle latches flip. A step longer than the regeneration time leaves Newton to choose
-   between the two states of the latch. This agrees with the fast_cold chunk that ran through once the
-   comparator's tail and drain nodes had 20 fF instead of 2 fF.
+   slow_cold at 1941.7 ns and 1940.8 ns), where the StrongARM regenerates on 2 to 3 fF nodes. The short runs with
+   pulse sources stopped at phi_fb rising, where the P and I networks' toggle latches flip. A step longer than the
+   regeneration time leaves Newton to choose between the two states of the latch. This agrees with the fast_cold
+   chunk that ran through once the comparator's tail and drain nodes had 20 fF instead of 2 fF.
 
-   The stack nodes that float between two off transistors do go past the rails (the comparator's stack_p and
-   sp_cr in the feedback switches to -0.37 V, t1_m of the P and I networks to 3.52 V), but they are not the
-   trigger: 5 fF on each of the 34 such nodes left the stop at 4000.45 ns where it was.
+   The stack nodes that float between two off transistors do go past the rails (the comparator's stack_p and sp_cr
+   in the feedback switches to -0.37 V, t1_m of the P and I networks to 3.52 V), but they are not the trigger: 5 fF
+   on each of the 34 such nodes left the stop at 4000.45 ns where it was.
 
    Two changes went in, both in the loop bench. The bench phase sources write every 1.5 ns ramp as six 0.25 ns
-   pieces, the same straight ramp through 200 ohm, so that each corner is a breakpoint and no step spans more
-   than a sixth of an edge. The eight cycles above then ran through, but 256-cycle runs still stop now and then.
-   A stopped chunk is therefore no longer rerun from its start. Its whole cycles are kept, and the next chunk
-   starts from every node voltage at the start of the last cycle that began at least 1 ns before the stop, with
-   the next step limit. Each stop still counts as a rerun, so the reruns row stays open. The fix in the circuit
-   would be to slow the regeneration of the comparator and the toggle latches to a few hundred ps with wire
-   load on their internal nodes, which the 5 ns resolve limit allows. It was not made, because the block
-   benches and the loop at every corner could not be run again in the time.
+   pieces, the same straight ramp through 200 ohm, so that each corner is a breakpoint and no step spans more than
+   a sixth of an edge. The eight cycles above then ran through, but 256-cycle runs still stop now and then. A
+   stopped chunk is therefore no longer rerun from its start. Its whole cycles are kept, and the next chunk starts
+   from every node voltage at the start of the last cycle that began at least 1 ns before the stop, with the next
+   step limit. Each stop still counts as a rerun, so the reruns row stays open. The fix in the circuit would be to
+   slow the regeneration of the comparator and the toggle latches to a few hundred ps with wire load on their
+   internal nodes, which the 5 ns resolve limit allows. It was not made, because the block benches and the loop at
+   every corner could not be run again in the time.
 
 Loop transient over its CPU budget
-   The macro holds about 400 PSP transistors, and each carries its gate, bulk and junction resistor networks as
-   internal nodes, so the matrix has about 3000 unknowns and 80 % of the CPU time goes into the device models.
-   With ``reltol = 1e-4`` and ``trtol = 20`` a cycle needed about 1100 time points at 3.5 Newton iterations
-   each, most of them during and just after the ten phase edges. The points follow the truncation error
-   (``trtol = 7`` gave 1430 a cycle, ``trtol = 50`` gave 820), not Newton or the step limit. Edges of 2 ns
-   through 300 ohm changed nothing, and removing the bond-wire ring or the comparator's clock each saved only
-   about 10 %.
+   The macro holds about 360 PSP transistors, and each carries its gate, bulk and junction resistor networks as
+   internal nodes, so the matrix has about 3000 unknowns and 80 % of the CPU time goes into the device models. With
+   ``reltol = 1e-4`` and ``trtol = 20`` a cycle needed about 1100 time points at 3.5 Newton iterations each, most
+   of them during and just after the ten phase edges. The points follow the truncation error (``trtol = 7`` gave
+   1580 a cycle, ``trtol = 50`` gave 820), not Newton or the step limit. Edges of 2 ns through 300 ohm changed
+   nothing, and removing the bond-wire ring or the comparator's clock each saved only about 10 %.
 
-   The loop deck now sets ``reltol = 1e-3``, ``abstol = 1e-10`` and ``chgtol = 1e-13`` for itself, and runs
-   32 cycles a chunk. A cycle takes about 550 points at 3.3 iterations each. Run back to back on the shared
-   machine at tt, that is about 10 CPU s a cycle against 25 before. Over the first two cycles the P and I
-   samples stayed within 3 uV and 18 uV of a ``reltol = 1e-4`` run, and the 256-cycle density matches the model at tt and
-   fast_cold. The whole run still takes about 50 CPU minutes a corner, over three times its budget, and that
-   row stays open.
+   The loop deck now sets ``reltol = 1e-3``, ``abstol = 1e-10`` and ``chgtol = 1e-13`` for itself, and runs 32
+   cycles a chunk. A cycle takes about 550 points at 3.3 iterations each. Run back to back on the shared machine at
+   tt, that is about 10 CPU s a cycle against 25 before. Over the first two cycles the P and I samples stayed
+   within 3 uV and 18 uV of a ``reltol = 1e-4`` run, and the 256-cycle density matches the model at tt and
+   fast_cold. The whole run still takes 40 to 50 CPU minutes a corner, about three times its budget, and that row
+   stays open.
