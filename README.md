@@ -22,17 +22,17 @@ reads a = (2d - 1) x 6.1 g, so +2 g gives about 0.664. Everything runs on sg13_h
 All figures are from the transistor schematics with the kit's device models, junction areas and estimated wire
 loads; nothing is extracted yet. They come from one whole sign-off run (`.ci/run` on commit 27fb153, 2026-12-20), at the four corners of the locked limits: tt (3.3 V, 27 C), slow_hot (ss,
 3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The exception is the loop bench at
-tt and fast_cold, whose figures come from `signoff sim signoff/donforcebalance.toml loop` with the present loop
-bench, on commit 7171375 at tt and 04b3357 at fast_cold.
+tt, slow_cold and fast_cold, whose figures come from `signoff sim signoff/donforcebalance.toml loop` with the
+present loop bench, on commit 7171375 at tt and slow_cold and 04b3357 at fast_cold.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 | 0.6719 | 0.6562 | 0.6641 |
 | density agreement with the first model | at most 0.02 | 0 | 0.0078 | 0.0078 | 0 |
-| power (mW) | at most 3.0 at tt | 1.74 | 1.58 | 1.57 | 1.90 |
-| integrator output after the first phi_tr, transistors / model (mV) | | 5.21 / 5.20 | 5.21 / 5.20 | 5.20 / 5.20 | 5.18 / 5.20 |
-| loop transient CPU time (min, one thread) | project: at most 15 | 40.4 | 57 | 60 | 50.3 |
-| loop transient reruns | project: 0 | 2 | | | 1 |
+| power (mW) | at most 3.0 at tt | 1.74 | 1.58 | 1.56 | 1.90 |
+| integrator output after the first phi_tr, transistors / model (mV) | | 5.21 / 5.20 | 5.21 / 5.20 | 5.21 / 5.20 | 5.18 / 5.20 |
+| loop transient CPU time (min, one thread) | project: at most 15 | 40.4 | 57 | 37.2 | 50.3 |
+| loop transient reruns | project: 0 | 2 | | 2 | 1 |
 | settling, 1 V differential step (ns) | at most 400 | 265 | 338 | 263 | 219 |
 | phase margin, CA differential (deg) | at least 55 | 77.4 | 74.4 | 75.2 | 78.3 |
 | phase margin, CA common mode (deg) | at least 55 | 88.9 | 89.0 | 89.3 | 88.7 |
@@ -51,7 +51,7 @@ bench, on commit 7171375 at tt and 04b3357 at fast_cold.
 
 The loop transient still stops now and then with "timestep too small". Every stop logged with the present bench
 came within 2 ns after phi_cmp starts to rise, where the comparator regenerates. The bench keeps the whole cycles of a stopped chunk and starts the next
-one from the last of them, and it counts every stop as a rerun. It takes 40 to 50 CPU minutes a corner, about
+one from the last of them, and it counts every stop as a rerun. It takes 37 to 50 CPU minutes a corner, about
 three times its 15-minute budget. The start-up bench runs the whole macro through a supply ramp, and at slow_cold
 it did not finish within its 30-minute time-out. All three stand in `signoff/pending`, and Design failures
 explains the stops and the CPU time. The first loop model (`python3 -m model`, nominal block
