@@ -156,5 +156,5 @@ Loop transient over its CPU budget
    cycles a chunk. A cycle takes about 550 points at 3.3 iterations each. Run back to back on the shared machine at
    tt, that is about 10 CPU s a cycle against 25 before. Over the first two cycles the P and I samples stayed
    within 3 uV and 18 uV of a ``reltol = 1e-4`` run, and the 256-cycle density matches the model at tt and
-   fast_cold and is within 0.008 of it at slow_cold. The whole run still takes 37 to 50 CPU minutes a corner, about three times its budget, and that row
-   stays open.
+   fast_cold and is within 0.008 of it at slow_cold. The whole run still takes 37 to 50 CPU minutes a corner, about
+   three times its budget, and that row stays open.
