@@ -28,7 +28,7 @@ FIRST_TRANSFER = 1950e-9
 VDDD = 1.2
 BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
 AMPLIFIERS = ("xca.xcore", "xp.xamp", "xi.xamp")
-CHUNK = 16  # cycles a transient run; each chunk starts from every node voltage at the end of the last
+CHUNK = 32  # cycles a transient run; each chunk starts from every node voltage at the end of the last
 STEP_LIMITS = (20e-9, 17e-9, 23e-9)  # a chunk that stops with "timestep too small" is run again with the next
 SAVED = ["v(bs)", "v(sx)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.p_p)", "v(xdut.p_n)", "v(iref)",
          "i(vdd_src)", "i(vrail_src)", "i(vddd_src)", "i(viref_meter)"]
@@ -140,8 +140,8 @@ xsensor ep_s en_s pm_s acc sx sv bench_sensor
 
 * floating capacitor nodes get a path to ground for the operating point
 .option rshunt=1e12
-* a looser truncation-error bound than the default 7: the first 8 cycles gave the same bits and P within 3 uV
-.option trtol=20 itl4=40
+* looser than the sign-off's reltol = 1e-4 and the default trtol = 7, which would take about an hour a corner
+.option reltol=1e-3 abstol=1e-10 chgtol=1e-13 trtol=20 itl4=40
 {chr(10).join(conditions)}
 {chr(10).join(analysis)}
 .end
@@ -159,6 +159,9 @@ def run_ngspice(folder, deck, required=True):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log_path.read_text(errors="replace")
+    ignored = re.findall(r"IC on non-existent node\s*-?\s*(\S+?),? ignored", text)
+    if ignored or "IC on non-existent node" in text:
+        fail(f"an .ic names a node that does not exist ({', '.join(ignored) or 'see the log'}), see {log_path}")
     finished = result.returncode == 0 and not re.search(r"^\s*Error|aborted|too small|could not be simulated", text, re.M)
     if required and not finished:
         fail(f"ngspice failed, see {log_path}")
@@ -186,65 +189,91 @@ def bias_points(folder, settings):
         fail(f"the operating point gave no vbn for every OTA, see {deck.with_suffix('.log')}")
 
 
-def chunk_conditions(folder, index):
-    """.ic lines for every node at the end of a chunk, so that the next chunk starts where it stopped."""
+def chunk_conditions(folder, index, cycle=None):
+    """.ic lines for every node at the end of a chunk, or at the start of one of its cycles, so that the next
+    chunk starts from there."""
     state = folder / f"state{index}.raw"
     try:
         raw = RawRead(str(state))
         names = raw.get_trace_names()
-        values = {name: float(np.real(raw.get_trace(name).get_wave()[-1])) for name in names}
+        time = np.abs(np.real(raw.get_trace("time").get_wave()))
+        point = -1 if cycle is None else int(np.argmin(np.abs(time - cycle * PERIOD)))
+        if cycle is not None and abs(time[point] - cycle * PERIOD) > 1e-12:
+            fail(f"the state of chunk {index} has no point at the start of its cycle {cycle}")
+        values = {name: float(np.real(raw.get_trace(name).get_wave()[point])) for name in names}
     except Exception as error:
-        fail(f"cannot read the state at the end of chunk {index}: {error}")
+        fail(f"cannot read the state of chunk {index}: {error}")
     lines = []
     for name, value in values.items():
         match = re.fullmatch(r"v\((.+)\)", name, re.I)
         if not match or "#" in match.group(1) or match.group(1).lower() in DRIVEN or match.group(1).lower().startswith(("xclk.", "phi_")):
             continue
         if not np.isfinite(value):
-            fail(f"the state at the end of chunk {index} is not finite at {name}")
+            fail(f"the state of chunk {index} is not finite at {name}")
         lines.append(f".ic v({match.group(1)})={value:.9g}")
     if len(lines) < 100:
-        fail(f"the state at the end of chunk {index} has only {len(lines)} nodes")
+        fail(f"the state of chunk {index} has only {len(lines)} nodes")
     return lines
 
 
 def simulate(folder, settings, conditions, cycles, chunk):
-    """The transistor run in chunks of whole cycles. A chunk that ngspice cannot finish is run again with
-    another step limit; the number of such reruns is printed."""
+    """The transistor run in chunks of whole cycles, each starting from every node voltage where the last one
+    ended. A chunk that ngspice stops is kept up to its last whole cycle, and the next one starts there with
+    the next step limit. Every stop counts as a rerun. Returns [(raw file, cycles kept)], CPU s, reruns."""
     saved = " ".join(SAVED)
     chunks = []
-    cpu_total, reruns, done = 0.0, 0, 0
+    cpu_total, reruns, done, attempt = 0.0, 0, 0, 0
     while done < cycles:
         index = len(chunks)
         length = min(chunk, cycles - done)
-        for step in STEP_LIMITS:
-            analysis = [".control", f"tran {PERIOD:.6g} {length * PERIOD:.6g} 0 {step:.6g}",
-                        f"write chunk{index}.raw {saved}", "linearize", f"write state{index}.raw", ".endc"]
-            deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis)
-            finished, _, cpu = run_ngspice(folder, deck, required=False)
-            cpu_total += cpu
-            if finished:
-                break
+        step = STEP_LIMITS[attempt % len(STEP_LIMITS)]
+        analysis = [".control", f"tran {PERIOD:.6g} {length * PERIOD:.6g} 0 {step:.6g}",
+                    f"write chunk{index}.raw {saved}", "linearize", f"write state{index}.raw", ".endc"]
+        deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis)
+        finished, text, cpu = run_ngspice(folder, deck, required=False)
+        cpu_total += cpu
+        kept = length
+        if not finished:
+            stopped = re.search(r"Timestep too small; time = ([-+.0-9eE]+)", text)
+            if not stopped:
+                fail(f"ngspice failed, see {deck.with_suffix('.log')}")
             reruns += 1
-        else:
-            fail(f"chunk {index} failed with every step limit, see {deck.with_suffix('.log')}")
-        chunks.append(folder / f"chunk{index}.raw")
-        conditions = chunk_conditions(folder, index)
-        done += length
+            attempt += 1
+            deck.with_suffix(".log").rename(folder / f"chunk{index}.stopped.log")
+
+            # restart at the last cycle that began at least 1 ns before the stop
+            kept = int((float(stopped.group(1)) - 1e-9) // PERIOD)
+            print(f"chunk {index} stopped at {stopped.group(1)} s with a {step:.3g} s step limit; "
+                  f"{kept} of its cycles are kept", file=sys.stderr)
+            if kept == 0:
+                if attempt % len(STEP_LIMITS) == 0:
+                    fail(f"chunk {index} stopped in its first cycle with every step limit, see "
+                         f"{folder / f'chunk{index}.stopped.log'}")
+                continue
+        chunks.append((folder / f"chunk{index}.raw", kept))
+        conditions = chunk_conditions(folder, index, kept)
+        done += kept
     return chunks, cpu_total, reruns
 
 
-def joined_waveforms(chunks, chunk):
+def joined_waveforms(chunks, chunk=None):
+    """The saved traces of every chunk on one time axis, from simulate's [(raw file, cycles kept)]. A plain list
+    of raw files with chunk cycles each is read too."""
     names = list(SAVED)
-    parts = [measure.read_waveforms(path, names) for path in chunks]
-    joined = {}
-    for key in ["time"] + names:
-        pieces = []
-        for index, part in enumerate(parts):
-            values = part[key] + (index * chunk * PERIOD if key == "time" else 0.0)
-            pieces.append(values if index == 0 else values[1:])
-        joined[key] = np.concatenate(pieces)
-    return joined
+    if chunks and not isinstance(chunks[0], tuple):
+        chunks = [(path, chunk) for path in chunks]
+    parts = [(measure.read_waveforms(path, names), cycles) for path, cycles in chunks]
+    joined = {key: [] for key in ["time"] + names}
+    start = 0.0
+    for index, (part, cycles) in enumerate(parts):
+        length = cycles * PERIOD
+        keep = part["time"] <= length * (1 + 1e-9)
+        if index:
+            keep[0] = False
+        for key in joined:
+            joined[key].append(part[key][keep] + (start if key == "time" else 0.0))
+        start += length
+    return {key: np.concatenate(pieces) for key, pieces in joined.items()}
 
 
 def main():
@@ -252,6 +281,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--chunk", type=int, default=CHUNK)
     arguments = parser.parse_args()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     cycles, chunk = arguments.cycles, arguments.chunk
     window = min(WINDOW, cycles // 2)
     settings = corner_settings()
@@ -293,7 +323,11 @@ def main():
     print(f"p_first_mv = {proportional * 1e3:.3f}")
     print(f"model_p_first_mv = {trace['p'][0, 0] * 1e3:.3f}")
     print(f"mean_x_nm = {displacement:.4f}")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    every_run = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     print(f"loop_cpu_s = {cpu_seconds:.1f}")
+    print(f"loop_cpu_min = {every_run / 60:.2f}")
+    print(f"loop_points_per_cycle = {time.size / cycles:.0f}")
     print(f"loop_reruns = {reruns}")
 
 
