@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all deps netlists schematics sensor signoff test clean
+.PHONY: all deps netlists schematics sensor signoff test crossed clean
 
 all: netlists sensor
 
@@ -43,6 +43,24 @@ $(BUILD)/mems_sensor.osdi: bench/mems_sensor.va
 
 signoff: deps all
 	signoff run signoff/donforcebalance.toml
+
+# Crossed corners outside CI: each block's shortest bench once at every corner of bench/crossed.toml. Two lanes
+# run side by side, the start-up bench in one and the rest in the other, so that no bench runs twice at once in
+# its own folder.
+CROSSED_CORNERS := ss_cold_typ ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ff_cold_wcs
+CROSSED_BENCHES := comparator fbsw istage settle stability
+
+crossed: all
+	@mkdir -p $(BUILD)/crossed
+	git rev-parse --short HEAD > $(BUILD)/crossed/commit
+	( for corner in $(CROSSED_CORNERS); do \
+	    signoff sim bench/crossed.toml startup --corner $$corner > $(BUILD)/crossed/startup.$$corner.log 2>&1; \
+	  done ) & \
+	( for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	    signoff sim bench/crossed.toml $$bench --corner $$corner > $(BUILD)/crossed/$$bench.$$corner.log 2>&1; \
+	  done; done ) & \
+	wait
+	grep -h '^row ' $(BUILD)/crossed/*.log
 
 test: deps
 	$(PYTHON) -m pytest -q tests
