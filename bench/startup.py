@@ -126,13 +126,16 @@ def write_deck(settings, saves, lets):
     body = f"""donforcebalance start-up: supply ramp, OTA tails and common-mode references
 {chr(10).join(includes)}
 
-* supplies ramp together; the reference current follows them
+* supplies ramp together through their source impedance and board decoupling; the reference current follows them
 vdd_src vdd_s 0 {ramp.format(level=vdd)}
 rvdd vdd_s vdd 1
+cvdd vdd 0 10n
 vrail_src vrail_s 0 {ramp.format(level=vrail)}
 rvrail vrail_s vrail 1
+cvrail vrail 0 10n
 vddd_src vddd_s 0 {ramp.format(level=VDDD)}
 rvddd vddd_s vddd 1
+cvddd vddd 0 10n
 iref_src vdd iref {ramp.format(level='10u')}
 riref vdd iref 10meg
 

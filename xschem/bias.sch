@@ -86,8 +86,8 @@ C {sg13g2_pr/cap_cmim.sym} 300 820 0 0 {name=C1 model=cap_cmim w=50u l=50u m=8 s
 T {30 pF on the buffer output: the 15 pC reset kick lifts vcmi about 0.2 V, which the follower takes back within phi_rst} 340 750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 790 0 1 {name=l53 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 300 850 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 820 0 0 {name=C2 model=cap_cmim w=50u l=50u m=3 spiceprefix=X}
-T {11 pF against the CMFB charge kicks} 660 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 820 0 0 {name=C2 model=cap_cmim w=50u l=50u m=8 spiceprefix=X}
+T {30 pF against the CMFB charge kicks} 660 750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 790 0 1 {name=l55 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 620 850 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 940 820 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
@@ -130,42 +130,42 @@ C {lab_pin.sym} 960 1270 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1300 0 0 {name=l80 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 960 1330 0 1 {name=l81 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 960 1300 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1300 0 0 {name=M12 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2.5 uA tail: the amplifier slews its 15 pF at 0.17 V/us, so one reset kick moves the follower gate only a few mV} 1300 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1300 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {5 uA tail: slews the 15 pF gate node at 0.33 V/us, so one reset kick moves the follower gate only a few mV} 1300 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 1270 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 1300 0 0 {name=l84 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1280 1330 0 1 {name=l85 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 1300 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 1300 0 0 {name=M13 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {100 uA into vcmi, of which the follower passes the rest and the 7.5 uA of reset charge} 1620 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 1300 0 0 {name=M13 l=2u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {150 uA into vcmi, which the follower passes on with the 7.5 uA of reset charge} 1620 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1270 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 1300 0 0 {name=l88 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1600 1330 0 1 {name=l89 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1600 1300 0 1 {name=l90 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1540 0 0 {name=M14 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long input pair: low gm keeps the trim loop near 150 kHz, far below the follower pole} 340 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1540 0 0 {name=M14 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long input pair: low gm keeps the trim loop near 120 kHz, far below the follower pole} 340 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1510 0 1 {name=l91 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 1540 0 0 {name=l92 sig_type=std_logic lab=half}
 C {lab_pin.sym} 320 1570 0 1 {name=l93 sig_type=std_logic lab=da}
 C {lab_pin.sym} 320 1540 0 1 {name=l94 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 1540 0 0 {name=M15 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1540 0 0 {name=M15 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1510 0 1 {name=l95 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 600 1540 0 0 {name=l96 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 640 1570 0 1 {name=l97 sig_type=std_logic lab=g}
 C {lab_pin.sym} 640 1540 0 1 {name=l98 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1540 0 0 {name=M16 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {mirror load: the output reaches down to the 0.3 V that the follower gate needs at slow_cold} 980 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 1540 0 0 {name=M16 l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long mirror load for about 45 dB of loop gain, so the systematic offset stays near 1 mV; the output reaches down to the 0.44 V that the follower gate needs at slow_cold} 980 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 1510 0 1 {name=l99 sig_type=std_logic lab=da}
 C {lab_pin.sym} 920 1540 0 0 {name=l100 sig_type=std_logic lab=da}
 C {lab_pin.sym} 960 1570 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 1540 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1540 0 0 {name=M17 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1540 0 0 {name=M17 l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1510 0 1 {name=l103 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1240 1540 0 0 {name=l104 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1280 1570 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1540 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 1540 0 0 {name=M18 l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower sinks the reset charge: 1.3 mS at 100 uA near weak inversion, and a kick turns it on harder; own well at vcmi against body effect} 1620 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 1540 0 0 {name=M18 l=0.45u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower sinks the reset charge: about 2 mS at 150 uA near weak inversion, and a kick turns it on harder; own well at vcmi against body effect} 1620 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1510 0 1 {name=l107 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1560 1540 0 0 {name=l108 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1600 1570 0 1 {name=l109 sig_type=std_logic lab=vss}
@@ -174,8 +174,8 @@ C {sg13g2_pr/cap_cmim.sym} 300 1780 0 0 {name=C10 model=cap_cmim w=50u l=50u m=4
 T {15 pF sets the trim loop's crossover and holds the follower gate through the kick} 340 1710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1750 0 1 {name=l111 sig_type=std_logic lab=g}
 C {lab_pin.sym} 300 1810 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 1780 0 0 {name=C11 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-T {3.75 pF against the input pair's gate kicks} 660 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 1780 0 0 {name=C11 model=cap_cmim w=50u l=50u m=4 spiceprefix=X}
+T {15 pF: with the 31 kOhm tap it filters the CMFB kicks that vcm passes down the ladder} 660 1710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1750 0 1 {name=l113 sig_type=std_logic lab=half}
 C {lab_pin.sym} 620 1810 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 940 1780 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
