@@ -44,22 +44,17 @@ $(BUILD)/mems_sensor.osdi: bench/mems_sensor.va
 signoff: deps all
 	signoff run signoff/donforcebalance.toml
 
-# Crossed corners outside CI: each block's shortest bench once at every corner of bench/crossed.toml. Two lanes
-# run side by side, the start-up bench in one and the rest in the other, so that no bench runs twice at once in
-# its own folder.
+# Crossed corners outside CI: each block's shortest bench once at every corner of bench/crossed.toml, two
+# simulations at a time, each in its own folder under build/crossed
 CROSSED_CORNERS := ss_cold_typ ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ff_cold_wcs
-CROSSED_BENCHES := comparator fbsw istage settle stability
+CROSSED_BENCHES := startup stability settle istage comparator fbsw
 
 crossed: all
 	@mkdir -p $(BUILD)/crossed
 	git rev-parse --short HEAD > $(BUILD)/crossed/commit
-	( for corner in $(CROSSED_CORNERS); do \
-	    signoff sim bench/crossed.toml startup --corner $$corner > $(BUILD)/crossed/startup.$$corner.log 2>&1; \
-	  done ) & \
-	( for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
-	    signoff sim bench/crossed.toml $$bench --corner $$corner > $(BUILD)/crossed/$$bench.$$corner.log 2>&1; \
-	  done; done ) & \
-	wait
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 2 -n 2 sh -c 'signoff sim bench/crossed.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 \
+	    > $(BUILD)/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -h '^row ' $(BUILD)/crossed/*.log
 
 test: deps

@@ -18,7 +18,7 @@ RAIL_NET = "vss"
 
 RAMP_START = 1e-6
 RAMP_END = 6e-6
-PHASES_START = 7e-6
+PHASES_START = 11e-6  # the buffer trim loop settles from its cold start before the first reset kick
 PERIOD = 2e-6
 CYCLES = 5
 SAMPLE_IN_CYCLE = 1.9e-6  # in phi_tr, the same phase every cycle, so the switched loads do not alias

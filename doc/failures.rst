@@ -112,3 +112,26 @@ Wrong comparator decisions with a loose time step
    At ``trtol = 40`` the StrongARM decided the wrong way on a 3.6 mV input: the truncation-error bound then
    allows tens of mV of error on its 10 fF internal nodes. ``trtol = 20`` and ``reltol = 1e-4`` keep the decisions
    of the default setting.
+
+vcmi reference and start-up bench
+---------------------------------
+
+vcmi swung 0.34 V every cycle
+   In phi_rst both Cref bottom plates rise by vrail while the summing nodes are held at vcmi, so 15 pC flows into
+   vcmi every cycle. The ladder tap and its 30 pF could not take it back, and vcm, one tap higher, moved with it.
+   vcmi now comes from a buffer in the bias cell (a PMOS follower whose gate a slow amplifier trims), and the ladder
+   tap that feeds it carries no current.
+
+Start-up bench probed the charge amplifier tail by device name
+   Once the core is extracted its devices are renumbered and can be split into fingers, so the probe would find
+   nothing. The bench is now a command that finds every device joining the tail net to vss in the netlist it is
+   given and sums their currents.
+
+vcmi 10 mV low at the end of the start-up run
+   The first buffer's trim loop crossed over near 60 kHz and its follower gate started from 0 V, so vcmi was still
+   rising 10 us after the ramp. The CMFB kicks on vcm also reached the buffer input through the ladder (15 mV dips).
+   A 5 uA tail, more loop gain and 15 pF on the tap fixed both, and vcm got 30 pF.
+
+Start-up transient stopped during the supply ramp
+   With the larger buffer the run stopped at 2.2 us with "timestep too small" at vdd. The bench supplies now have
+   the same 10 nF board decoupling as the loop bench.

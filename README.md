@@ -47,8 +47,9 @@ loads; nothing is extracted yet. They come from one whole sign-off run (`.ci/run
 | slowest electrode edge (ns) | project: at most 10 | 4.4 | 5.9 | 4.8 | 3.3 |
 
 At fast_cold the loop transient stops at the comparator's reset edge with "timestep too small" whatever step limit
-is tried, so density and agreement are not measured there. The start-up bench runs the whole macro through a supply
-ramp, and at slow_cold it did not finish within its 30-minute time-out. Both stand in `signoff/pending`. The loop
+is tried, so density and agreement are not measured there, and this stands in `signoff/pending`. The bias start-up
+figures above were made before vcmi got its buffer. The buffer, the start-up bench that replaced the old deck and
+their figures at every corner are in `doc/vcmi_reference.rst`. The loop
 transient takes about 58 CPU minutes a corner, four times its 15-minute budget, so a whole sign-off takes about 70
 minutes on 8 cores. The first loop model (`python3 -m model`, nominal block
 values) gives a limit-cycle tone of about 6 cycles and a worst 128-cycle window error of 0.0150 at +2 g, on the
@@ -72,7 +73,8 @@ make test
 ```
 
 `.ci/run` does both from a clean tree. While designing, one bench at one corner is run with
-`signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `python3 -m model` prints the loop model's settled
+`signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `make crossed` runs the short block benches at the
+crossed corners of `bench/crossed.toml`, outside CI, and `doc/crossed_corners.rst` records what it gave. `python3 -m model` prints the loop model's settled
 state at +2 g and its limit-cycle figures.
 
 ## Files
@@ -84,7 +86,7 @@ state at +2 g and its limit-cycle figures.
 | bench/ | the bench sensor (Verilog-A), the testbenches and the loop bench command |
 | model/ | the loop model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review, design failures |
+| doc/ | the design review, design failures, the vcmi reference, the crossed corners |
 | tests/ | pytest tests of the measurement code and the model, with their inputs in tests/cases/ |
 
 ## Pins
