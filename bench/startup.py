@@ -18,12 +18,13 @@ RAIL_NET = "vss"
 
 RAMP_START = 1e-6
 RAMP_END = 6e-6
-PHASES_START = 11e-6  # the buffer trim loop settles from its cold start before the first reset kick
+PHASES_START = 12e-6  # a whole number of periods, so every sample falls at the same phase
 PERIOD = 2e-6
 CYCLES = 5
-SAMPLE_IN_CYCLE = 1.9e-6  # in phi_tr, the same phase every cycle, so the switched loads do not alias
+SAMPLE_IN_CYCLE = 1.9e-6  # in phi_tr, so the switched loads do not alias
 RESET_END_IN_CYCLE = 1.2e-6
 VDDD = 1.2
+VCMI_BAND = 10e-3
 
 
 def fail(message):
@@ -189,6 +190,21 @@ let bias_settle_us = (settled_at - t90)*1e6
 if bias_settle_us lt 0
   let bias_settle_us = 0
 end
+
+* vcmi against half the rail once a cycle, at the end of phi_rst, until it stays within its band
+let vcmi_settled_at = times[0]
+let k = 0
+repeat {samples}
+  let t = times[k] - {SAMPLE_IN_CYCLE - RESET_END_IN_CYCLE + 2e-9:g}
+  meas tran vcmi_now find v(xdut.vcmi) at=$&t
+  meas tran vrail_now find v(vrail) at=$&t
+  if abs(vcmi_now - vrail_now/2) gt {VCMI_BAND:g}
+    let vcmi_settled_at = times[k] + {PERIOD:g}
+  end
+  let k = k + 1
+end
+let vcmi_settle_us = (vcmi_settled_at - {SAMPLE_IN_CYCLE:g} + {RESET_END_IN_CYCLE:g} - t90)*1e6
+echo "vcmi_settle_us = $&vcmi_settle_us"
 print times {' '.join('dev_' + name for name in amplifier_names)}
 {chr(10).join(finals)}
 echo "bias_settle_us = $&bias_settle_us"
@@ -242,7 +258,7 @@ def run(deck):
 
 def figures(text):
     """The figures that the deck echoes, each once, as numbers."""
-    names = ["tail_ca_ua", "tail_p_ua", "tail_i_ua", "bias_settle_us", "vcmi_mean_v", "vcmi_reset_end_v",
+    names = ["tail_ca_ua", "tail_p_ua", "tail_i_ua", "bias_settle_us", "vcmi_settle_us", "vcmi_mean_v", "vcmi_reset_end_v",
              "vcm_mean_v", "vcm_reset_end_v", "vcmi_error_mv", "vcmi_ripple_mv", "vcm_ripple_mv", "power_mw"]
     values = {}
     for name in names:

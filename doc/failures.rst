@@ -127,11 +127,13 @@ Start-up bench probed the charge amplifier tail by device name
    nothing. The bench is now a command that finds every device joining the tail net to vss in the netlist it is
    given and sums their currents.
 
-vcmi 10 mV low at the end of the start-up run
+vcmi 6 to 14 mV low at the end of the start-up run
    The first buffer's trim loop crossed over near 60 kHz and its follower gate started from 0 V, so vcmi was still
-   rising 10 us after the ramp. The CMFB kicks on vcm also reached the buffer input through the ladder (15 mV dips).
-   A 5 uA tail, more loop gain and 15 pF on the tap fixed both, and vcm got 30 pF.
+   rising 10 us after the ramp (14 mV low at slow_cold). The CMFB kicks on vcm also reached the buffer input
+   through the ladder (15 mV dips). A 5 uA tail, a longer mirror for more loop gain and 15 pF on the tap made the
+   loop faster and steadier, and vcm got 30 pF. The bench now starts the phases 6 us after the ramp, so that the
+   last cycle shows the level that the buffer holds, and it prints how long vcmi took to come within 10 mV.
 
 Start-up transient stopped during the supply ramp
-   With the larger buffer the run stopped at 2.2 us with "timestep too small" at vdd. The bench supplies now have
-   the same 10 nF board decoupling as the loop bench.
+   After the buffer grew, the tt run stopped at 2.2 us with "timestep too small" at vdd. The bench supplies now
+   have the same 10 nF board decoupling as the loop bench.

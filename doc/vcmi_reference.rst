@@ -13,7 +13,7 @@ Buffer
 We take vrail/2 from the middle of the bias ladder (net ``half``) and let only a gate see it. A PMOS source
 follower (M18, 300/0.45 um, own well at vcmi) drives vcmi from a 150 uA current source (M13). A charge kick lifts
 vcmi, which turns the follower on harder, so the kick is sunk by the follower alone, with no loop in the way. On
-30 pF of vcmi decoupling the kick is a step of about 0.2 V that decays with a time constant of about 15 ns.
+30 pF of vcmi decoupling the kick is a step of about 0.2 V that decays with a time constant of 20 to 35 ns.
 
 The follower's Vgs moves by a few hundred mV over the corners, so a slow amplifier trims its gate. It is a PMOS
 pair (M14, M15) with an NMOS mirror load and a 5 uA tail, and it compares vcmi with ``half``. Its output node (``g``)
