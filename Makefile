@@ -48,12 +48,13 @@ signoff: deps all
 # simulations at a time, each in its own folder under build/crossed
 CROSSED_CORNERS := ss_cold_typ ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ff_cold_wcs
 CROSSED_BENCHES := startup stability settle istage comparator fbsw
+CROSSED_JOBS := 2
 
 crossed: all
 	@mkdir -p $(BUILD)/crossed
 	git rev-parse --short HEAD > $(BUILD)/crossed/commit
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \
-	  xargs -P 2 -n 2 sh -c 'signoff sim bench/crossed.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 \
+	  xargs -P $(CROSSED_JOBS) -n 2 sh -c 'signoff sim bench/crossed.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 \
 	    > $(BUILD)/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -h '^row ' $(BUILD)/crossed/*.log
 

@@ -24,6 +24,7 @@ CYCLES = 5
 SAMPLE_IN_CYCLE = 1.9e-6  # in phi_tr, so the switched loads do not alias
 RESET_END_IN_CYCLE = 1.2e-6
 VDDD = 1.2
+STEP_LIMITS = (None, 20e-9, 17e-9)  # a run that stops with "timestep too small" is run again with the next
 VCMI_BAND = 10e-3
 
 
@@ -102,7 +103,7 @@ def tail_vectors(netlist_text):
     return saves, lets
 
 
-def write_deck(settings, saves, lets):
+def write_deck(settings, saves, lets, step_limit):
     vdd, vrail = settings["vdd"], settings["vrail"]
     includes = [f".include {settings['header']}", f".include {settings['netlist']}"]
     includes += [f".include {ROOT / block}" for block in BLOCKS + ["bench/clocks.inc"]]
@@ -159,7 +160,7 @@ xff ffq ffqn 0 bs vddd vddd 0 sg13g2_dfrbp_1
 .save {' '.join(saves)}
 
 .control
-tran 20n {stop:g}
+tran 20n {stop:g}{"" if step_limit is None else f" 0 {step_limit:g}"}
 {chr(10).join(lets)}
 
 meas tran vdd_final find v(vdd) at={stop - 10e-9:g}
@@ -245,15 +246,17 @@ echo "power_mw = $&power_mw"
 
 
 def run(deck):
+    """Run one deck; returns its log text, or None when ngspice stopped with "timestep too small"."""
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log_path.read_text(errors="replace")
-    broken = re.search(r"^\s*Error|aborted|too small|could not be simulated|meas\S* .*fail", text, re.M | re.I)
+    if re.search(r"timestep too small", text, re.I):
+        return None
+    broken = re.search(r"^\s*Error|aborted|could not be simulated|meas\S* .*fail", text, re.M | re.I)
     if result.returncode != 0 or broken:
         fail(f"ngspice failed, see {log_path}")
-    return text, cpu.ru_utime + cpu.ru_stime
+    return text
 
 
 def figures(text):
@@ -276,11 +279,17 @@ def main():
     settings = corner_settings()
     netlist_text = Path(settings["netlist"]).read_text()
     saves, lets = tail_vectors(netlist_text)
-    deck = write_deck(settings, saves, lets)
-    text, cpu_seconds = run(deck)
+    for reruns, step_limit in enumerate(STEP_LIMITS):
+        text = run(write_deck(settings, saves, lets, step_limit))
+        if text is not None:
+            break
+    else:
+        fail("ngspice stopped with \"timestep too small\" at every step limit, see startup.log")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in figures(text).items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds:.1f}")
+    print(f"reruns = {reruns}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
