@@ -38,10 +38,46 @@ Start-up and results
 --------------------
 
 The start-up testbench (``bench/startup.py``) ramps every supply and the reference current from 1 to 6 us, starts
-the phases at 7 us and runs five cycles of the whole macro. It finds each OTA's tail by net in the netlist it is
+the phases at 12 us and runs five cycles of the whole macro. The phases wait until the buffer has settled from its
+cold start, so that the last cycle shows the level it holds. It finds each OTA's tail by net in the netlist it is
 given (every MOS that joins ``tail`` to ``vss``), so it still works on the extracted core, where the tail is
 renumbered and split into fingers. It prints the tails, the settling time of the start-up row, and vcm and vcmi in
 the last cycle. The project row ``startup.vcmi_error_mv`` is abs(vcmi - vrail/2) 2 ns before the end of phi_rst in
 that cycle.
 
-RESULTS_TABLE
+The figures below are from the schematic (no extracted core) with the kit's models, junction areas and estimated
+wire loads, from ``signoff sim signoff/donforcebalance.toml startup --corner NAME`` on 2026-12-20, on commit
+97c4019 (tt, slow_hot and slow_cold) and d77ce2b (fast_cold, which adds only the reruns). vcmi and vcm are taken
+in the last of the five cycles. Settling times count from VDD reaching 90 % (5.5 us). The charge amplifier tail
+usually conducts only after the first phi_rst sets its input common mode, which is why the start-up row reads
+8.39 us at three corners.
+
+============================================  ======  ========  =========  =========
+figure                                        tt      slow_hot  slow_cold  fast_cold
+============================================  ======  ========  =========  =========
+start-up row, every OTA tail within 5 % (us)  8.39    8.39      0.39       8.39
+vcmi within 10 mV at the end of phi_rst (us)  9.69    11.69     13.69      5.69
+vcmi error at the end of phi_rst (mV)         4.35    4.02      4.75       3.78
+vcmi at the end of phi_rst (V)                1.2456  1.2460    1.2452     1.2462
+vcmi mean over the cycle (V)                  1.2498  1.2491    1.2491     1.2503
+vcmi peak to peak in the cycle (mV)           216     176       176        238
+vcm at the end of phi_rst (V)                 1.4992  1.4989    1.4984     1.4996
+vcm mean over the cycle (V)                   1.4991  1.4987    1.4983     1.4996
+vcm peak to peak in the cycle (mV)            3.5     2.5       3.4        4.5
+CA tail (uA)                                  181     179       178        183
+P and I tails (uA)                            39, 39  40, 40    36, 36     37, 37
+power in the last cycle (mW)                  2.28    2.07      2.05       2.49
+runs needed (step limit)                      1       1         1          3 (17 ns)
+CPU time, one thread (s)                      347     188       1476       994
+============================================  ======  ========  =========  =========
+
+At slow_cold the tails were already within 5 % of their final values when VDD reached 90 %, so the start-up row
+reads 0.39 us there. At fast_cold the first two runs stopped with "timestep too small" (an earlier run without
+step limit stopped at 2.9 us, during the supply ramp, naming vdd), and the third, with a 17 ns step limit,
+finished. Its CPU time counts all three. The vcmi error is about 4 mV at every corner, and nearly all of it is the
+shift of the mean described above. Before the buffer, vcmi swung 335 to 376 mV a cycle and vcm 176 to 208 mV. The power at tt was
+1.74 mW without the buffer (loop bench), and the buffer's own share is about 0.54 mW.
+
+The stability testbench at tt (``signoff sim signoff/donforcebalance.toml stability --corner tt``, commit 97c4019)
+gives the buffer 88.7 degrees of phase margin in phi_rst and 89.1 degrees between resets, with a crossover of
+120 kHz and 46 dB of loop gain at low frequency. It was not run at the other three corners here.
