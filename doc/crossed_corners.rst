@@ -36,4 +36,30 @@ Running
 ``signoff sim bench/crossed.toml BENCH --corner NAME``, two simulations at a time, each in its own folder under
 ``build/crossed``. It writes the commit it ran on to ``build/crossed/commit``.
 
-RUN_RECORD
+Run of 2026-12-20
+-----------------
+
+``make crossed`` ran on commit d77ce2b, on the schematic (no extracted core). It was started in two parts with one
+simulation each, because the four sign-off corners of the start-up bench were still running beside it, and it was
+stopped at 14:10, before it had finished. Every figure that it gave is below, and every one meets its row.
+
+====================  ===========  ===========
+row                   sf_cold      fs_cold
+====================  ===========  ===========
+comparator_plus_1mv   1            1
+comparator_minus_1mv  0            0
+comparator_resolve    0.916369 ns  0.911116 ns
+electrode_edge        3.96526 ns   4.20155 ns
+settling              246.199 ns   242.18 ns
+integrator_dc_gain    not run      17429.4
+pm_ca_dm              not run      75.9917 deg
+pm_ca_cm              not run      88.9653 deg
+pm_p                  not run      89.886 deg
+pm_i                  not run      71.4056 deg
+pm_vcmi               not run      88.685 deg
+====================  ===========  ===========
+
+What was not run: the start-up bench at every crossed corner (at fs_cold and sf_cold it was stopped before it
+finished), the istage and stability benches at sf_cold, and every bench at ss_cold_typ, ff_hot_low, sf_hot, fs_hot,
+ss_hot_bcs and ff_cold_wcs. At fs_cold the vcmi buffer had 88.7 degrees of phase margin in phi_rst and 89.2
+between resets, with a crossover of 137 kHz and 45 dB of loop gain.
