@@ -12,7 +12,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := signoff/donforcebalance.toml signoff/ca_core.toml
 
-.PHONY: all deps netlists schematics sensor layout picture signoff test clean
+.PHONY: all deps netlists schematics sensor layout picture signoff test crossed clean
 
 all: netlists sensor layout
 
@@ -56,6 +56,20 @@ picture: $(BUILD)/gds/ca_core.gds
 # every configuration runs even when an earlier one fails
 signoff: deps all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Crossed corners outside CI: each block's shortest bench once at every corner of bench/crossed.toml, two
+# simulations at a time, each in its own folder under build/crossed
+CROSSED_CORNERS := ss_cold_typ ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ff_cold_wcs
+CROSSED_BENCHES := startup stability settle istage comparator fbsw
+CROSSED_JOBS := 2
+
+crossed: all
+	@mkdir -p $(BUILD)/crossed
+	git rev-parse --short HEAD > $(BUILD)/crossed/commit
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P $(CROSSED_JOBS) -n 2 sh -c 'signoff sim bench/crossed.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 \
+	    > $(BUILD)/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	grep -h '^row ' $(BUILD)/crossed/*.log
 
 test: deps
 	$(PYTHON) -m pytest -q tests

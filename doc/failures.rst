@@ -193,3 +193,28 @@ Loop transient over its CPU budget
    within 3 uV and 18 uV of a ``reltol = 1e-4`` run, and the 256-cycle density matches the model at tt and
    fast_cold and is within 0.008 of it at slow_cold. The whole run still takes 37 to 50 CPU minutes a corner, about
    three times its budget, and that row stays open.
+
+vcmi reference and start-up bench
+---------------------------------
+
+vcmi swung 0.34 V every cycle
+   In phi_rst both Cref bottom plates rise by vrail while the summing nodes are held at vcmi, so 15 pC flows into
+   vcmi every cycle. The ladder tap and its 30 pF could not take it back, and vcm, one tap higher, moved with it.
+   vcmi now comes from a buffer in the bias cell (a PMOS follower whose gate a slow amplifier trims), and the ladder
+   tap that feeds it carries no current.
+
+Start-up bench probed the charge amplifier tail by device name
+   Once the core is extracted its devices are renumbered and can be split into fingers, so the probe would find
+   nothing. The bench is now a command that finds every device joining the tail net to vss in the netlist it is
+   given and sums their currents.
+
+vcmi 6 to 14 mV low at the end of the start-up run
+   The first buffer's trim loop crossed over near 60 kHz and its follower gate started from 0 V, so vcmi was still
+   rising 10 us after the ramp (14 mV low at slow_cold). The CMFB kicks on vcm also reached the buffer input
+   through the ladder (15 mV dips). A 5 uA tail, a longer mirror for more loop gain and 15 pF on the tap made the
+   loop faster and steadier, and vcm got 30 pF. The bench now starts the phases 6 us after the ramp, so that the
+   last cycle shows the level that the buffer holds, and it prints how long vcmi took to come within 10 mV.
+
+Start-up transient stopped during the supply ramp
+   After the buffer grew, the tt run stopped at 2.2 us with "timestep too small" at vdd. The bench supplies now
+   have the same 10 nF board decoupling as the loop bench.

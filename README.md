@@ -76,7 +76,8 @@ make test
 ```
 
 `.ci/run` does both from a clean tree. While designing, one bench at one corner is run with
-`signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `python3 -m model` prints the loop model's settled
+`signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `make crossed` runs the short block benches at the
+crossed corners of `bench/crossed.toml`, outside CI, and `doc/crossed_corners.rst` records what it gave. `python3 -m model` prints the loop model's settled
 state at +2 g and its limit-cycle figures.
 
 ## Files
@@ -88,7 +89,7 @@ state at +2 g and its limit-cycle figures.
 | bench/ | the bench sensor (Verilog-A), the testbenches and the loop bench command |
 | model/ | the loop model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review, design failures |
+| doc/ | the design review, design failures, the vcmi reference, the crossed corners |
 | tests/ | pytest tests of the measurement code and the model, with their inputs in tests/cases/ |
 
 ## Pins
