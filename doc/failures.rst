@@ -218,3 +218,12 @@ vcmi 6 to 14 mV low at the end of the start-up run
 Start-up transient stopped during the supply ramp
    After the buffer grew, the tt run stopped at 2.2 us with "timestep too small" at vdd. The bench supplies now
    have the same 10 nF board decoupling as the loop bench.
+
+Block benches
+-------------
+
+Coupling bench over its 30-minute time-out
+   Once the charge amplifier drove the real feedback switches and the P and I stages from one shared fixture,
+   the coupling bench's 2 ns step cap forced more than 12,000 points into its 24 us, and at tt it ran out of time
+   on a loaded machine. The cap is now 20 ns, as in the loop bench, and the run takes about 9 CPU minutes. The
+   offset bench went the same way (15 to 4 CPU minutes), and its schematic offset stayed below 1 nV.

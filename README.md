@@ -14,50 +14,54 @@ reads a = (2d - 1) x 6.1 g, so +2 g gives about 0.664. Everything runs on sg13_h
              |   |   |                     |                                                 +--> [ comparator ] --> bit
              |   |   |                     +--> [ i_stage: auto-zeroed, clamped ] ---------> I/4
              |   +---+------------ [ fb_switches: ep, en, pm, Cref drivers ] <------ bit     bs (vddd) -->
-   vrail ----+                      [ bias: 10 uA mirrors, vcm, vcmi = vrail/2 ]
+   vrail ----+                      [ bias: 10 uA mirrors, vcm, vcmi buffer ]
 ```
 
 ## Results
 
-All figures are from the transistor schematics with the kit's device models, junction areas and estimated wire
-loads; nothing is extracted yet. They come from one whole sign-off run (`.ci/run` on commit 27fb153, 2026-12-20), at the four corners of the locked limits: tt (3.3 V, 27 C), slow_hot (ss,
-3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The exception is the loop bench at
-tt, slow_cold and fast_cold, whose figures come from `signoff sim signoff/donforcebalance.toml loop` with the
-present loop bench, on commit 7171375 at tt and slow_cold and 04b3357 at fast_cold.
+The charge amplifier's core (ca_core) is drawn (`layout/ca_core.py`, 29,723 um2) and every bench that holds it
+simulates its extracted netlist. The other seven leaves are schematics with the kit's device models, junction
+areas and estimated wire loads. The corners are those of the locked limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V,
+85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). Each figure below names its run in the
+last column. A figure marked (s) comes from the schematic core, one marked (x) from the extracted core.
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 | 0.6719 | 0.6562 | 0.6641 |
-| density agreement with the first model | at most 0.02 | 0 | 0.0078 | 0.0078 | 0 |
-| power (mW) | at most 3.0 at tt | 1.74 | 1.58 | 1.56 | 1.90 |
-| integrator output after the first phi_tr, transistors / model (mV) | | 5.21 / 5.20 | 5.21 / 5.20 | 5.21 / 5.20 | 5.18 / 5.20 |
-| loop transient CPU time (min, one thread) | project: at most 15 | 40.4 | 57 | 37.2 | 50.3 |
-| loop transient reruns | project: 0 | 2 | | 2 | 1 |
-| settling, 1 V differential step (ns) | at most 400 | 265 | 338 | 263 | 219 |
-| phase margin, CA differential (deg) | at least 55 | 77.4 | 74.4 | 75.2 | 78.3 |
-| phase margin, CA common mode (deg) | at least 55 | 88.9 | 89.0 | 89.3 | 88.7 |
-| phase margin, P stage (deg) | at least 55 | 89.7 | 94.0 | 91.3 | 87.6 |
-| phase margin, integrator (deg) | at least 55 | 71.4 | 66.7 | 70.4 | 74.1 |
-| bias start-up (us) | at most 20 | 3.9 | 5.9 | not finished | 3.9 |
-| CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 14.9 | | |
-| CA offset after CDS, 10 mismatch samples (uV) | reported | mean -104, sigma 208 | | | |
-| bit-dependent error at the P sample (mV) | project: within 1 | 0.00005 | 0.00001 | 0.00002 | 0.00014 |
-| integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 232 | 230 | 227 | 231 |
-| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 118 | 117 | 116 | 118 |
-| integrator DC gain | project: at least 1000 | 16300 | 21800 | 49900 | 8160 |
-| comparator, 1 mV decided right from either held bit | project | yes | yes | yes | yes |
-| comparator resolve time (ns) | project: at most 5 | 1.00 | 1.56 | 1.13 | 0.61 |
-| slowest electrode edge (ns) | project: at most 10 | 4.4 | 5.9 | 4.8 | 3.3 |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | run |
+|---|---|---|---|---|---|---|
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 (s) | | 0.6562 (s) | 0.6641 (s) | A |
+| density agreement with the first model | at most 0.02 | 0 (s) | | 0.0078 (s) | 0 (s) | A |
+| power (mW) | at most 3.0 at tt | 2.28 (s) | 2.07 (s) | 2.05 (s) | 2.49 (s) | B |
+| loop transient CPU time (min, one thread) | project: at most 15 | 40.4 (s) | | 37.2 (s) | 50.3 (s) | A |
+| loop transient reruns | project: 0 | 2 (s) | | 2 (s) | 1 (s) | A |
+| settling, 1 V differential step (ns) | at most 400 | 263.4 (x) | | | | C |
+| CA output offset after CDS, no mismatch (mV) | project: within 0.3 | 0.0013 (x) | | | | C |
+| bit-dependent error at the P sample (mV) | project: within 1 | -0.00009 (x) | | | | C |
+| phase margin, CA differential / common mode (deg) | at least 55 | 72.4 / 90.2 (x) | | | | D |
+| phase margin, P stage / integrator (deg) | at least 55 | 89.7 / 71.4 (x) | | | | D |
+| phase margin, vcmi buffer (deg) | project: at least 55 | 88.7 (s) | | | | B |
+| bias start-up (us) | at most 20 | 8.39 (s) | 8.39 (s) | 0.39 (s) | 8.39 (s) | B |
+| vcmi error at the end of phi_rst (mV) | project: at most 10 | 4.35 (s) | 4.02 (s) | 4.75 (s) | 3.78 (s) | B |
+| CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 15.9 (x) | | | D |
+| core DC gain in hold (dB) | ca_core: at least 70 | | 78.8 (x) | | | E |
+| area of the drawn core (um2) | reported | 29,723 | | | | E |
 
-The loop transient still stops now and then with "timestep too small". Every stop logged with the present bench
-came within 2 ns after phi_cmp starts to rise, where the comparator regenerates. The bench keeps the whole cycles of a stopped chunk and starts the next
-one from the last of them, and it counts every stop as a rerun. It takes 37 to 50 CPU minutes a corner, about
-three times its 15-minute budget. The start-up bench runs the whole macro through a supply ramp, and at slow_cold
-it did not finish within its 30-minute time-out. All three stand in `signoff/pending`, and Design failures
-explains the stops and the CPU time. The first loop model (`python3 -m model`, nominal block
-values) gives a limit-cycle tone of about 6 cycles and a worst 128-cycle window error of 0.0150 at +2 g, on the
-edge of its 0.015 budget. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted model, and
-the decimator rows the decimator; both are listed in `signoff/pending` with the drawn core and the planted faults.
+Runs: A, `signoff sim ... loop` before the vcmi buffer, on commit 7171375 (tt, slow_cold) and 04b3357
+(fast_cold). B, `signoff sim ... startup` and `stability` with the vcmi buffer, on commits 97c4019 and d77ce2b.
+C, `signoff sim ... settle` and `coupling` on the symmetric layout of commit 1dad8b7. D, `signoff sim ...
+stability` at tt and `noise` at slow_hot on the first, unsymmetric layout of commit 458df5f. E, `signoff run
+signoff/ca_core.toml` on commit 7648379 (core DC gain, worst corner). Empty cells were not run in these. The
+whole sign-off of every row at every corner is `.ci/run`, and the figures of its last run are in its log.
+
+The first layout put 102.7 mV of output offset after CDS on the charge amplifier, because the two halves coupled
+differently to the reset clock. The core is now drawn as one half and its mirror image, and the offset is
+0.0013 mV. The vcmi reference is a buffered follower that sinks the 15 pC Cref reset charge of every cycle
+(`doc/vcmi_reference.rst`). The loop transient still stops now and then with "timestep too small", always
+within 2 ns after phi_cmp starts to rise, where the comparator regenerates. The bench keeps the whole cycles of
+a stopped chunk and starts the next one from the last of them, and it counts every stop as a rerun. It takes 37
+to 50 CPU minutes a corner, about three times its 15-minute budget, so a whole sign-off takes more than an hour
+on 8 cores. Both rows stand in `signoff/pending`, and Design failures explains the stops and the CPU time. The
+recovery bench starts the macro with its integrator 40 mV off its settled value and holds the decay rate over
+64 cycles within 25 % of the model's. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted
+model, and the decimator rows the decimator; both are listed in `signoff/pending` with their planted faults.
 
 ## Tools and set-up
 
@@ -66,16 +70,17 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Open
 to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which CI prints.
 
-On a fresh machine these two commands do all the set-up. The first builds the leaf netlists and the bench sensor
-and runs the whole sign-off (most of its time is the loop transient). The second passes the
-tests.
+On a fresh machine these two commands do all the set-up. The first builds the leaf netlists, the bench sensor
+and the GDS of the drawn core and runs the whole sign-off of both configurations, `signoff/donforcebalance.toml`
+(the macro, kind models) and `signoff/ca_core.toml` (the drawn core, kind analog, with DRC and LVS). Most of its
+time is the loop transient. The second passes the tests.
 
 ```
 make signoff
 make test
 ```
 
-`.ci/run` does both from a clean tree. While designing, one bench at one corner is run with
+`.ci/run` does both from a clean tree and prints its wall and CPU time. While designing, one bench at one corner is run with
 `signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `make crossed` runs the short block benches at the
 crossed corners of `bench/crossed.toml`, outside CI, and `doc/crossed_corners.rst` records what it gave. `python3 -m model` prints the loop model's settled
 state at +2 g and its limit-cycle figures.
@@ -85,12 +90,13 @@ state at +2 g and its limit-cycle figures.
 | folder | contents |
 |---|---|
 | xschem/ | the eight leaf cells as xschem schematics and symbols; xschem/gen/ draws ota_fc, p_network and i_network |
+| layout/ | the KLayout script of the drawn core and its picture (doc/ca_core_layout.png, `make picture`) |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
 | bench/ | the bench sensor (Verilog-A), the testbenches and the loop bench command |
 | model/ | the loop model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the design review, design failures, the vcmi reference, the crossed corners |
-| tests/ | pytest tests of the measurement code and the model, with their inputs in tests/cases/ |
+| tests/ | pytest tests of the measurement code, the model and the start-up bench's netlist reading, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Pins
 
