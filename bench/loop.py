@@ -307,11 +307,17 @@ def main():
                 (np.full_like(time, settings["vrail"]), waves["i(vrail_src)"]),
                 (np.full_like(time, VDDD), waves["i(vddd_src)"]),
                 (waves["v(iref)"], -waves["i(viref_meter)"])]
-    power = measure.mean_power(time, supplies, 0.0, cycles * PERIOD)
+    # The chunks' time offsets add up to the run length only to within rounding, so the last point can fall an
+    # ulp short of it.
+    end = cycles * PERIOD
+    if time[-1] < end * (1 - 1e-9):
+        fail(f"the joined run ends at {time[-1]:.9g} s, short of {end:.9g} s")
+    end = min(end, time[-1])
+    power = measure.mean_power(time, supplies, 0.0, end)
     first = [FIRST_TRANSFER]
     integrator = measure.sample(time, waves["v(xdut.i_p)"] - waves["v(xdut.i_n)"], first)[0]
     proportional = measure.sample(time, waves["v(xdut.p_p)"] - waves["v(xdut.p_n)"], first)[0]
-    displacement = measure.mean_displacement(time, waves["v(sx)"], 0.0, cycles * PERIOD)
+    displacement = measure.mean_displacement(time, waves["v(sx)"], 0.0, end)
 
     print(f"density = {density:.6f}")
     print(f"model_density = {model_density:.6f}")

@@ -194,6 +194,31 @@ Loop transient over its CPU budget
    fast_cold and is within 0.008 of it at slow_cold. The whole run still takes 37 to 50 CPU minutes a corner, about
    three times its budget, and that row stays open.
 
+Loop transient stopped for good at tt with the extracted core
+   In the whole sign-off run of commit c080492 (extracted core, vcmi buffer) the tt loop transient stopped
+   0.9 ns into phi_cmp rising in the first cycle of its third chunk, and again from the same state with each of
+   the three step limits, so the bench ended with no figures. It is the same regeneration trigger as above, and a
+   restart from the same node voltages meets it again whatever the step limit. Not fixed yet. The next steps are
+   the circuit fix above (slower regeneration of the comparator and the toggle latches) and, in the bench, a
+   restart of the stopped cycle with other tolerances rather than another step limit.
+
+Loop bench failed after a stop on its own time axis
+   At slow_cold in the run of commit c080492 the transient finished, but the bench then raised "averaging
+   interval lies outside the simulated time". After a stopped chunk the chunks' time offsets no longer add up
+   exactly, and the joined axis ended at 0.000511999...9 s, an ulp short of 256 cycles. The bench now averages
+   power and displacement up to the last point when it lies within 1 ppm of the run length, and fails when it
+   is shorter than that. Read again from that run's raw files, slow_cold gives density 0.6719 and agreement
+   0.0078.
+
+Integrator error grew at fast_cold in the recovery bench
+   In the run of commit c080492 the recovery bench read rate ratios of 1.086, 0.988 and 1.028 at tt, slow_hot
+   and slow_cold, but -1.99 at fast_cold, where the 40 mV error grew to 48.4 mV in 64 cycles. The bench runs the
+   macro once and measures the integrator against the model's settled trajectory. At fast_cold the loop bench
+   holds the mass 4.4 nm off centre (0.29 nm at slow_hot), so the transistor integrator is still ramping at
+   about 0.16 mV a cycle towards an equilibrium of its own, and that ramp swamps the 0.06 mV a cycle of the
+   decay. Not fixed yet. Two runs started 40 mV above and below the settled value cancel the ramp, at twice the
+   CPU time, and the 4.4 nm itself needs its cause found.
+
 vcmi reference and start-up bench
 ---------------------------------
 

@@ -19,49 +19,63 @@ reads a = (2d - 1) x 6.1 g, so +2 g gives about 0.664. Everything runs on sg13_h
 
 ## Results
 
-The charge amplifier's core (ca_core) is drawn (`layout/ca_core.py`, 29,723 um2) and every bench that holds it
-simulates its extracted netlist. The other seven leaves are schematics with the kit's device models, junction
-areas and estimated wire loads. The corners are those of the locked limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V,
-85 C), slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). Each figure below names its run in the
-last column. A figure marked (s) comes from the schematic core, one marked (x) from the extracted core.
+The charge amplifier's core (ca_core) is drawn (`layout/ca_core.py`) and every bench that holds it simulates
+its extracted netlist. The other seven leaves are schematics with the kit's device models, junction areas and
+estimated wire loads. The corners are those of the locked limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C),
+slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | run |
-|---|---|---|---|---|---|---|
-| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 (s) | | 0.6562 (s) | 0.6641 (s) | A |
-| density agreement with the first model | at most 0.02 | 0 (s) | | 0.0078 (s) | 0 (s) | A |
-| power (mW) | at most 3.0 at tt | 2.28 (s) | 2.07 (s) | 2.05 (s) | 2.49 (s) | B |
-| loop transient CPU time (min, one thread) | project: at most 15 | 40.4 (s) | | 37.2 (s) | 50.3 (s) | A |
-| loop transient reruns | project: 0 | 2 (s) | | 2 (s) | 1 (s) | A |
-| settling, 1 V differential step (ns) | at most 400 | 263.4 (x) | | | | C |
-| CA output offset after CDS, no mismatch (mV) | project: within 0.3 | 0.0013 (x) | | | | C |
-| bit-dependent error at the P sample (mV) | project: within 1 | -0.00009 (x) | | | | C |
-| phase margin, CA differential / common mode (deg) | at least 55 | 72.4 / 90.2 (x) | | | | D |
-| phase margin, P stage / integrator (deg) | at least 55 | 89.7 / 71.4 (x) | | | | D |
-| phase margin, vcmi buffer (deg) | project: at least 55 | 88.7 (s) | | | | B |
-| bias start-up (us) | at most 20 | 8.39 (s) | 8.39 (s) | 0.39 (s) | 8.39 (s) | B |
-| vcmi error at the end of phi_rst (mV) | project: at most 10 | 4.35 (s) | 4.02 (s) | 4.75 (s) | 3.78 (s) | B |
-| CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 15.9 (x) | | | D |
-| core DC gain in hold (dB) | ca_core: at least 70 | | 78.8 (x) | | | E |
-| area of the drawn core (um2) | reported | 29,723 | | | | E |
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit c080492 (2026-12-20),
+extracted core, unless the row says otherwise.
 
-Runs: A, `signoff sim ... loop` before the vcmi buffer, on commit 7171375 (tt, slow_cold) and 04b3357
-(fast_cold). B, `signoff sim ... startup` and `stability` with the vcmi buffer, on commits 97c4019 and d77ce2b.
-C, `signoff sim ... settle` and `coupling` on the symmetric layout of commit 1dad8b7. D, `signoff sim ...
-stability` at tt and `noise` at slow_hot on the first, unsymmetric layout of commit 458df5f. E, `signoff run
-signoff/ca_core.toml` on commit 7648379 (core DC gain, worst corner). Empty cells were not run in these. The
-whole sign-off of every row at every corner is `.ci/run`, and the figures of its last run are in its log.
+| row | limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | stopped | 0.6406 | 0.6719 (1) | 0.6562 |
+| density agreement with the first model | at most 0.02 | stopped | 0.0234, unmet | 0.0078 (1) | 0.0078 |
+| power (mW) | at most 3.0 at tt | 2.27 (2) | | | |
+| loop transient CPU time (min, one thread) | project: at most 15 | stopped | 54.7 | (1) | 56.5 |
+| loop transient reruns | project: 0 | stopped | 1 | 1 | 0 |
+| integrator error decay rate over 64 cycles, against the model's | project: 0.75 to 1.25 | 1.086 | 0.988 | 1.028 | -1.99, unmet |
+| settling, 1 V differential step (ns) | at most 400 | 263.0 | 341.5 | 264.6 | 213.7 |
+| phase margin, CA differential (deg) | at least 55 | 70.5 | 68.0 | 69.2 | 71.1 |
+| phase margin, CA common mode (deg) | at least 55 | 89.8 | 89.8 | 89.8 | 89.7 |
+| phase margin, P stage (deg) | at least 55 | 89.7 | 94.0 | 91.3 | 87.6 |
+| phase margin, integrator (deg) | at least 55 | 71.4 | 66.7 | 70.4 | 74.1 |
+| phase margin, vcmi buffer (deg) | project: at least 55 | 88.7 | 88.8 | 88.8 | 88.5 |
+| bias start-up (us) | at most 20 | 8.39 | 8.39 | 8.39 | 0.39 |
+| vcmi error at the end of phi_rst (mV) | project: at most 10 | 4.22 | 3.74 | 4.42 | 3.78 |
+| CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 15.5 | | |
+| CA offset after CDS, 10 mismatch samples (uV) | reported | mean 6.0, sigma 331 | | | |
+| CA output offset after CDS, no mismatch (mV) | project: within 0.3 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
+| bit-dependent error at the P sample (mV) | project: within 1 | -0.00009 | -0.00003 | -0.00004 | -0.00025 |
+| integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 231.9 | 230.0 | 227.5 | 231.3 |
+| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 117.6 | 116.8 | 116.2 | 117.7 |
+| integrator DC gain | project: at least 1000 | 16300 | 22100 | 50400 | 8200 |
+| comparator, 1 mV decided right from either held bit | project | yes | yes | yes | yes |
+| comparator resolve time (ns) | project: at most 5 | 1.00 | 1.57 | 1.12 | 0.62 |
+| slowest electrode edge (ns) | project: at most 10 | 4.39 | 5.90 | 4.77 | 3.27 |
 
-The first layout put 102.7 mV of output offset after CDS on the charge amplifier, because the two halves coupled
-differently to the reset clock. The core is now drawn as one half and its mirror image, and the offset is
-0.0013 mV. The vcmi reference is a buffered follower that sinks the 15 pC Cref reset charge of every cycle
-(`doc/vcmi_reference.rst`). The loop transient still stops now and then with "timestep too small", always
-within 2 ns after phi_cmp starts to rise, where the comparator regenerates. The bench keeps the whole cycles of
-a stopped chunk and starts the next one from the last of them, and it counts every stop as a rerun. It takes 37
-to 50 CPU minutes a corner, about three times its 15-minute budget, so a whole sign-off takes more than an hour
-on 8 cores. Both rows stand in `signoff/pending`, and Design failures explains the stops and the CPU time. The
-recovery bench starts the macro with its integrator 40 mV off its settled value and holds the decay rate over
-64 cycles within 25 % of the model's. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted
-model, and the decimator rows the decimator; both are listed in `signoff/pending` with their planted faults.
+(1) At slow_cold the loop bench stopped after its transient on a rounding error in the joined time axis, which
+is fixed since. The density and agreement given were computed afterwards from that run's raw files with the
+fixed code. (2) The loop bench gave no power at tt, so this is the last cycle of the start-up bench in the same
+run. Power includes the vcmi buffer (about 0.54 mW).
+
+At tt the loop transient stopped 0.9 ns into phi_cmp rising, in the first cycle of its third chunk, and again
+from the same state with every step limit, so the loop rows have no figure there. Every stop of the loop
+transient falls within 2 ns after phi_cmp starts to rise, where the comparator regenerates, and the loop takes
+about 55 CPU minutes a corner against its 15-minute budget, so a whole sign-off takes well over an hour on 8
+cores. The agreement at slow_hot (0.0234) misses its 0.02. These rows stand in `signoff/pending`, and Design
+failures explains the stops and the CPU time. The recovery bench starts the macro with its integrator 40 mV off
+its settled value and holds the decay rate over 64 cycles within 25 % of the model's. It is met at three
+corners. At fast_cold the loop holds the mass 4.4 nm off centre, so the integrator is still ramping towards its
+own equilibrium, and a run measured against the model's settled trajectory reads that ramp as a growing error.
+The rows of the drawn core
+alone are in `signoff/ca_core.toml`: DRC and LVS clean, DC gain in hold at least 70 dB (78.8 dB at slow_hot,
+the lowest, in `signoff run signoff/ca_core.toml` on commit 7648379), area 29,723 um2. The first layout put
+102.7 mV of output offset after CDS on the charge amplifier, because its two halves coupled differently to the
+reset clock; the core is now drawn as one half and its mirror image. The vcmi reference is a buffered follower
+that sinks the 15 pC Cref reset charge of every cycle (`doc/vcmi_reference.rst`). The nonlinearity,
+displacement-ratio and dynamic-range rows need the fitted model, and the decimator rows the decimator; both
+are listed in `signoff/pending` with their planted faults.
 
 ## Tools and set-up
 
