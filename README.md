@@ -62,8 +62,8 @@ run. Power includes the vcmi buffer (about 0.54 mW).
 At tt the loop transient stopped 0.9 ns into phi_cmp rising, in the first cycle of its third chunk, and again
 from the same state with every step limit, so the loop rows have no figure there. Every stop of the loop
 transient falls within 2 ns after phi_cmp starts to rise, where the comparator regenerates, and the loop takes
-about 55 CPU minutes a corner against its 15-minute budget, so a whole sign-off takes well over an hour on 8
-cores. The agreement at slow_hot (0.0234) misses its 0.02. These rows stand in `signoff/pending`, and Design
+about 55 CPU minutes a corner against its 15-minute budget, so a whole sign-off took 99 minutes and 646 CPU
+minutes on 8 cores (`.ci/run` on commit c080492), against an aim of 30 minutes and 200 CPU minutes. The agreement at slow_hot (0.0234) misses its 0.02. These rows stand in `signoff/pending`, and Design
 failures explains the stops and the CPU time. The recovery bench starts the macro with its integrator 40 mV off
 its settled value and holds the decay rate over 64 cycles within 25 % of the model's. It is met at three
 corners. At fast_cold the loop holds the mass 4.4 nm off centre, so the integrator is still ramping towards its
