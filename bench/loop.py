@@ -10,7 +10,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -23,14 +22,20 @@ CYCLES = 256  # a shorter run, for design work only: --cycles
 WINDOW = 128
 SETTLE_CYCLES = 10000
 PERIOD = 2e-6
-READ_AT = 1990e-9  # bs is settled 15 ns after phi_cmp and holds until the next decision
+READ_AT = 1985e-9  # bs is settled 15 ns after phi_cmp rises and holds until the next decision
+LEAD = 10e-9  # each chunk starts this long before its first cycle, where every phase is low; a start on a phase
+# edge failed its first time step
 FIRST_TRANSFER = 1950e-9
 VDDD = 1.2
 BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
 AMPLIFIERS = ("xca.xcore", "xp.xamp", "xi.xamp")
 CHUNK = 32  # cycles a transient run; each chunk starts from every node voltage at the end of the last
-STEP_LIMITS = (20e-9, 17e-9, 23e-9)  # a chunk that stops with "timestep too small" is run again with the next
+# integration method and step limit of a chunk; a chunk that stops with "timestep too small" is restarted from
+# its last whole cycle with the next pair
+ATTEMPTS = (("gear", 100e-9), ("gear", 20e-9), ("gear", 5e-9))
+RESET_END = 1200e-9  # phi_rst starts to fall; vcmi has just taken the Cref reset charge
 SAVED = ["v(bs)", "v(sx)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.p_p)", "v(xdut.p_n)", "v(iref)",
+         "v(xdut.vcm)", "v(xdut.vcmi)",
          "i(vdd_src)", "i(vrail_src)", "i(vddd_src)", "i(viref_meter)"]
 # nodes held by bench sources, which an .ic would fight
 DRIVEN = {"vdd_s", "vrail_s", "vddd_s", "kp1", "kp0", "ki1", "ki0", "p_only", "acc", "ff_clk", "0"}
@@ -56,7 +61,8 @@ def corner_settings():
 
 
 def initial_conditions(state, vdd, bias):
-    """.ic lines for every state that outlives a cycle, from the model's state at the rise of phi_fb."""
+    """.ic lines for every state that outlives a cycle, from the model's state at the rise of phi_fb. The run
+    starts LEAD before that rise, where nothing switches."""
     x_nm = state.x[0] * 1e9
     v_mm = state.v[0] * 1e3
     lines = [f".ic v(sx)={x_nm:.6g} v(sv)={v_mm:.6g}"]
@@ -98,7 +104,7 @@ def block_conditions(state, vdd, bias):
     return lines
 
 
-def write_deck(folder, name, settings, conditions, analysis):
+def write_deck(folder, name, settings, conditions, analysis, method="gear"):
     includes = [f".include {settings['header']}", f".include {settings['netlist']}"]
     includes += [f".include {ROOT / block}" for block in BLOCKS]
     includes += [f".include {ROOT / name}" for name in ("bench/clocks.inc", "bench/sensor.inc")]
@@ -121,7 +127,7 @@ riref vdd iref_s 10meg
 viref_meter iref_s iref 0
 
 * phases and static gain pins: Kp = 1, top ki code, integral path on
-xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd}
+xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd} tshift={LEAD * 1e9:g}
 vkp1 kp1 0 0
 vkp0 kp0 0 {vdd}
 vki1 ki1 0 {vdd}
@@ -134,14 +140,16 @@ xpad_ep ep ep_s bench_pad
 xpad_en en en_s bench_pad
 xpad_pm pm pm_s bench_pad
 xload q qn ff_clk bs vddd vddd 0 sg13g2_dfrbp_1
-vff_clk ff_clk 0 0
+vff_clk ff_clk 0 {VDDD}
 vacc acc 0 {ACCEL_G}
 xsensor ep_s en_s pm_s acc sx sv bench_sensor
 
 * floating capacitor nodes get a path to ground for the operating point
 .option rshunt=1e12
-* looser than the sign-off's reltol = 1e-4 and the default trtol = 7, which would take about an hour a corner
-.option reltol=1e-3 abstol=1e-10 chgtol=1e-13 trtol=20 itl4=40
+* looser than the sign-off's reltol = 1e-4 and the default trtol = 7, which would take about an hour a corner;
+* KLU ran through solves where the default solver stopped. The trapezoidal rule took a quarter fewer Newton
+* iterations but left the P output 68 mV off after the first transfer, so the bench keeps gear.
+.option reltol=1e-3 abstol=1e-10 chgtol=1e-13 trtol=20 method={method} klu
 {chr(10).join(conditions)}
 {chr(10).join(analysis)}
 .end
@@ -194,14 +202,13 @@ def chunk_conditions(folder, index, cycle=None):
     chunk starts from there."""
     state = folder / f"state{index}.raw"
     try:
-        raw = RawRead(str(state))
-        names = raw.get_trace_names()
-        time = np.abs(np.real(raw.get_trace("time").get_wave()))
+        traces = measure.read_raw(state)
+        time = np.abs(traces["time"])
         point = -1 if cycle is None else int(np.argmin(np.abs(time - cycle * PERIOD)))
         if cycle is not None and abs(time[point] - cycle * PERIOD) > 1e-12:
             fail(f"the state of chunk {index} has no point at the start of its cycle {cycle}")
-        values = {name: float(np.real(raw.get_trace(name).get_wave()[point])) for name in names}
-    except Exception as error:
+        values = {name: float(trace[point]) for name, trace in traces.items() if name != "time"}
+    except (measure.WaveformError, KeyError) as error:
         fail(f"cannot read the state of chunk {index}: {error}")
     lines = []
     for name, value in values.items():
@@ -219,17 +226,18 @@ def chunk_conditions(folder, index, cycle=None):
 def simulate(folder, settings, conditions, cycles, chunk):
     """The transistor run in chunks of whole cycles, each starting from every node voltage where the last one
     ended. A chunk that ngspice stops is kept up to its last whole cycle, and the next one starts there with
-    the next step limit. Every stop counts as a rerun. Returns [(raw file, cycles kept)], CPU s, reruns."""
+    the next method and step limit; a chunk that finishes sends the next back to the first. Every stop counts as
+    a rerun. Returns [(raw file, cycles kept)], CPU s, reruns."""
     saved = " ".join(SAVED)
     chunks = []
     cpu_total, reruns, done, attempt = 0.0, 0, 0, 0
     while done < cycles:
         index = len(chunks)
         length = min(chunk, cycles - done)
-        step = STEP_LIMITS[attempt % len(STEP_LIMITS)]
+        method, step = ATTEMPTS[attempt % len(ATTEMPTS)]
         analysis = [".control", f"tran {PERIOD:.6g} {length * PERIOD:.6g} 0 {step:.6g}",
                     f"write chunk{index}.raw {saved}", "linearize", f"write state{index}.raw", ".endc"]
-        deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis)
+        deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis, method)
         finished, text, cpu = run_ngspice(folder, deck, required=False)
         cpu_total += cpu
         kept = length
@@ -243,13 +251,15 @@ def simulate(folder, settings, conditions, cycles, chunk):
 
             # restart at the last cycle that began at least 1 ns before the stop
             kept = int((float(stopped.group(1)) - 1e-9) // PERIOD)
-            print(f"chunk {index} stopped at {stopped.group(1)} s with a {step:.3g} s step limit; "
+            print(f"chunk {index} stopped at {stopped.group(1)} s with {method} and a {step:.3g} s step limit; "
                   f"{kept} of its cycles are kept", file=sys.stderr)
             if kept == 0:
-                if attempt % len(STEP_LIMITS) == 0:
-                    fail(f"chunk {index} stopped in its first cycle with every step limit, see "
+                if attempt % len(ATTEMPTS) == 0:
+                    fail(f"chunk {index} stopped in its first cycle with every method and step limit, see "
                          f"{folder / f'chunk{index}.stopped.log'}")
                 continue
+        else:
+            attempt = 0
         chunks.append((folder / f"chunk{index}.raw", kept))
         conditions = chunk_conditions(folder, index, kept)
         done += kept
@@ -257,8 +267,9 @@ def simulate(folder, settings, conditions, cycles, chunk):
 
 
 def joined_waveforms(chunks, chunk=None):
-    """The saved traces of every chunk on one time axis, from simulate's [(raw file, cycles kept)]. A plain list
-    of raw files with chunk cycles each is read too."""
+    """The saved traces of every chunk on one time axis, from simulate's [(raw file, cycles kept)]; cycle k
+    starts at k PERIOD, so the joined run starts at -LEAD. A plain list of raw files with chunk cycles each is
+    read too."""
     names = list(SAVED)
     if chunks and not isinstance(chunks[0], tuple):
         chunks = [(path, chunk) for path in chunks]
@@ -271,7 +282,7 @@ def joined_waveforms(chunks, chunk=None):
         if index:
             keep[0] = False
         for key in joined:
-            joined[key].append(part[key][keep] + (start if key == "time" else 0.0))
+            joined[key].append(part[key][keep] + (start - LEAD if key == "time" else 0.0))
         start += length
     return {key: np.concatenate(pieces) for key, pieces in joined.items()}
 
@@ -307,17 +318,21 @@ def main():
                 (np.full_like(time, settings["vrail"]), waves["i(vrail_src)"]),
                 (np.full_like(time, VDDD), waves["i(vddd_src)"]),
                 (waves["v(iref)"], -waves["i(viref_meter)"])]
-    # The chunks' time offsets add up to the run length only to within rounding, so the last point can fall an
-    # ulp short of it.
-    end = cycles * PERIOD
-    if time[-1] < end * (1 - 1e-9):
+    # The run covers whole cycles from -LEAD. The chunks' time offsets add up to its length only to within
+    # rounding, so the last point can fall an ulp short of it.
+    begin, end = -LEAD, cycles * PERIOD - LEAD
+    if time[-1] < end - 1e-9 * PERIOD * cycles:
         fail(f"the joined run ends at {time[-1]:.9g} s, short of {end:.9g} s")
-    end = min(end, time[-1])
-    power = measure.mean_power(time, supplies, 0.0, end)
+    begin, end = max(begin, time[0]), min(end, time[-1])
+    power = measure.mean_power(time, supplies, begin, end)
     first = [FIRST_TRANSFER]
     integrator = measure.sample(time, waves["v(xdut.i_p)"] - waves["v(xdut.i_n)"], first)[0]
     proportional = measure.sample(time, waves["v(xdut.p_p)"] - waves["v(xdut.p_n)"], first)[0]
-    displacement = measure.mean_displacement(time, waves["v(sx)"], 0.0, end)
+    displacement = measure.mean_displacement(time, waves["v(sx)"], begin, end)
+    last = (cycles - 1) * PERIOD
+    references = {name: (measure.time_average(time, waves[f"v(xdut.{name})"], last - LEAD, end),
+                         measure.sample(time, waves[f"v(xdut.{name})"], [last + RESET_END])[0])
+                  for name in ("vcm", "vcmi")}
 
     print(f"density = {density:.6f}")
     print(f"model_density = {model_density:.6f}")
@@ -329,6 +344,9 @@ def main():
     print(f"p_first_mv = {proportional * 1e3:.3f}")
     print(f"model_p_first_mv = {trace['p'][0, 0] * 1e3:.3f}")
     print(f"mean_x_nm = {displacement:.4f}")
+    for name, (mean, reset_end) in references.items():
+        print(f"{name}_mean_last_cycle = {mean:.4f}")
+        print(f"{name}_reset_end_last_cycle = {reset_end:.4f}")
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     every_run = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     print(f"loop_cpu_s = {cpu_seconds:.1f}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Recovery bench: the transistor macro from the settled state at +2 g with the integrator 40 mV off."""
+"""Recovery bench: the transistor macro from the settled state at +2 g with the integrator 40 mV off, once on
+each side."""
 
 import argparse
 import resource
@@ -51,17 +52,23 @@ def main():
     settings = loopbench.corner_settings()
     nominal = loopmodel.Loop(vrail=settings["vrail"])
     settled = loopmodel.settle(nominal, ACCEL_G, loopbench.SETTLE_CYCLES)
-    started = offset_state(settled, OFFSET)
-    reference = model_integrator(nominal, settled, arguments.cycles)
-    model_error = model_integrator(nominal, started, arguments.cycles) - reference
+    model_error = (model_integrator(nominal, offset_state(settled, OFFSET), arguments.cycles)
+                   - model_integrator(nominal, offset_state(settled, -OFFSET), arguments.cycles)) / 2
 
-    # One transistor run, measured against the model's settled trajectory. A transistor equilibrium that sits
-    # d mV away from the model's tilts the rate by about d / 40; the bench prints both so that it shows.
+    # Two transistor runs, 40 mV above and below the model's settled integrator; the error is half their
+    # difference. The transistor loop's own equilibrium sits a little away from the model's (a few nm of
+    # displacement at fast_cold), so each run also drifts towards it, by the same amount in both; the
+    # difference cancels that drift, which one run measured against the model's trajectory would read as
+    # part of the decay.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     bias = loopbench.bias_points(settings["folder"], settings)
-    integrator, reruns = transistor_integrator(settings, bias, started, "run", arguments.cycles, arguments.chunk)
+    above, reruns_above = transistor_integrator(settings, bias, offset_state(settled, OFFSET), "above",
+                                                arguments.cycles, arguments.chunk)
+    below, reruns_below = transistor_integrator(settings, bias, offset_state(settled, -OFFSET), "below",
+                                                arguments.cycles, arguments.chunk)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    error = integrator - reference
+    error = (above - below) / 2
+    reruns = reruns_above + reruns_below
 
     rate = measure.decay_rate(error)
     model_rate = measure.decay_rate(model_error)
@@ -71,8 +78,9 @@ def main():
     print(f"error_first_mv = {error[0] * 1e3:.3f}")
     print(f"error_last_mv = {error[-1] * 1e3:.3f}")
     print(f"model_error_last_mv = {model_error[-1] * 1e3:.3f}")
-    print(f"integrator_last_mv = {integrator[-1] * 1e3:.3f}")
-    print(f"model_integrator_last_mv = {(reference[-1] + model_error[-1]) * 1e3:.3f}")
+    print(f"integrator_above_last_mv = {above[-1] * 1e3:.3f}")
+    print(f"integrator_below_last_mv = {below[-1] * 1e3:.3f}")
+    print(f"drift_mv = {((above[-1] + below[-1]) - (above[0] + below[0])) / 2 * 1e3:.3f}")
     print(f"recovery_reruns = {reruns}")
     print(f"recovery_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
 

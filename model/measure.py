@@ -3,31 +3,64 @@
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 
 class WaveformError(RuntimeError):
     pass
 
 
-def read_waveforms(path, names):
-    """Time and the named traces of a raw file, as a dict of float arrays keyed by the names given."""
+def read_raw(path):
+    """Every trace of an ngspice binary raw file with real data, as a dict of float arrays keyed by the names in
+    the file. A raw file of any other kind fails."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"no raw file at {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveformError(f"{path.name} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1])
+                continue
+            in_variables = False
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        else:
+            fields[key.strip()] = value.strip()
     try:
-        raw = RawRead(str(path))
-        available = {name.lower(): name for name in raw.get_trace_names()}
-        time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
-        waves = {"time": time}
-        for name in names:
-            if name.lower() not in available:
-                raise WaveformError(f"{path.name} has no trace {name}")
-            waves[name] = np.asarray(raw.get_trace(available[name.lower()]).get_wave(), dtype=float).real
-    except WaveformError:
-        raise
-    except Exception as error:
-        raise WaveformError(f"cannot read {path}: {error}") from error
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path.name} has no variable or point count") from None
+    if "complex" in fields.get("Flags", "") or len(names) != count:
+        raise WaveformError(f"{path.name} is not a real raw file with {count} named traces")
+    start = marker + len(b"Binary:\n")
+    if len(data) - start < 8 * count * points:
+        raise WaveformError(f"{path.name} holds {(len(data) - start) // 8} values, short of {count * points}")
+    table = np.frombuffer(data, dtype="<f8", count=count * points, offset=start).reshape(points, count)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def read_waveforms(path, names):
+    """Time and the named traces of a raw file, as a dict of float arrays keyed by the names given."""
+    path = Path(path)
+    traces = read_raw(path)
+    available = {name.lower(): name for name in traces}
+    if "time" not in available:
+        raise WaveformError(f"{path.name} has no time axis")
+    time = np.abs(traces[available["time"]])
+    waves = {"time": time}
+    for name in names:
+        if name.lower() not in available:
+            raise WaveformError(f"{path.name} has no trace {name}")
+        waves[name] = traces[available[name.lower()]]
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise WaveformError(f"{path.name} has no usable time axis")
     return waves

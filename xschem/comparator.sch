@@ -217,6 +217,25 @@ C {lab_pin.sym} 1900 1090 0 1 {name=l138 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2220 1060 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2220 1030 0 1 {name=l139 sig_type=std_logic lab=bs}
 C {lab_pin.sym} 2220 1090 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {regeneration loads: 50 fF MIM on each latch node and 30 fF on each drain node slow the regeneration to about 0.1 ns so that the loop transient's Newton steps follow it, which the 5 ns resolve time allows; 10 fF on each node between two series devices keeps it from jumping rail to rail in a few ps} 300 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1330 0 0 {name=C9 model=cap_cmim w=5.720e-6 l=5.720e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1300 0 1 {name=l141 sig_type=std_logic lab=set_n}
+C {lab_pin.sym} 300 1360 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 620 1330 0 0 {name=C10 model=cap_cmim w=5.720e-6 l=5.720e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 1300 0 1 {name=l143 sig_type=std_logic lab=reset_n}
+C {lab_pin.sym} 620 1360 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 940 1330 0 0 {name=C11 model=cap_cmim w=4.419e-6 l=4.419e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 940 1300 0 1 {name=l145 sig_type=std_logic lab=drain_p}
+C {lab_pin.sym} 940 1360 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 1330 0 0 {name=C12 model=cap_cmim w=4.419e-6 l=4.419e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1300 0 1 {name=l147 sig_type=std_logic lab=drain_n}
+C {lab_pin.sym} 1260 1360 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1580 1330 0 0 {name=C13 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1580 1300 0 1 {name=l149 sig_type=std_logic lab=stack_p}
+C {lab_pin.sym} 1580 1360 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 1330 0 0 {name=C14 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1300 0 1 {name=l151 sig_type=std_logic lab=stack_n}
+C {lab_pin.sym} 1900 1360 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=pp}
 C {ipin.sym} -200 -380 0 0 {name=p2 lab=pn}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=ip}

@@ -363,6 +363,49 @@ C {lab_pin.sym} 2220 2050 0 1 {name=l262 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2540 2020 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2540 1990 0 1 {name=l263 sig_type=std_logic lab=gn_cr}
 C {lab_pin.sym} 2540 2050 0 1 {name=l264 sig_type=std_logic lab=vss}
+T {latch loads: 20 fF MIM on each latch output slows its flip to about a nanosecond, and 10 fF on each node between two series devices keeps it from jumping rail to rail in a few ps; the loop transient's Newton steps could not follow either} 300 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2280 0 0 {name=C13 model=cap_cmim w=3.599e-6 l=3.599e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2250 0 1 {name=l265 sig_type=std_logic lab=pm_on}
+C {lab_pin.sym} 300 2310 0 1 {name=l266 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 620 2280 0 0 {name=C14 model=cap_cmim w=3.599e-6 l=3.599e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 2250 0 1 {name=l267 sig_type=std_logic lab=pm_off}
+C {lab_pin.sym} 620 2310 0 1 {name=l268 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 940 2280 0 0 {name=C15 model=cap_cmim w=3.599e-6 l=3.599e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2250 0 1 {name=l269 sig_type=std_logic lab=cref_on}
+C {lab_pin.sym} 940 2310 0 1 {name=l270 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 2280 0 0 {name=C16 model=cap_cmim w=3.599e-6 l=3.599e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2250 0 1 {name=l271 sig_type=std_logic lab=cref_off}
+C {lab_pin.sym} 1260 2310 0 1 {name=l272 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1580 2280 0 0 {name=C17 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1580 2250 0 1 {name=l273 sig_type=std_logic lab=sl_pm1}
+C {lab_pin.sym} 1580 2310 0 1 {name=l274 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 2280 0 0 {name=C18 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 2250 0 1 {name=l275 sig_type=std_logic lab=sl_pm2}
+C {lab_pin.sym} 1900 2310 0 1 {name=l276 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2220 2280 0 0 {name=C19 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2220 2250 0 1 {name=l277 sig_type=std_logic lab=sn_pm}
+C {lab_pin.sym} 2220 2310 0 1 {name=l278 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2540 2280 0 0 {name=C20 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2540 2250 0 1 {name=l279 sig_type=std_logic lab=sp_pm}
+C {lab_pin.sym} 2540 2310 0 1 {name=l280 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 2520 0 0 {name=C21 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2490 0 1 {name=l281 sig_type=std_logic lab=sl_cr1}
+C {lab_pin.sym} 300 2550 0 1 {name=l282 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 620 2520 0 0 {name=C22 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 2490 0 1 {name=l283 sig_type=std_logic lab=sl_cr2}
+C {lab_pin.sym} 620 2550 0 1 {name=l284 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 940 2520 0 0 {name=C23 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2490 0 1 {name=l285 sig_type=std_logic lab=sn_cr}
+C {lab_pin.sym} 940 2550 0 1 {name=l286 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 2520 0 0 {name=C24 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2490 0 1 {name=l287 sig_type=std_logic lab=sp_cr}
+C {lab_pin.sym} 1260 2550 0 1 {name=l288 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1580 2520 0 0 {name=C25 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1580 2490 0 1 {name=l289 sig_type=std_logic lab=sp_ep}
+C {lab_pin.sym} 1580 2550 0 1 {name=l290 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 2520 0 0 {name=C26 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 2490 0 1 {name=l291 sig_type=std_logic lab=sp_en}
+C {lab_pin.sym} 1900 2550 0 1 {name=l292 sig_type=std_logic lab=vss}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=bit}
 C {ipin.sym} -200 -380 0 0 {name=p2 lab=bitb}
 C {iopin.sym} -200 -360 0 0 {name=p3 lab=ep}

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 from sch import Sheet
-from logic import inv, nor2, nand2, tg, sw, phase_logic
+from logic import inv, nor2, nand2, tg, sw, phase_logic, stack_cap, latch_cap
 
 HERE = Path(__file__).resolve().parents[1]
 
@@ -28,6 +28,10 @@ s.mos("n", "MTW5", "qb", "phi_rst", "tw3", "vss", 1, 0.45)
 s.mos("n", "MTW6", "tw3", "m", "vss", "vss", 1, 0.45)
 s.mos("n", "MTW7", "q", "phi_rst", "tw4", "vss", 1, 0.45)
 s.mos("n", "MTW8", "tw4", "mb", "vss", "vss", 1, 0.45)
+for node in ("m", "mb", "q", "qb"):
+    latch_cap(s, f"L{node.upper()}", node, note="slows the toggle's flip to about a nanosecond" if node == "m" else None)
+for k in range(1, 5):
+    stack_cap(s, f"TW{k}", f"tw{k}")
 
 s.text("gain code: sections of 1, 1, 2 and 4 units")
 nor2(s, "E1", "kp1", "kp0", "e1b")
