@@ -139,6 +139,8 @@ xdut vdd 0 vrail vddd iref phi_fb phi_rst phi_sns phi_tr phi_cmp kp1 kp0 ki1 ki0
 xpad_ep ep ep_s bench_pad
 xpad_en en en_s bench_pad
 xpad_pm pm pm_s bench_pad
+* The flip-flop's clock is held high, so that its master latch holds and bs sees the D input alone. With the
+* clock low the master followed every bit, and the transient stopped now and then as bs switched.
 xload q qn ff_clk bs vddd vddd 0 sg13g2_dfrbp_1
 vff_clk ff_clk 0 {VDDD}
 vacc acc 0 {ACCEL_G}
