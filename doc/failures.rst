@@ -202,6 +202,42 @@ Loop transient stopped for good at tt with the extracted core
    the circuit fix above (slower regeneration of the comparator and the toggle latches) and, in the bench, a
    restart of the stopped cycle with other tolerances rather than another step limit.
 
+Loop transient stops, the causes found
+   These come from 64-cycle runs of the loop bench at all four corners (schematic leaves, extracted core) and
+   from one-cycle decks cut out of them at a stop, run through ``signoff sim`` on a configuration with a shorter
+   loop bench, on commits after a4de2ab. Every stop below is the same "timestep too small" as above.
+
+   - Straight 1.5 ns edges with the trapezoidal rule stopped within 1 to 12 cycles at every corner, 0.45 to
+     0.5 ns into phi_fb, phi_rst or phi_sns rising. A slow_cold deck that stopped 0.45 ns into phi_fb with the
+     default sparse solver ran through with KLU; an iteration limit of 10 or 100 or a larger gmin changed nothing.
+   - In a tt deck that stopped 0.45 ns into phi_tr falling, the node between the two series PMOS of the transfer
+     latch's NOR gate (t2_m) had floated down to 0.29 V while the outer device was off, and went to 0.97 V within
+     0.3 ns as the clock turned it on. With 10 fF on every node between two series devices the deck ran through.
+     A stop 0.45 ns into phi_fb, where the P and I toggles flip, went away with 20 fF on each latch output.
+   - The trapezoidal rule left the P output at -64 mV after the first transfer at slow_cold, against +3.3 mV with
+     gear and 4.1 mV in the model, so it is not used.
+   - With gear and straight edges, fast_cold stopped 0.5 ns into phi_fb rising in cycle 7, where the step had
+     grown to 0.3 ns and the next one would cross the middle of the ramp. The edges stay in 0.25 ns pieces.
+   - A chunk started from every node voltage at the start of a cycle, on the rise of phi_fb, failed its first
+     time step. Chunks now start 10 ns before a cycle, where every phase is low.
+   - With all of the above, 3 of 4 corners still stopped once in 64 cycles, each 0.8 to 1.7 ns into phi_cmp
+     rising, with 10 fF and again with 50 fF on the comparator's latch nodes; one stop named vddd. vddd feeds
+     only the bs driver and the bench's load flip-flop, whose clock was held low, so its master latch followed
+     every bit. With that clock held high (the master holds, and bs sees the D input alone), the four corners
+     ran 64 cycles each with no stop.
+
+   The circuits keep the loads: 10 fF MIM on every node between two series devices in the P, I, feedback and
+   comparator logic, 20 fF on each latch output of the phase logic, the P toggle and the feedback latches, and
+   50 fF and 30 fF on the comparator's latch and drain nodes. They cost about 0.3 ns of electrode edge and 0.6 ns
+   of comparator resolve time at slow_hot (6.10 ns and 2.49 ns). Which of the comparator loads were needed was
+   not separated, since the flip-flop was found last.
+
+Loop bench ran out of memory reading its own state
+   Four loop benches at once were killed by the kernel's out-of-memory handler: spicelib's RawRead took about
+   2 MB a trace to read one point of each of the 3800 traces in a 1.2 MB state file, about 7 GB a bench. The
+   bench now reads ngspice's binary raw files with a short reader of its own (``model.measure.read_raw``),
+   which fails on a truncated, complex or garbled file.
+
 Loop bench failed after a stop on its own time axis
    At slow_cold in the run of commit c080492 the transient finished, but the bench then raised "averaging
    interval lies outside the simulated time". After a stopped chunk the chunks' time offsets no longer add up
@@ -216,8 +252,11 @@ Integrator error grew at fast_cold in the recovery bench
    macro once and measures the integrator against the model's settled trajectory. At fast_cold the loop bench
    holds the mass 4.4 nm off centre (0.29 nm at slow_hot), so the transistor integrator is still ramping at
    about 0.16 mV a cycle towards an equilibrium of its own, and that ramp swamps the 0.06 mV a cycle of the
-   decay. Not fixed yet. Two runs started 40 mV above and below the settled value cancel the ramp, at twice the
-   CPU time, and the 4.4 nm itself needs its cause found.
+   decay. The bench now runs the macro twice, started 40 mV above and 40 mV below the model's settled integrator,
+   and takes half the difference of the two integrator outputs as the error, which cancels the ramp that both
+   share; the model's error is taken the same way. ``signoff sim`` of the recovery bench on commit b5fd579 read
+   1.037 at tt and 1.075 at fast_cold, with 0.15 mV and 0.36 mV of shared drift over the 64 cycles. In the loop
+   bench of the same circuits (64 cycles) the mass sits 0.04 to 0.14 nm off centre at every corner.
 
 vcmi reference and start-up bench
 ---------------------------------
