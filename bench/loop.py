@@ -2,7 +2,6 @@
 """Loop bench: the transistor macro for 256 cycles at +2 g, started from the model's settled state."""
 
 import argparse
-import os
 import re
 import resource
 import subprocess
@@ -14,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import corner  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
 from model import measure  # noqa: E402
 
@@ -44,20 +44,6 @@ DRIVEN = {"vdd_s", "vrail_s", "vddd_s", "kp1", "kp0", "ki1", "ki0", "p_only", "a
 def fail(message):
     print(f"loop bench: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def corner_settings():
-    try:
-        return {
-            "name": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vrail": float(os.environ["SIGNOFF_VRAIL"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-    except KeyError as missing:
-        fail(f"{missing} is not set; run this bench through signoff")
 
 
 def initial_conditions(state, vdd, bias):
@@ -297,7 +283,7 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     cycles, chunk = arguments.cycles, arguments.chunk
     window = min(WINDOW, cycles // 2)
-    settings = corner_settings()
+    settings = corner.settings("loop bench")
     folder = settings["folder"]
     nominal = loopmodel.Loop(vrail=settings["vrail"])
     simulator = loopmodel.Simulator(nominal)

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
+import corner  # noqa: E402
 import loop as loopbench  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
 from model import measure  # noqa: E402
@@ -49,7 +50,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--chunk", type=int, default=loopbench.CHUNK)
     arguments = parser.parse_args()
-    settings = loopbench.corner_settings()
+    settings = corner.settings("recovery bench")
     nominal = loopmodel.Loop(vrail=settings["vrail"])
     settled = loopmodel.settle(nominal, ACCEL_G, loopbench.SETTLE_CYCLES)
     model_error = (model_integrator(nominal, offset_state(settled, OFFSET), arguments.cycles)

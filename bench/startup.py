@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Start-up bench: the macro through a supply ramp and a few cycles, OTA tails and the common-mode references."""
 
-import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import corner
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
@@ -75,19 +76,6 @@ def tail_fingers(text, cell, net=TAIL_NET, rail=RAIL_NET):
     if not found:
         fail(f"no device of {cell} joins {net} to {rail}")
     return found
-
-
-def corner_settings():
-    try:
-        return {
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vrail": float(os.environ["SIGNOFF_VRAIL"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
-    except KeyError as missing:
-        fail(f"{missing} is not set; run this bench through signoff")
 
 
 def tail_vectors(netlist_text):
@@ -276,7 +264,7 @@ def figures(text):
 
 
 def main():
-    settings = corner_settings()
+    settings = corner.settings("startup bench")
     netlist_text = Path(settings["netlist"]).read_text()
     saves, lets = tail_vectors(netlist_text)
     for reruns, step_limit in enumerate(STEP_LIMITS):
