@@ -33,11 +33,13 @@ Running
 -------
 
 ``make crossed`` runs the start-up, stability, settle, istage, comparator and fbsw benches at each corner with
-``signoff sim bench/crossed.toml BENCH --corner NAME``, two simulations at a time, each in its own folder under
-``build/crossed``. It writes the commit it ran on to ``build/crossed/commit``.
+``signoff sim bench/crossed.toml BENCH --corner NAME``, two simulations at a time (``CROSSED_JOBS``), each in its
+own folder under ``build/crossed``. It writes the commit it ran on to ``build/crossed/commit``.
+``python3 bench/crossed_table.py`` prints the figures of the logs there as the table below, with a line for each
+bench and corner that gave none.
 
-Run of 2026-12-20
------------------
+First run, 2026-12-20
+---------------------
 
 ``make crossed`` ran on commit d77ce2b, on the schematic (no extracted core). It was started in two parts with one
 simulation each, because the four sign-off corners of the start-up bench were still running beside it, and it was
@@ -63,3 +65,45 @@ What was not run: the start-up bench at every crossed corner (at fs_cold and sf_
 finished), the istage and stability benches at sf_cold, and every bench at ss_cold_typ, ff_hot_low, sf_hot, fs_hot,
 ss_hot_bcs and ff_cold_wcs. At fs_cold the vcmi buffer had 88.7 degrees of phase margin in phi_rst and 89.2
 between resets, with a crossover of 137 kHz and 45 dB of loop gain.
+
+Second run, 2026-12-20
+----------------------
+
+``make crossed`` with ``CROSSED_JOBS=3`` ran on commit d50778d, which carries the latch and stack loads of the
+logic, with the extracted core, from 19:18. It ran beside loop transients and the whole sign-off run, and it was
+stopped at 20:55, before it had finished, so that the sign-off run could have the machine. 24 of its 48 runs
+ended. The table is the output of ``python3 bench/crossed_table.py`` on that run's logs; "-" is a figure that the
+run did not give.
+
+====================  ===========  ==========  ===========  ==========  =======  ======  ==========  ===========
+row                   ss_cold_typ  ff_hot_low  sf_cold      sf_hot      fs_cold  fs_hot  ss_hot_bcs  ff_cold_wcs
+====================  ===========  ==========  ===========  ==========  =======  ======  ==========  ===========
+startup               8.39002 us   8.39003 us  8.39004 us   8.39003 us  -        -       -           -
+vcmi_error            2.9955 mV    5.2515 mV   3.8095 mV    4.1725 mV   -        -       -           -
+pm_ca_dm              67.7786 deg  -           69.4265 deg  -           -        -       -           -
+pm_ca_cm              89.7663 deg  -           89.7524 deg  -           -        -       -           -
+pm_p                  90.8827 deg  -           90.9421 deg  -           -        -       -           -
+pm_i                  69.914 deg   -           71.022 deg   -           -        -       -           -
+pm_vcmi               88.7297 deg  -           88.6182 deg  -           -        -       -           -
+settling              252.769 ns   295.018 ns  244.242 ns   309.437 ns  -        -       -           -
+integrator_dc_gain    105899       38155.9     62017.1      104945      -        -       -           -
+comparator_plus_1mv   1            1           -            1           -        -       -           -
+comparator_minus_1mv  0            0           -            0           -        -       -           -
+comparator_resolve    1.71379 ns   1.80412 ns  -            2.07614 ns  -        -       -           -
+electrode_edge        4.9296 ns    4.61148 ns  4.11891 ns   5.08981 ns  -        -       -           -
+====================  ===========  ==========  ===========  ==========  =======  ======  ==========  ===========
+
+What failed:
+
+- stability at ff_hot_low and at sf_hot: ngspice had not finished after the bench's 30 minutes. In both the
+  operating point failed with gmin and source stepping, and ngspice was still in its transient operating point
+  when it was stopped. At the four sign-off corners and at ss_cold_typ and sf_cold the same bench finished. Not
+  mended.
+- comparator at sf_cold: the operating point of one of the bench's runs failed ("Transient op failed, timestep
+  too small"), so the bench gave no figure. The same deck, run again alone from the same folder's files, finished
+  and resolved in 1.48 ns. Not mended, and the cause is not known.
+
+Not run, because the run was stopped: every bench at fs_hot, ss_hot_bcs and ff_cold_wcs; settle, stability and
+start-up at fs_cold (started, not finished); istage, comparator and fbsw at fs_cold. Every figure that the run gave
+meets its row.
+
