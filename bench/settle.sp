@@ -4,6 +4,9 @@ charge amplifier settling after a 1 V differential output step
 .include spice/p_stage.spice
 .include spice/i_stage.spice
 
+* KLU: with the default sparse solver the operating point failed at fast_cold (Design failures)
+.option klu
+
 vdd vdd 0 {vdd}
 
 * phi_sns held 1.5 us longer than in the macro, so the output has settled when the final value is taken
