@@ -4,9 +4,6 @@ charge amplifier output offset after CDS with a balanced sensor, referred to the
 .include spice/p_stage.spice
 .include spice/i_stage.spice
 
-* KLU: with the default sparse solver the operating point failed at fast_cold (Design failures)
-.option klu
-
 vdd vdd 0 {vdd}
 xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd}
 

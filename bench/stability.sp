@@ -55,8 +55,6 @@ bcmfb cmfbdc 0 v=(v(tapp)+v(tapn))/2-v(vcm)+v(xcore.vbn)
 lcmfb xcore.vcmfb cmfbdc 1e12
 
 .option rshunt=1e12
-* KLU: with the default sparse solver the operating point failed at fast_cold (Design failures)
-.option klu
 
 
 * proportional stage and integrator

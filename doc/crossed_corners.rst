@@ -101,7 +101,9 @@ What failed:
   mended.
 - comparator at sf_cold: the operating point of one of the bench's runs failed ("Transient op failed, timestep
   too small"), so the bench gave no figure. The same deck, run again alone from the same folder's files, finished
-  and resolved in 1.48 ns. Not mended, and the cause is not known.
+  and resolved in 1.48 ns. Not mended. Operating points of the settle, stability and coupling benches failed at
+  fast_cold in the sign-off run of the same circuits too, and those decks now use KLU (Design failures); the
+  comparator deck does not, and whether this is the same failure was not checked.
 
 Not run, because the run was stopped: every bench at fs_hot, ss_hot_bcs and ff_cold_wcs; settle, stability and
 start-up at fs_cold (started, not finished); istage, comparator and fbsw at fs_cold. Every figure that the run gave

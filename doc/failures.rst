@@ -194,6 +194,15 @@ Loop transient over its CPU budget
    fast_cold and is within 0.008 of it at slow_cold. The whole run still takes 37 to 50 CPU minutes a corner, about
    three times its budget, and that row stays open.
 
+   With the causes of the stops removed (below), the deck runs gear with KLU and a 100 ns step limit, and each
+   chunk starts 10 ns before a cycle. In the whole sign-off run of commit 0691e25 the four corners took 50.5 to
+   51.6 CPU minutes for 256 cycles, with 482 to 504 points a cycle, beside seven other simulations on 8 cores.
+   Two-cycle decks run alone count about 3.4 Newton iterations a point at about 4.6 ms each, the cost of about
+   500 PSP devices and their internal nodes, so the run alone would take about 33 minutes. The trapezoidal rule
+   with straight edges took about 1000 iterations a cycle, about 20 minutes for the run, but it stopped often and
+   gave a wrong P output. 15 minutes needs fewer transistors or fewer points at the ten phase edges; the row stays
+   open after these three attempts.
+
 Loop transient stopped for good at tt with the extracted core
    In the whole sign-off run of commit c080492 (extracted core, vcmi buffer) the tt loop transient stopped
    0.9 ns into phi_cmp rising in the first cycle of its third chunk, and again from the same state with each of
@@ -226,11 +235,27 @@ Loop transient stops, the causes found
      every bit. With that clock held high (the master holds, and bs sees the D input alone), the four corners
      ran 64 cycles each with no stop.
 
-   The circuits keep the loads: 10 fF MIM on every node between two series devices in the P, I, feedback and
-   comparator logic, 20 fF on each latch output of the phase logic, the P toggle and the feedback latches, and
+   The circuits keep the loads, MIM capacitors: 10 fF on every node between two series devices in the P, I,
+   feedback and comparator logic, 20 fF on each latch output of the phase logic, the P toggle and the feedback latches, and
    50 fF and 30 fF on the comparator's latch and drain nodes. They cost about 0.3 ns of electrode edge and 0.6 ns
    of comparator resolve time at slow_hot (6.10 ns and 2.49 ns). Which of the comparator loads were needed was
    not separated, since the flip-flop was found last.
+
+Operating points failed at fast_cold with the logic loads
+   In the whole sign-off run of commit 0691e25 the settle, stability and coupling benches lost their operating
+   point at fast_cold (gmin and source stepping failed, and then ngspice's transient operating point too), so
+   those rows had no figure there; at the other corners they were met. In the run of commit c080492, before the
+   logic loads, the same benches found it at fast_cold. The settle deck of the 0691e25 run found its operating
+   point and settled in 213.8 ns with KLU; a hand-edited copy with the loads as plain capacitors found it too, but
+   with the loads as plain capacitors in the schematics the settle and coupling benches failed at fast_cold
+   again. So the loads stay MIM capacitors, and the settle and coupling decks use KLU. The stability deck lost its
+   operating point at fast_cold with KLU as well and was still searching for it at tt after several minutes, so it
+   keeps the default solver; in the run of 0691e25 it also hung at slow_hot in its last analysis, the vcmi buffer
+   between resets, until its time-out. Its figures at fast_cold and pm_vcmi at slow_hot stay open. The offset
+   deck, which gave its figures in that run, keeps the default solver, and so does the noise bench, since KLU
+   breaks ``.noise``. Not fixed: each bistable latch of the P and I networks that the stability bench's static
+   phases leave undecided should get its state from a ``.nodeset``, and why the loads upset the operating point
+   is not known.
 
 Loop bench ran out of memory reading its own state
    Four loop benches at once were killed by the kernel's out-of-memory handler: spicelib's RawRead took about

@@ -24,58 +24,62 @@ its extracted netlist. The other seven leaves are schematics with the kit's devi
 estimated wire loads. The corners are those of the locked limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C),
 slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit c080492 (2026-12-20),
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 0691e25 (2026-12-20),
 extracted core, unless the row says otherwise.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | stopped | 0.6406 | 0.6719 (1) | 0.6562 |
-| density agreement with the first model | at most 0.02 | stopped | 0.0234, unmet | 0.0078 (1) | 0.0078 |
-| power (mW) | at most 3.0 at tt | 2.27 (2) | | | |
-| loop transient CPU time (min, one thread) | project: at most 15 | stopped | 54.7 | (1) | 56.5 |
-| loop transient reruns | project: 0 | stopped | 1 | 1 | 0 |
-| integrator error decay rate over 64 cycles, against the model's | project: 0.75 to 1.25 | 1.086 | 0.988 | 1.028 | -1.99, unmet |
-| settling, 1 V differential step (ns) | at most 400 | 263.0 | 341.5 | 264.6 | 213.7 |
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6719 | 0.6719 | 0.6641 | 0.6641 |
+| density agreement with the first model | at most 0.02 | 0.0078 | 0.0078 | 0.0000 | 0.0000 |
+| power (mW) | at most 3.0 at tt | 2.28 | (2.08) | (2.06) | (2.49) |
+| loop transient CPU time (min, one thread) | project: at most 15 | 51.3, unmet | 50.5, unmet | 51.0, unmet | 51.6, unmet |
+| loop transient reruns | project: 0 | 0 | 0 | 0 | 0 |
+| integrator error decay rate over 64 cycles, against the model's | project: 0.75 to 1.25 | 1.037 | 0.988 | 0.973 | 1.075 |
+| settling, 1 V differential step (ns) (1) | at most 400 | 263.3 | 334.4 | 264.4 | 213.8 |
 | phase margin, CA differential (deg) | at least 55 | 70.5 | 68.0 | 69.2 | 71.1 |
 | phase margin, CA common mode (deg) | at least 55 | 89.8 | 89.8 | 89.8 | 89.7 |
-| phase margin, P stage (deg) | at least 55 | 89.7 | 94.0 | 91.3 | 87.6 |
-| phase margin, integrator (deg) | at least 55 | 71.4 | 66.7 | 70.4 | 74.1 |
-| phase margin, vcmi buffer (deg) | project: at least 55 | 88.7 | 88.8 | 88.8 | 88.5 |
-| bias start-up (us) | at most 20 | 8.39 | 8.39 | 8.39 | 0.39 |
-| vcmi error at the end of phi_rst (mV) | project: at most 10 | 4.22 | 3.74 | 4.42 | 3.78 |
+| phase margin, P stage (deg) | at least 55 | 89.7 | 94.0 | 91.3 | not measured (2) |
+| phase margin, integrator (deg) | at least 55 | 71.4 | 66.7 | 70.4 | not measured (2) |
+| phase margin, vcmi buffer (deg) | project: at least 55 | 88.7 | not measured (2) | 88.8 | not measured (2) |
+| bias start-up (us) | at most 20 | 8.39 | 8.39 | 8.39 | 8.39 |
+| vcmi error at the end of phi_rst (mV) | project: at most 10 | 4.28 | 3.80 | 4.46 | 3.77 |
 | CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 15.5 | | |
-| CA offset after CDS, 10 mismatch samples (uV) | reported | mean 6.0, sigma 331 | | | |
-| CA output offset after CDS, no mismatch (mV) | project: within 0.3 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
-| bit-dependent error at the P sample (mV) | project: within 1 | -0.00009 | -0.00003 | -0.00004 | -0.00025 |
-| integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 231.9 | 230.0 | 227.5 | 231.3 |
-| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 117.6 | 116.8 | 116.2 | 117.7 |
-| integrator DC gain | project: at least 1000 | 16300 | 22100 | 50400 | 8200 |
+| CA output offset after CDS, no mismatch (mV) (1) | project: within 0.3 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
+| bit-dependent error at the P sample (mV) (1) | project: within 1 | -0.00009 | -0.00002 | -0.00004 | -0.00024 |
+| integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 228.2 | 212.8 | 223.6 | 232.3 |
+| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 116.3 | 111.3 | 115.0 | 118.0 |
+| integrator DC gain | project: at least 1000 | 18700 | 31300 | 165500 | 6740 |
 | comparator, 1 mV decided right from either held bit | project | yes | yes | yes | yes |
-| comparator resolve time (ns) | project: at most 5 | 1.00 | 1.57 | 1.12 | 0.62 |
-| slowest electrode edge (ns) | project: at most 10 | 4.39 | 5.90 | 4.77 | 3.27 |
+| comparator resolve time (ns) | project: at most 5 | 1.64 | 2.49 | 1.80 | 1.04 |
+| slowest electrode edge (ns) | project: at most 10 | 4.43 | 6.10 | 4.95 | 3.27 |
 
-(1) At slow_cold the loop bench stopped after its transient on a rounding error in the joined time axis, which
-is fixed since. The density and agreement given were computed afterwards from that run's raw files with the
-fixed code. (2) The loop bench gave no power at tt, so this is the last cycle of the start-up bench in the same
-run. Power includes the vcmi buffer (about 0.54 mW).
+(1) Settling, CA output offset and bit-dependent error come from `signoff sim` of the settle and coupling benches
+on commit 5930be0, whose decks use KLU. In the run of 0691e25 (default solver) these two benches lost their
+operating point at fast_cold and gave no figure there (Design failures); at the other corners that run gave
+263.3, 341.3 and 264.4 ns of settling, bit-dependent errors of -0.00009, -0.00003 and -0.00003 mV and the same
+output offsets to the digits shown.
+(2) The stability bench lost its operating point at fast_cold after the charge amplifier's analyses, and hung in
+the last analysis at slow_hot (the vcmi buffer between resets, 88.8 deg in phi_rst); these stand in
+`signoff/pending`. Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer.
 
-At tt the loop transient stopped 0.9 ns into phi_cmp rising, in the first cycle of its third chunk, and again
-from the same state with every step limit, so the loop rows have no figure there. Every stop of the loop
-transient falls within 2 ns after phi_cmp starts to rise, where the comparator regenerates, and the loop takes
-about 55 CPU minutes a corner against its 15-minute budget, so a whole sign-off took 99 minutes and 646 CPU
-minutes on 8 cores (`.ci/run` on commit c080492), against an aim of 30 minutes and 200 CPU minutes. The agreement at slow_hot (0.0234) misses its 0.02. These rows stand in `signoff/pending`, and Design
-failures explains the stops and the CPU time. The recovery bench starts the macro with its integrator 40 mV off
-its settled value and holds the decay rate over 64 cycles within 25 % of the model's. It is met at three
-corners. At fast_cold the loop holds the mass 4.4 nm off centre, so the integrator is still ramping towards its
-own equilibrium, and a run measured against the model's settled trajectory reads that ramp as a growing error.
+The loop transient now runs its 256 cycles at every corner with no restart, and its density agrees with the first
+model within 0.0078. It starts 10 ns before a cycle, runs with gear and KLU, keeps its phase edges in 0.25 ns pieces,
+and the logic carries small MIM loads on its latch outputs and between series devices, so that no Newton step
+crosses a flip that takes a few ps (Design failures). It still takes about 51 CPU minutes a corner beside the
+other sign-off simulations, against its 15-minute budget, after three recorded attempts; that row stands in
+`signoff/pending`. The recovery bench runs the macro twice, with its integrator 40 mV above and 40 mV below
+the model's settled value, and holds the decay rate of half their difference over 64 cycles within 25 % of the
+model's; the shared drift that defeated a single run at fast_cold cancels.
 The rows of the drawn core
 alone are in `signoff/ca_core.toml`: DRC and LVS clean, DC gain in hold at least 70 dB (78.8 dB at slow_hot,
 the lowest, in `signoff run signoff/ca_core.toml` on commit 7648379), area 29,723 um2. The first layout put
 102.7 mV of output offset after CDS on the charge amplifier, because its two halves coupled differently to the
 reset clock; the core is now drawn as one half and its mirror image. The vcmi reference is a buffered follower
-that sinks the 15 pC Cref reset charge of every cycle (`doc/vcmi_reference.rst`). The nonlinearity,
-displacement-ratio and dynamic-range rows need the fitted model, and the decimator rows the decimator; both
-are listed in `signoff/pending` with their planted faults.
+that sinks the 15 pC Cref reset charge of every cycle (`doc/vcmi_reference.rst`). The crossed corners ran in
+part (`doc/crossed_corners.rst`): every figure they gave is met, but the stability bench did not finish at two hot
+crossings and the comparator bench lost an operating point at sf_cold. The nonlinearity, displacement-ratio and
+dynamic-range rows need the fitted model, and the decimator rows the decimator; both are listed in
+`signoff/pending` with their planted faults.
 
 ## Tools and set-up
 
@@ -96,7 +100,8 @@ make test
 
 `.ci/run` does both from a clean tree and prints its wall and CPU time. While designing, one bench at one corner is run with
 `signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `make crossed` runs the short block benches at the
-crossed corners of `bench/crossed.toml`, outside CI, and `doc/crossed_corners.rst` records what it gave. `python3 -m model` prints the loop model's settled
+crossed corners of `bench/crossed.toml`, outside CI, `python3 bench/crossed_table.py` prints their figures, and
+`doc/crossed_corners.rst` records what they gave. `python3 -m model` prints the loop model's settled
 state at +2 g and its limit-cycle figures.
 
 ## Files
@@ -106,7 +111,7 @@ state at +2 g and its limit-cycle figures.
 | xschem/ | the eight leaf cells as xschem schematics and symbols; xschem/gen/ draws ota_fc, p_network and i_network |
 | layout/ | the KLayout script of the drawn core and its picture (doc/ca_core_layout.png, `make picture`) |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
-| bench/ | the bench sensor (Verilog-A), the testbenches and the loop bench command |
+| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, recovery, start-up) and the crossed-corner table printer |
 | model/ | the loop model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the design review, design failures, the vcmi reference, the crossed corners |
