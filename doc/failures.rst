@@ -251,9 +251,10 @@ Operating points failed at fast_cold with the logic loads
    again. So the loads stay MIM capacitors, and the settle and coupling decks use KLU. The stability deck lost its
    operating point at fast_cold with KLU as well and was still searching for it at tt after several minutes, so it
    keeps the default solver; in the run of 0691e25 it also hung at slow_hot in its last analysis, the vcmi buffer
-   between resets, until its time-out. Its figures at fast_cold and pm_vcmi at slow_hot stay open. The offset
-   deck, which gave its figures in that run, keeps the default solver, and so does the noise bench, since KLU
-   breaks ``.noise``. Not fixed: each bistable latch of the P and I networks that the stability bench's static
+   between resets, until its 30-minute time-out, so the sign-off took none of its figures at slow_hot and
+   fast_cold, and those rows stay open. In the same run 3 of the offset bench's 10 mismatch samples at tt lost
+   their operating point. The offset deck was not tried with KLU and keeps the default solver, and so does the
+   noise bench, since KLU breaks ``.noise``. Not fixed: each bistable latch of the P and I networks that the stability bench's static
    phases leave undecided should get its state from a ``.nodeset``, and why the loads upset the operating point
    is not known.
 

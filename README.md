@@ -36,10 +36,10 @@ extracted core, unless the row says otherwise.
 | loop transient reruns | project: 0 | 0 | 0 | 0 | 0 |
 | integrator error decay rate over 64 cycles, against the model's | project: 0.75 to 1.25 | 1.037 | 0.988 | 0.973 | 1.075 |
 | settling, 1 V differential step (ns) (1) | at most 400 | 263.3 | 334.4 | 264.4 | 213.8 |
-| phase margin, CA differential (deg) | at least 55 | 70.5 | 68.0 | 69.2 | 71.1 |
-| phase margin, CA common mode (deg) | at least 55 | 89.8 | 89.8 | 89.8 | 89.7 |
-| phase margin, P stage (deg) | at least 55 | 89.7 | 94.0 | 91.3 | not measured (2) |
-| phase margin, integrator (deg) | at least 55 | 71.4 | 66.7 | 70.4 | not measured (2) |
+| phase margin, CA differential (deg) | at least 55 | 70.5 | not measured (2) | 69.2 | not measured (2) |
+| phase margin, CA common mode (deg) | at least 55 | 89.8 | not measured (2) | 89.8 | not measured (2) |
+| phase margin, P stage (deg) | at least 55 | 89.7 | not measured (2) | 91.3 | not measured (2) |
+| phase margin, integrator (deg) | at least 55 | 71.4 | not measured (2) | 70.4 | not measured (2) |
 | phase margin, vcmi buffer (deg) | project: at least 55 | 88.7 | not measured (2) | 88.8 | not measured (2) |
 | bias start-up (us) | at most 20 | 8.39 | 8.39 | 8.39 | 8.39 |
 | vcmi error at the end of phi_rst (mV) | project: at most 10 | 4.28 | 3.80 | 4.46 | 3.77 |
@@ -58,16 +58,21 @@ on commit 5930be0, whose decks use KLU. In the run of 0691e25 (default solver) t
 operating point at fast_cold and gave no figure there (Design failures); at the other corners that run gave
 263.3, 341.3 and 264.4 ns of settling, bit-dependent errors of -0.00009, -0.00003 and -0.00003 mV and the same
 output offsets to the digits shown.
-(2) The stability bench lost its operating point at fast_cold after the charge amplifier's analyses, and hung in
-the last analysis at slow_hot (the vcmi buffer between resets, 88.8 deg in phi_rst); these stand in
-`signoff/pending`. Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer.
+(2) The stability bench gave the sign-off no value at slow_hot, where it hung in the operating point of its last
+analysis (the vcmi buffer between resets) until its 30-minute time-out, or at fast_cold, where it lost its
+operating point after the charge amplifier's analyses. Before that, its log printed at slow_hot 68.0, 89.8, 94.0,
+66.7 and 88.8 (vcmi, in phi_rst) degrees, and at fast_cold 71.1 and 89.7 for the charge amplifier. These rows
+stand in `signoff/pending`. The offset bench's 10 mismatch samples at tt gave no figure either: 3 of them lost
+their operating point, so the reported offset mean and sigma were not measured in this run. Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer.
 
 The loop transient now runs its 256 cycles at every corner with no restart, and its density agrees with the first
 model within 0.0078. It starts 10 ns before a cycle, runs with gear and KLU, keeps its phase edges in 0.25 ns pieces,
 and the logic carries small MIM loads on its latch outputs and between series devices, so that no Newton step
 crosses a flip that takes a few ps (Design failures). It still takes about 51 CPU minutes a corner beside the
 other sign-off simulations, against its 15-minute budget, after three recorded attempts; that row stands in
-`signoff/pending`. The recovery bench runs the macro twice, with its integrator 40 mV above and 40 mV below
+`signoff/pending`. The same loads upset operating points elsewhere: the stability bench gave no figure at slow_hot
+and fast_cold, and those rows stand in `signoff/pending`; the settle and coupling benches found theirs at
+fast_cold only with KLU. The recovery bench runs the macro twice, with its integrator 40 mV above and 40 mV below
 the model's settled value, and holds the decay rate of half their difference over 64 cycles within 25 % of the
 model's; the shared drift that defeated a single run at fast_cold cancels.
 The rows of the drawn core
