@@ -70,11 +70,15 @@ model within 0.0078. It starts 10 ns before a cycle, runs with gear and KLU, kee
 and the logic carries small MIM loads on its latch outputs and between series devices, so that no Newton step
 crosses a flip that takes a few ps (Design failures). It still takes about 51 CPU minutes a corner beside the
 other sign-off simulations, against its 15-minute budget, after three recorded attempts; that row stands in
-`signoff/pending`. The same loads upset operating points elsewhere: the stability bench gave no figure at slow_hot
+`signoff/pending`. The whole sign-off took 8189 s and 725.3 CPU minutes on 8 cores (`.ci/run` on commit 0691e25,
+with a crossed-corner run beside it for its first hour), against an aim of 30 minutes and 200 CPU minutes. The
+same loads upset operating points elsewhere: the stability bench gave no figure at slow_hot
 and fast_cold, and those rows stand in `signoff/pending`; the settle and coupling benches found theirs at
 fast_cold only with KLU. The recovery bench runs the macro twice, with its integrator 40 mV above and 40 mV below
 the model's settled value, and holds the decay rate of half their difference over 64 cycles within 25 % of the
-model's; the shared drift that defeated a single run at fast_cold cancels.
+model's; the shared drift that defeated a single run at fast_cold cancels. The planted fault that crosses the two
+integrator wires to the comparator turns the rate to -1.07, -1.09, -1.08 and -1.03 at the four corners, and the
+sign-off catches it.
 The rows of the drawn core
 alone are in `signoff/ca_core.toml`: DRC and LVS clean, DC gain in hold at least 70 dB (78.8 dB at slow_hot,
 the lowest, in `signoff run signoff/ca_core.toml` on commit 7648379), area 29,723 um2. The first layout put
