@@ -30,9 +30,9 @@ VDDD = 1.2
 BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
 AMPLIFIERS = ("xca.xcore", "xp.xamp", "xi.xamp")
 CHUNK = 32  # cycles a transient run; each chunk starts from every node voltage at the end of the last
-# integration method and step limit of a chunk; a chunk that stops with "timestep too small" is restarted from
-# its last whole cycle with the next pair
-ATTEMPTS = (("gear", 100e-9), ("gear", 20e-9), ("gear", 5e-9))
+# step limit of a chunk; a chunk that stops with "timestep too small" is restarted from its last whole cycle with
+# the next one
+STEP_LIMITS = (100e-9, 20e-9, 5e-9)
 RESET_END = 1200e-9  # phi_rst starts to fall; vcmi has just taken the Cref reset charge
 SAVED = ["v(bs)", "v(sx)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.p_p)", "v(xdut.p_n)", "v(iref)",
          "v(xdut.vcm)", "v(xdut.vcmi)",
@@ -90,7 +90,7 @@ def block_conditions(state, vdd, bias):
     return lines
 
 
-def write_deck(folder, name, settings, conditions, analysis, method="gear"):
+def write_deck(folder, name, settings, conditions, analysis):
     includes = [f".include {settings['header']}", f".include {settings['netlist']}"]
     includes += [f".include {ROOT / block}" for block in BLOCKS]
     includes += [f".include {ROOT / name}" for name in ("bench/clocks.inc", "bench/sensor.inc")]
@@ -137,7 +137,7 @@ xsensor ep_s en_s pm_s acc sx sv bench_sensor
 * looser than the sign-off's reltol = 1e-4 and the default trtol = 7, which would take about an hour a corner;
 * KLU ran through solves where the default solver stopped. The trapezoidal rule took a quarter fewer Newton
 * iterations but left the P output 68 mV off after the first transfer, so the bench keeps gear.
-.option reltol=1e-3 abstol=1e-10 chgtol=1e-13 trtol=20 method={method} klu
+.option reltol=1e-3 abstol=1e-10 chgtol=1e-13 trtol=20 method=gear klu
 {chr(10).join(conditions)}
 {chr(10).join(analysis)}
 .end
@@ -214,7 +214,7 @@ def chunk_conditions(folder, index, cycle=None):
 def simulate(folder, settings, conditions, cycles, chunk):
     """The transistor run in chunks of whole cycles, each starting from every node voltage where the last one
     ended. A chunk that ngspice stops is kept up to its last whole cycle, and the next one starts there with
-    the next method and step limit; a chunk that finishes sends the next back to the first. Every stop counts as
+    the next step limit; a chunk that finishes sends the next back to the first. Every stop counts as
     a rerun. Returns [(raw file, cycles kept)], CPU s, reruns."""
     saved = " ".join(SAVED)
     chunks = []
@@ -222,10 +222,10 @@ def simulate(folder, settings, conditions, cycles, chunk):
     while done < cycles:
         index = len(chunks)
         length = min(chunk, cycles - done)
-        method, step = ATTEMPTS[attempt % len(ATTEMPTS)]
+        step = STEP_LIMITS[attempt % len(STEP_LIMITS)]
         analysis = [".control", f"tran {PERIOD:.6g} {length * PERIOD:.6g} 0 {step:.6g}",
                     f"write chunk{index}.raw {saved}", "linearize", f"write state{index}.raw", ".endc"]
-        deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis, method)
+        deck = write_deck(folder, f"chunk{index}", settings, conditions, analysis)
         finished, text, cpu = run_ngspice(folder, deck, required=False)
         cpu_total += cpu
         kept = length
@@ -239,11 +239,11 @@ def simulate(folder, settings, conditions, cycles, chunk):
 
             # restart at the last cycle that began at least 1 ns before the stop
             kept = int((float(stopped.group(1)) - 1e-9) // PERIOD)
-            print(f"chunk {index} stopped at {stopped.group(1)} s with {method} and a {step:.3g} s step limit; "
+            print(f"chunk {index} stopped at {stopped.group(1)} s with a {step:.3g} s step limit; "
                   f"{kept} of its cycles are kept", file=sys.stderr)
             if kept == 0:
-                if attempt % len(ATTEMPTS) == 0:
-                    fail(f"chunk {index} stopped in its first cycle with every method and step limit, see "
+                if attempt % len(STEP_LIMITS) == 0:
+                    fail(f"chunk {index} stopped in its first cycle with every step limit, see "
                          f"{folder / f'chunk{index}.stopped.log'}")
                 continue
         else:
