@@ -71,7 +71,7 @@ crossed: all
 	    > $(BUILD)/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -h '^row ' $(BUILD)/crossed/*.log
 
-test: deps
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 clean:

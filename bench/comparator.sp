@@ -42,6 +42,10 @@ xff ffq ffqn ffclk bs vddd vddd 0 sg13g2_dfrbp_1
 * the latch nodes are the bit and bitb ports
 .ic v(bit)=0 v(bitb)=3 v(ffq)=0 v(ffqn)=1.2
 
+* floating switch nodes get a path to ground for the operating point, which the comparator bench lost at
+* the sf corner at -40 C without it
+.option rshunt=1e12
+
 .control
 * +1 mV for two decisions, then -1 mV for two, so each sign is taken from either held bit
 tran 1n 8000n

@@ -41,6 +41,10 @@ sen_sns en vcmi phi_sns 0 summing_switch
 * phase latches as the previous cycle left them
 .ic v(xdut.pm_on)=3 v(xdut.pm_off)=0 v(xdut.cref_on)=0 v(xdut.cref_off)=3
 
+* floating switch nodes get a path to ground for the operating point, as in the comparator bench, which lost
+* its operating point at the sf corner at -40 C without it
+.option rshunt=1e12
+
 .control
 tran 0.2n 6000n
 

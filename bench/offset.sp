@@ -17,6 +17,10 @@ rbitb bitbd bitb 200
 .param csense_p=3.0p csense_n=3.0p
 .include bench/ca_fixture.inc
 
+* floating switched-capacitor nodes get a path to ground for the operating point; without it, 3 of 10 mismatch
+* samples found a singular matrix at the CMFB capacitors of the P stage's OTA
+.option rshunt=1e12
+
 .control
 save outp outn
 tran 0.5n 7.8u 0 20n

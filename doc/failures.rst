@@ -203,6 +203,16 @@ Loop transient over its CPU budget
    gave a wrong P output. 15 minutes needs fewer transistors or fewer points at the ten phase edges; the row stays
    open after these three attempts.
 
+   A fourth attempt took points off the edges. ngspice cuts its step to a tenth of the next piece at every
+   breakpoint and then doubles it, so each 0.25 ns piece cost about four points, some 25 an edge. With every
+   edge one straight 1.5 ns piece except phi_cmp's (kept in six pieces), a cycle took about 300 points, but in
+   64-cycle runs slow_hot stopped once and fast_cold five times; with three 0.5 ns pieces everywhere, tt
+   stopped 1.2 ns into phi_cmp rising in its third cycle. Three 0.5 ns pieces with phi_cmp in six ran 64
+   cycles at all four corners, and then 256 cycles with no stop: 377 to 395 points a cycle, 41.5 to 44.9 CPU
+   minutes beside eleven to thirteen other simulations on 8 cores, density within 0.0078 of the model. The
+   bench keeps these edges. That is about a fifth off, not the factor of three that the budget needs, so the row
+   stays open.
+
 Loop transient stopped for good at tt with the extracted core
    In the whole sign-off run of commit c080492 (extracted core, vcmi buffer) the tt loop transient stopped
    0.9 ns into phi_cmp rising in the first cycle of its third chunk, and again from the same state with each of
@@ -254,9 +264,20 @@ Operating points failed at fast_cold with the logic loads
    between resets, until its 30-minute time-out, so the sign-off took none of its figures at slow_hot and
    fast_cold, and those rows stay open. In the same run 3 of the offset bench's 10 mismatch samples at tt lost
    their operating point. The offset deck was not tried with KLU and keeps the default solver, and so does the
-   noise bench, since KLU breaks ``.noise``. Not fixed: each bistable latch of the P and I networks that the stability bench's static
-   phases leave undecided should get its state from a ``.nodeset``, and why the loads upset the operating point
-   is not known.
+   noise bench, since KLU breaks ``.noise``. Fixed on commits after 5d97c4b, below.
+
+Stability and offset benches lost their operating points: one deck for every amplifier, floating nodes
+   The stability deck held the charge amplifier, all eight P and I loops and the vcmi buffer in one netlist, so
+   every ``.ac`` solved one operating point for all of them. At fast_cold it was lost when the gain code went
+   from 3 to 2; each of the eight P and I loops run alone in its own deck found its operating point at every
+   code in seconds at the same corner, and a ``.nodeset`` for the undecided latches in the shared deck did not
+   help. The bench is now a command (``bench/stability.py``) that runs one deck for the charge amplifier, one for
+   each P and I loop (with a ``.nodeset`` for each latch that a static phase leaves undecided, set as the cycle
+   leaves it) and one for the vcmi buffer; with ``signoff sim`` it met every phase-margin row at tt, slow_hot,
+   slow_cold and fast_cold, about 2.5 minutes a corner. The offset samples that failed had a singular matrix
+   at the CMFB capacitors of the P stage's OTA, whose switches are all open in the operating point; the loop and
+   stability decks give such nodes ``rshunt = 1e12`` and the offset deck did not. With it the three samples
+   that had failed (seeds 1, 2 and 9 of the sign-off run of 0691e25) ran through.
 
 Loop bench ran out of memory reading its own state
    Four loop benches at once were killed by the kernel's out-of-memory handler: spicelib's RawRead took about

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Stability bench: the loop gain of every amplifier with its CMFB, switches held static in each phase.
+
+Each loop is a deck of its own: the charge amplifier (bench/stability/ca.sp), the vcmi buffer
+(bench/stability/vcmi.sp) and the eight loops of the P stage and the integrator written below, one amplifier
+with its network each. In one deck that held them all, every .ac solved one operating point for all of them, and
+at slow_hot and fast_cold one undecided latch or CMFB loop among them lost it for the rest (Design failures).
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import corner
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# the stage's network, its gain pins, and the phase pins of the network held static in each phase
+NETWORKS = {
+    "p": ("p_network", "gain1 gain0", {"az": "hi 0 0 0", "tr": "0 0 0 hi"}),  # phi_fb phi_rst phi_sns phi_tr
+    "i": ("i_network", "gain1 gain0 0", {"az": "hi 0 0", "tr": "0 0 hi"}),  # p_only low; phi_fb phi_sns phi_tr
+}
+# the OTA's own phase pins (phi_fb, phi_rst): auto-zero holds phi_fb
+OTA_PHASES = {"az": "hi 0", "tr": "0 0"}
+# the lead toggle's state in the P network, and the latches that a static phase leaves undecided, set as
+# the cycle leaves them: in auto-zero x and tr are cleared; in transfer tr is set and x is still set from phi_sns
+LATCHES = {"az": {"x": 0, "xb": 1, "tr": 0, "trb": 1}, "tr": {"x": 1, "xb": 0, "tr": 1, "trb": 0}}
+TOGGLE = {"q": 0, "qb": 1, "m": 1, "mb": 0}
+CODES = (3, 2, 1, 0)
+
+
+def fail(message):
+    print(f"stability bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def stage_deck(stage, phase, mode):
+    """One amplifier of the P stage or the integrator with its network, its loop broken at the OTA input.
+
+    Inductors carry the operating point and capacitors the injection. mode dm breaks the differential loop
+    and closes the common-mode one through an ideal CMFB (bsv); mode cm breaks the common-mode loop at the
+    CMFB gate and closes the differential one through the capacitors.
+    """
+    cell, gains, phase_pins = NETWORKS[stage]
+    phases = phase_pins[phase]
+    nodesets = dict(LATCHES[phase], **(TOGGLE if stage == "p" else {}))
+    nodeset = " ".join(f"v(xnet.{node})={{{level}*vdd}}" for node, level in nodesets.items())
+    if mode == "dm":
+        loop = ["* the differential loop is broken at the OTA input, the CMFB closed by bsv",
+                "cip injp gp 1", "cin injn gn 1", "vcs cms cmg 0", "lsv sv cmg 1g"]
+        gain = "-(v(sn) - v(sp))/(v(gp) - v(gn))"
+    else:
+        loop = ["* the CMFB loop is broken at its gate, the differential loop closed through the capacitors",
+                "csp sn gp 1", "csn sp gn 1", "lsv sv cmg 1g", "lsm sv cms 1g", "cic injc cmg 1"]
+        gain = "-v(cms)/v(cmg)"
+    text = f"""{stage.upper()} stage amplifier loop gain, {mode} loop, {'auto-zero' if phase == 'az' else 'transfer'}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vhi hi 0 {{vdd}}
+vcm vcm 0 1.5
+bcp cap 0 v = '1.5'
+rcp cap inp 1k
+rcn cap inn 1k
+* gain pins, set per code by their gains
+egain1 gain1 0 vdd 0 1
+egain0 gain0 0 vdd 0 1
+vinjp injp 0 dc 0 ac 0.5
+vinjn injn 0 dc 0 ac -0.5
+vinjc injc 0 dc 0 ac 1
+iib ib 0 10u
+rib ib 0 10meg
+
+xamp gp gn op on cms cmg vcm ib {OTA_PHASES[phase]} vdd vss ota_fc
+xnet inp inn sp sn op on {gains} vcm {phases} vdd vss {cell}
+clp op 0 20f
+cln on 0 20f
+lgp on gp 1g
+lgn op gn 1g
+lsp op sp 1g
+lsn on sn 1g
+bsv sv 0 v = 'max(0.2, min(2.5, 1.0 + 50*((v(op) + v(on))/2 - 1.5)))'
+{chr(10).join(loop)}
+.nodeset {nodeset}
+.option rshunt=1e12
+
+.control
+foreach code {' '.join(map(str, CODES))}
+  let k1 = floor($code/2)
+  let k0 = $code - 2*k1
+  alter egain1 gain = k1
+  alter egain0 gain = k0
+  ac dec 40 10k 3g
+  let t = {gain}
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0
+  meas ac phu find tph when tdb=0
+  let pm = 180 + phu
+  let fumhz = fu/1e6
+  echo "pm_{stage}_{phase}_{mode}_$code = $&pm"
+  echo "ugf_{stage}_{phase}_{mode}_mhz_$code = $&fumhz"
+end
+.endc
+.end
+"""
+    return text
+
+
+def with_models(text, settings):
+    """A deck with the corner's model header and the cells' netlist after its title line."""
+    title, rest = text.split("\n", 1)
+    rest = rest.replace(".include bench/clocks.inc", f".include {ROOT / 'bench/clocks.inc'}")
+    return f"{title}\n.include {settings['header']}\n.include {settings['netlist']}\n{rest}"
+
+
+def run(settings, name, text):
+    """Run one deck in the bench's folder; returns its figures as printed, name = value."""
+    folder = settings["folder"]
+    deck = folder / f"{name}.sp"
+    deck.write_text(with_models(text, settings))
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    printed = log.read_text(errors="replace")
+    if done.returncode or re.search(r"could not be simulated|failed!|^\s*Error", printed, re.M):
+        fail(f"{name}: ngspice failed, see {log}")
+    figures = {}
+    for key, value in re.findall(r"^(\w+) = (\S*)\s*$", printed, re.M):
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            fail(f"{name}: {key} is not a number ({value!r}), see {log}")
+    return figures
+
+
+def main():
+    settings = corner.settings("stability bench")
+    figures = {}
+    figures.update(run(settings, "ca", (ROOT / "bench/stability/ca.sp").read_text()))
+    for stage in NETWORKS:
+        for phase in ("az", "tr"):
+            for mode in ("dm", "cm"):
+                name = f"{stage}_{phase}_{mode}"
+                found = run(settings, name, stage_deck(stage, phase, mode))
+                expected = [f"pm_{name}_{code}" for code in CODES]
+                if missing := [key for key in expected if key not in found]:
+                    fail(f"{name}: no figure {', '.join(missing)}, see {settings['folder'] / name}.log")
+                figures.update(found)
+        figures[f"pm_{stage}_deg"] = min(value for key, value in figures.items()
+                                         if re.fullmatch(f"pm_{stage}_(az|tr)_(dm|cm)_\\d", key))
+    figures.update(run(settings, "vcmi", (ROOT / "bench/stability/vcmi.sp").read_text()))
+    for key in ("pm_ca_dm_deg", "pm_ca_cm_deg", "pm_p_deg", "pm_i_deg", "pm_vcmi_deg"):
+        if key not in figures:
+            fail(f"no figure {key}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
