@@ -23,10 +23,14 @@ NETWORKS = {
 }
 # the OTA's own phase pins (phi_fb, phi_rst): auto-zero holds phi_fb
 OTA_PHASES = {"az": "hi 0", "tr": "0 0"}
-# the lead toggle's state in the P network, and the latches that a static phase leaves undecided, set as
-# the cycle leaves them: in auto-zero x and tr are cleared; in transfer tr is set and x is still set from phi_sns
+# Latches that a static phase leaves undecided start as the cycle leaves them: in auto-zero x and tr are
+# cleared; in transfer tr is set and x is still set from phi_sns; the toggle's master follows its slave.
 LATCHES = {"az": {"x": 0, "xb": 1, "tr": 0, "trb": 1}, "tr": {"x": 1, "xb": 0, "tr": 1, "trb": 0}}
-TOGGLE = {"q": 0, "qb": 1, "m": 1, "mb": 0}
+MASTER = {"m": 1, "mb": 0}
+# The toggle's slave (q, qb) picks which lead capacitor the P network holds, so a source holds it as its latch
+# does in the cycle: from a start guess alone the operating point found it in its metastable middle (q at
+# 0.85 V at ff, 3.0 V, 85 C), with both lead capacitors half switched in.
+SLAVE = {"q": 0, "qb": 1}
 CODES = (3, 2, 1, 0)
 
 
@@ -44,8 +48,9 @@ def stage_deck(stage, phase, mode):
     """
     cell, gains, phase_pins = NETWORKS[stage]
     phases = phase_pins[phase]
-    nodesets = dict(LATCHES[phase], **(TOGGLE if stage == "p" else {}))
+    nodesets = dict(LATCHES[phase], **(MASTER if stage == "p" else {}))
     nodeset = " ".join(f"v(xnet.{node})={{{level}*vdd}}" for node, level in nodesets.items())
+    held = [f"vhold_{node} xnet.{node} 0 {{{level}*vdd}}" for node, level in SLAVE.items()] if stage == "p" else []
     if mode == "dm":
         loop = ["* the differential loop is broken at the OTA input, the CMFB closed by bsv",
                 "cip injp gp 1", "cin injn gn 1", "vcs cms cmg 0", "lsv sv cmg 1g"]
@@ -82,7 +87,11 @@ lsn on sn 1g
 bsv sv 0 v = 'max(0.2, min(2.5, 1.0 + 50*((v(op) + v(on))/2 - 1.5)))'
 {chr(10).join(loop)}
 .nodeset {nodeset}
-.option rshunt=1e12
+{chr(10).join(held)}
+* A gain section that the code switches off leaves its capacitor plates on open switches alone; with 1 pS to
+* ground, as in the other decks, the operating point failed at codes 1 and 0 at ff, 3.0 V, 85 C. 1 nS gives
+* them a level; it moved the P transfer loop's phase margins there by under 0.1 degree.
+.option rshunt=1e9
 
 .control
 foreach code {' '.join(map(str, CODES))}

@@ -279,6 +279,14 @@ Stability and offset benches lost their operating points: one deck for every amp
    stability decks give such nodes ``rshunt = 1e12`` and the offset deck did not. With it the three samples
    that had failed (seeds 1, 2 and 9 of the sign-off run of 0691e25) ran through.
 
+   In the crossed-corner run the P stage's transfer loop alone still lost its operating point at ff, 3.0 V,
+   85 C, at gain codes 1 and 0: the capacitor plates of the gain sections that those codes switch off sit on
+   open switches alone, and with 1 pS to ground the operating point came out as NaN at every node. The P and I
+   decks now give every node 1 nS (``rshunt = 1e9``), which moved the phase margins there by under 0.1 degree.
+   The same runs showed the toggle's slave latch in its metastable middle (q at 0.85 V, both lead capacitors
+   half switched in) from its start guess alone, and the P transfer loop's margin at 121.6 degrees; a source
+   now holds q low as the latch does in the cycle, and the margin there is 111.8 degrees at the top code.
+
 Loop bench ran out of memory reading its own state
    Four loop benches at once were killed by the kernel's out-of-memory handler: spicelib's RawRead took about
    2 MB a trace to read one point of each of the 3800 traces in a 1.2 MB state file, about 7 GB a bench. The

@@ -39,8 +39,10 @@ def test_latch_states_follow_the_phase(stage, phase, mode):
     # in transfer phi_tr has set tr; in auto-zero phi_fb has cleared it
     assert ("v(xnet.tr)={1*vdd}" in nodeset) == (phase == "tr")
     assert ("v(xnet.trb)={0*vdd}" in nodeset) == (phase == "tr")
-    # only the P network holds the lead toggle
-    assert ("v(xnet.q)" in nodeset) == (stage == "p")
+    # only the P network holds the lead toggle, whose slave a source holds and whose master starts from it
+    assert ("vhold_q xnet.q 0 {0*vdd}" in deck) == (stage == "p")
+    assert ("vhold_qb xnet.qb 0 {1*vdd}" in deck) == (stage == "p")
+    assert ("v(xnet.m)={1*vdd}" in nodeset) == (stage == "p")
 
 
 def test_dm_and_cm_break_different_loops():
