@@ -109,3 +109,44 @@ Not run, because the run was stopped: every bench at fs_hot, ss_hot_bcs and ff_c
 start-up at fs_cold (started, not finished); istage, comparator and fbsw at fs_cold. Every figure that the run gave
 meets its row.
 
+Third run, 2026-12-21
+---------------------
+
+``make crossed`` ran on commit 1fb67d9 from 01:20 with two simulations at a time, beside the whole sign-off run
+of the same commit, with the stability bench split into one deck for each amplifier loop. It finished every bench
+at ss_cold_typ and ff_hot_low and the start-up, stability, settle and istage benches at sf_cold. The stability
+bench met every row at ss_cold_typ, but at ff_hot_low the P stage's transfer loop lost its operating point below
+the top gain code (every node NaN), so that bench gave no figure there. Commit f530c1d mends it (1 nS to ground in
+the P and I decks for the capacitor plates of the switched-off gain sections, and the toggle's slave held by a
+source, which the start guess had left in its metastable middle; Design failures). Commit f530c1d changes only
+the stability bench, its test and the documents, so the circuits and the other benches are those of 1fb67d9. At
+02:13 the make was stopped, and the other 35 runs went on from the same working tree at f530c1d, three at a time,
+until 03:16: the stability bench again at ss_cold_typ, ff_hot_low and sf_cold, every other corner whole, and the
+comparator and fbsw benches at sf_cold. Every one of the 48 bench and corner pairs gave its figures, and every
+figure meets its row. The table is the output of ``python3 bench/crossed_table.py`` on that run's logs.
+
+====================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+row                   ss_cold_typ  ff_hot_low   sf_cold      sf_hot       fs_cold      fs_hot       ss_hot_bcs   ff_cold_wcs
+====================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+startup               8.39002 us   8.39003 us   8.39004 us   8.39003 us   8.39004 us   8.39003 us   8.39004 us   8.39004 us
+vcmi_error            2.9975 mV    5.2485 mV    3.8195 mV    4.1725 mV    4.0585 mV    4.4745 mV    3.2565 mV    6.686 mV
+pm_ca_dm              67.7786 deg  69.5509 deg  69.4265 deg  68.2898 deg  69.372 deg   68.1359 deg  64.9644 deg  73.7713 deg
+pm_ca_cm              89.7663 deg  89.7542 deg  89.7524 deg  89.7853 deg  89.7342 deg  89.7675 deg  89.8096 deg  89.7154 deg
+pm_p                  92.0251 deg  93.3898 deg  91.9898 deg  94.9892 deg  90.969 deg   93.4323 deg  94.4973 deg  89.3252 deg
+pm_i                  69.9244 deg  69.1291 deg  71.0322 deg  67.6534 deg  71.4154 deg  68.0409 deg  65.6203 deg  75.2055 deg
+pm_vcmi               88.7297 deg  88.6369 deg  88.6182 deg  88.6603 deg  88.685 deg   88.7125 deg  88.6774 deg  88.6556 deg
+settling              252.45 ns    295.139 ns   244.213 ns   309.103 ns   239.453 ns   302.653 ns   304.136 ns   231.865 ns
+integrator_dc_gain    104570       38155.9      62017.1      101129       28629.7      13204.1      37169.4      7798.91
+comparator_plus_1mv   1            1            1            1            1            1            1            1
+comparator_minus_1mv  0            0            0            0            0            0            0            0
+comparator_resolve    1.7139 ns    1.80412 ns   1.47532 ns   2.07615 ns   1.44666 ns   2.05093 ns   2.25609 ns   1.16114 ns
+electrode_edge        4.92656 ns   4.61153 ns   4.12079 ns   5.08988 ns   4.33746 ns   5.41448 ns   6.04361 ns   3.30254 ns
+====================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+What failed: in this run, only the stability bench at ff_hot_low on commit 1fb67d9, mended as above. The earlier
+failures are mended too: the stability bench no longer puts every amplifier into one operating point, and the
+comparator, fbsw and offset decks give floating switch nodes 1 pS to ground, with which the comparator bench found
+its operating point at sf_cold (1.48 ns resolve in this run). The lowest margins are the charge amplifier's
+64.96 degrees and the integrator's 65.6 degrees at ss_hot_bcs, and the integrator's DC gain falls to 7800 at
+ff_cold_wcs and 13,200 at fs_hot, still well above its 1000. vcmi stays within 6.7 mV of vrail/2 (ff_cold_wcs).
+

@@ -279,13 +279,14 @@ Stability and offset benches lost their operating points: one deck for every amp
    stability decks give such nodes ``rshunt = 1e12`` and the offset deck did not. With it the three samples
    that had failed (seeds 1, 2 and 9 of the sign-off run of 0691e25) ran through.
 
-   In the crossed-corner run the P stage's transfer loop alone still lost its operating point at ff, 3.0 V,
-   85 C, at gain codes 1 and 0: the capacitor plates of the gain sections that those codes switch off sit on
-   open switches alone, and with 1 pS to ground the operating point came out as NaN at every node. The P and I
-   decks now give every node 1 nS (``rshunt = 1e9``), which moved the phase margins there by under 0.1 degree.
-   The same runs showed the toggle's slave latch in its metastable middle (q at 0.85 V, both lead capacitors
-   half switched in) from its start guess alone, and the P transfer loop's margin at 121.6 degrees; a source
-   now holds q low as the latch does in the cycle, and the margin there is 111.8 degrees at the top code.
+   In the crossed-corner run the P stage's transfer loop alone still lost its operating point at ff, 3.0 V, 85 C,
+   below the top gain code (at codes 1 and 0 when each code's operating point starts afresh): the capacitor plates
+   of the gain sections that those codes switch off sit on open switches alone, and with 1 pS to ground the
+   operating point came out as NaN at every node. The P and I decks now give every node 1 nS (``rshunt = 1e9``),
+   which moved the phase margins there by under 0.1 degree. The same runs showed the toggle's slave latch in its
+   metastable middle (q at 0.85 V, both lead capacitors half switched in) from its start guess alone, and the P
+   transfer loop's margin at 121.6 degrees; a source now holds q low as the latch does in the cycle, and the margin
+   there is 111.8 degrees at the top code.
 
 Loop bench ran out of memory reading its own state
    Four loop benches at once were killed by the kernel's out-of-memory handler: spicelib's RawRead took about
@@ -346,3 +347,13 @@ Coupling bench over its 30-minute time-out
    the coupling bench's 2 ns step cap forced more than 12,000 points into its 24 us, and at tt it ran out of time
    on a loaded machine. The cap is now 20 ns, as in the loop bench, and the run takes about 9 CPU minutes. The
    offset bench went the same way (15 to 4 CPU minutes), and its schematic offset stayed below 1 nV.
+
+Start-up bench over its minutes at slow_cold
+   In the whole sign-off run of commit 1fb67d9, beside a crossed-corner run of two simulations, the start-up bench
+   at slow_cold had not finished after its 40 minutes, so the startup and vcmi_error rows had no figure there; the
+   other three corners met both rows (8.39 us; 4.28, 3.80 and 3.77 mV). In the run of 0691e25 the same corner had
+   taken 38 minutes, and in the crossed-corner runs the cold corners took 20 to 32 minutes, so the time-out was
+   marginal under load rather than a new fault. The loop bench's tolerances (``reltol = 1e-3``, ``trtol = 20``)
+   ran tt, slow_hot and slow_cold in about 4 minutes each, but stopped with "timestep too small" during the
+   supply ramp at fast_cold with every step limit, with or without KLU and with the load flip-flop's clock high or low; at tt
+   they moved vcmi's error by 0.16 mV. The bench keeps the sign-off's tolerances and gets 60 minutes.

@@ -24,71 +24,68 @@ its extracted netlist. The other seven leaves are schematics with the kit's devi
 estimated wire loads. The corners are those of the locked limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C),
 slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 0691e25 (2026-12-20),
-extracted core, unless the row says otherwise.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 1fb67d9 (2026-12-21),
+extracted core, schematic for the other leaves, unless the row says otherwise.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6719 | 0.6719 | 0.6641 | 0.6641 |
-| density agreement with the first model | at most 0.02 | 0.0078 | 0.0078 | 0.0000 | 0.0000 |
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 | 0.6719 | 0.6641 | 0.6641 |
+| density agreement with the first model | at most 0.02 | 0.0000 | 0.0078 | 0.0000 | 0.0000 |
 | power (mW) | at most 3.0 at tt | 2.28 | (2.08) | (2.06) | (2.49) |
-| loop transient CPU time (min, one thread) | project: at most 15 | 51.3, unmet | 50.5, unmet | 51.0, unmet | 51.6, unmet |
+| loop transient CPU time (min, one thread) | project: at most 15 | 47.7, unmet | 45.3, unmet | 46.4, unmet | 49.2, unmet |
 | loop transient reruns | project: 0 | 0 | 0 | 0 | 0 |
-| integrator error decay rate over 64 cycles, against the model's | project: 0.75 to 1.25 | 1.037 | 0.988 | 0.973 | 1.075 |
-| settling, 1 V differential step (ns) (1) | at most 400 | 263.3 | 334.4 | 264.4 | 213.8 |
-| phase margin, CA differential (deg) | at least 55 | 70.5 | not measured (2) | 69.2 | not measured (2) |
-| phase margin, CA common mode (deg) | at least 55 | 89.8 | not measured (2) | 89.8 | not measured (2) |
-| phase margin, P stage (deg) | at least 55 | 89.7 | not measured (2) | 91.3 | not measured (2) |
-| phase margin, integrator (deg) | at least 55 | 71.4 | not measured (2) | 70.4 | not measured (2) |
-| phase margin, vcmi buffer (deg) | project: at least 55 | 88.7 | not measured (2) | 88.8 | not measured (2) |
-| bias start-up (us) | at most 20 | 8.39 | 8.39 | 8.39 | 8.39 |
-| vcmi error at the end of phi_rst (mV) | project: at most 10 | 4.28 | 3.80 | 4.46 | 3.77 |
+| integrator error decay rate over 64 cycles, against the model's | project: 0.75 to 1.25 | 1.011 | 0.988 | 0.952 | 1.045 |
+| settling, 1 V differential step (ns) | at most 400 | 263.3 | 334.4 | 264.6 | 213.9 |
+| phase margin, CA differential (deg) (1) | at least 55 | 70.5 | 68.0 | 69.2 | 71.1 |
+| phase margin, CA common mode (deg) (1) | at least 55 | 89.8 | 89.8 | 89.8 | 89.7 |
+| phase margin, P stage (deg) (1) | at least 55 | 90.8 | 95.5 | 92.4 | 88.7 |
+| phase margin, integrator (deg) (1) | at least 55 | 71.4 | 66.7 | 70.4 | 74.1 |
+| phase margin, vcmi buffer (deg) (1) | project: at least 55 | 88.7 | 88.8 | 88.8 | 88.5 |
+| bias start-up (us) (2) | at most 20 | 8.39 | 8.39 | 8.39 (2) | 8.39 |
+| vcmi error at the end of phi_rst (mV) (2) | project: at most 10 | 4.28 | 3.80 | 4.46 (2) | 3.77 |
 | CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 15.5 | | |
-| CA output offset after CDS, no mismatch (mV) (1) | project: within 0.3 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
-| bit-dependent error at the P sample (mV) (1) | project: within 1 | -0.00009 | -0.00002 | -0.00004 | -0.00024 |
+| CA output offset after CDS, no mismatch (mV) | project: within 0.3 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
+| CA input offset after CDS, 10 mismatch samples at tt (uV) | reported (stretch) | mean 0.23, sigma 203.5 | | | |
+| bit-dependent error at the P sample (mV) | project: within 1 | -0.00010 | -0.00003 | -0.00003 | -0.00026 |
 | integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 228.2 | 212.8 | 223.6 | 232.3 |
 | integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 116.3 | 111.3 | 115.0 | 118.0 |
-| integrator DC gain | project: at least 1000 | 18700 | 31300 | 165500 | 6740 |
+| integrator DC gain | project: at least 1000 | 18750 | 30860 | 164400 | 6720 |
 | comparator, 1 mV decided right from either held bit | project | yes | yes | yes | yes |
 | comparator resolve time (ns) | project: at most 5 | 1.64 | 2.49 | 1.80 | 1.04 |
 | slowest electrode edge (ns) | project: at most 10 | 4.43 | 6.10 | 4.95 | 3.27 |
 
-(1) Settling, CA output offset and bit-dependent error come from `signoff sim` of the settle and coupling benches
-on commit 5930be0, whose decks use KLU. In the run of 0691e25 (default solver) these two benches lost their
-operating point at fast_cold and gave no figure there (Design failures); at the other corners that run gave
-263.3, 341.3 and 264.4 ns of settling, bit-dependent errors of -0.00009, -0.00003 and -0.00003 mV and the same
-output offsets to the digits shown.
-(2) The stability bench gave the sign-off no value at slow_hot, where it hung in the operating point of its last
-analysis (the vcmi buffer between resets) until its 30-minute time-out, or at fast_cold, where it lost its
-operating point after the charge amplifier's analyses. Before that, its log printed at slow_hot 68.0, 89.8, 94.0,
-66.7 and 88.8 (vcmi, in phi_rst) degrees, and at fast_cold 71.1 and 89.7 for the charge amplifier. These rows
-stand in `signoff/pending`. The offset bench's 10 mismatch samples at tt gave no figure either: 3 of them lost
-their operating point, so the reported offset mean and sigma were not measured in this run. Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer.
+(1) The phase margins are those of the stability bench on commit f530c1d, run with `signoff sim` at each corner
+(schematic leaves, extracted core). The run of 1fb67d9 gave the same charge-amplifier and vcmi figures and, before
+the toggle's slave latch was held in the P decks, 89.7, 94.0, 91.3 and 87.6 degrees for the P stage and 71.4,
+66.7, 70.4 and 74.1 for the integrator.
+(2) In the run of 1fb67d9 the start-up bench at slow_cold had not finished after its 40 minutes (a crossed-corner
+run of two simulations ran beside it), so that run has no start-up figure there; the slow_cold figures shown are
+those of the run of commit 0691e25 (2026-12-20), whose start-up bench is the same and whose circuits differ only
+in the phase edges of the bench clocks. The bench now has 60 minutes (Design failures).
+Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer.
 
-The loop transient now runs its 256 cycles at every corner with no restart, and its density agrees with the first
-model within 0.0078. It starts 10 ns before a cycle, runs with gear and KLU, keeps its phase edges in 0.25 ns pieces,
-and the logic carries small MIM loads on its latch outputs and between series devices, so that no Newton step
-crosses a flip that takes a few ps (Design failures). It still takes about 51 CPU minutes a corner beside the
-other sign-off simulations, against its 15-minute budget, after three recorded attempts; that row stands in
-`signoff/pending`. The whole sign-off took 8189 s and 725.3 CPU minutes on 8 cores (`.ci/run` on commit 0691e25,
-with a crossed-corner run beside it for its first hour), against an aim of 30 minutes and 200 CPU minutes. The
-same loads upset operating points elsewhere: the stability bench gave no figure at slow_hot
-and fast_cold, and those rows stand in `signoff/pending`; the settle and coupling benches found theirs at
-fast_cold only with KLU. The recovery bench runs the macro twice, with its integrator 40 mV above and 40 mV below
-the model's settled value, and holds the decay rate of half their difference over 64 cycles within 25 % of the
-model's; the shared drift that defeated a single run at fast_cold cancels. The planted fault that crosses the two
-integrator wires to the comparator turns the rate to -1.07, -1.09, -1.08 and -1.03 at the four corners, and the
-sign-off catches it.
+The loop transient runs its 256 cycles at every corner with no restart, and its density agrees with the first
+model within 0.0078. It starts 10 ns before a cycle and runs with gear and KLU; its phase edges are written in
+0.5 ns pieces (phi_cmp in 0.25 ns pieces), and the logic carries small MIM loads on its latch outputs and between
+series devices, so that no Newton step crosses a flip that takes a few ps (Design failures). It still takes about
+45 to 49 CPU minutes a corner beside the other sign-off simulations, against its 15-minute budget, after four
+recorded attempts; that row stands in `signoff/pending`, and so does CI's time (see below). The stability bench
+runs one deck for each amplifier loop, so that no loop's operating point depends on another's. The recovery bench
+runs the macro twice, with its integrator 40 mV above and 40 mV below the model's settled value, and holds the
+decay rate of half their difference over 64 cycles within 25 % of the model's. The planted fault that crosses the
+two integrator wires to the comparator turns that row to -1.09, -1.09, -1.10 and -1.06 at the four corners, and
+the sign-off catches it. The whole run of 1fb67d9 took 8373 s and 633.2 CPU minutes on 8 cores, with a
+crossed-corner run beside it for two hours, against an aim of 30 minutes and 200 CPU minutes; it ended SIGNOFF
+FAIL for the start-up time-out of note (2) alone, and SIGNOFF PASS for `signoff/ca_core.toml`.
 The rows of the drawn core
 alone are in `signoff/ca_core.toml`: DRC and LVS clean, DC gain in hold at least 70 dB (78.8 dB at slow_hot,
 the lowest, in `signoff run signoff/ca_core.toml` on commit 7648379), area 29,723 um2. The first layout put
 102.7 mV of output offset after CDS on the charge amplifier, because its two halves coupled differently to the
 reset clock; the core is now drawn as one half and its mirror image. The vcmi reference is a buffered follower
-that sinks the 15 pC Cref reset charge of every cycle (`doc/vcmi_reference.rst`). The crossed corners ran in
-part (`doc/crossed_corners.rst`): every figure they gave is met, but the stability bench did not finish at two hot
-crossings and the comparator bench lost an operating point at sf_cold. The nonlinearity, displacement-ratio and
-dynamic-range rows need the fitted model, and the decimator rows the decimator; both are listed in
-`signoff/pending` with their planted faults.
+that sinks the 15 pC Cref reset charge of every cycle (`doc/vcmi_reference.rst`). The short block benches ran at
+eight crossed corners of process, supply, temperature and passives (`doc/crossed_corners.rst`), and every figure
+met its row there. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted model, and the
+decimator rows the decimator; both are listed in `signoff/pending` with their planted faults.
 
 ## Tools and set-up
 
@@ -120,11 +117,11 @@ state at +2 g and its limit-cycle figures.
 | xschem/ | the eight leaf cells as xschem schematics and symbols; xschem/gen/ draws ota_fc, p_network and i_network |
 | layout/ | the KLayout script of the drawn core and its picture (doc/ca_core_layout.png, `make picture`) |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
-| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, recovery, start-up) and the crossed-corner table printer |
+| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, recovery, start-up, stability) and the crossed-corner table printer |
 | model/ | the loop model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the design review, design failures, the vcmi reference, the crossed corners |
-| tests/ | pytest tests of the measurement code, the model and the start-up bench's netlist reading, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement code, the model, the start-up bench's netlist reading and the stability bench's decks, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Pins
 
