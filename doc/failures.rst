@@ -356,4 +356,5 @@ Start-up bench over its minutes at slow_cold
    marginal under load rather than a new fault. The loop bench's tolerances (``reltol = 1e-3``, ``trtol = 20``)
    ran tt, slow_hot and slow_cold in about 4 minutes each, but stopped with "timestep too small" during the
    supply ramp at fast_cold with every step limit, with or without KLU and with the load flip-flop's clock high or low; at tt
-   they moved vcmi's error by 0.16 mV. The bench keeps the sign-off's tolerances and gets 60 minutes.
+   they moved vcmi's error by 0.16 mV. The bench keeps the sign-off's tolerances and gets 60 minutes. Run alone
+   with ``signoff sim`` on commit f530c1d, slow_cold took 31.8 CPU minutes and met both rows (8.39 us, 4.46 mV).

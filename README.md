@@ -59,9 +59,9 @@ extracted core, schematic for the other leaves, unless the row says otherwise.
 the toggle's slave latch was held in the P decks, 89.7, 94.0, 91.3 and 87.6 degrees for the P stage and 71.4,
 66.7, 70.4 and 74.1 for the integrator.
 (2) In the run of 1fb67d9 the start-up bench at slow_cold had not finished after its 40 minutes (a crossed-corner
-run of two simulations ran beside it), so that run has no start-up figure there; the slow_cold figures shown are
-those of the run of commit 0691e25 (2026-12-20), whose start-up bench is the same and whose circuits differ only
-in the phase edges of the bench clocks. The bench now has 60 minutes (Design failures).
+run of two simulations ran beside it), so that run has no start-up figure there. The slow_cold figures shown come
+from `signoff sim` of the start-up bench on commit f530c1d (same circuits and bench), which took 31.8 CPU minutes
+with little else running. The bench now has 60 minutes (Design failures).
 Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer.
 
 The loop transient runs its 256 cycles at every corner with no restart, and its density agrees with the first
