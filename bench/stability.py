@@ -134,6 +134,11 @@ def run(settings, name, text):
     printed = log.read_text(errors="replace")
     if done.returncode or re.search(r"could not be simulated|failed!|^\s*Error", printed, re.M):
         fail(f"{name}: ngspice failed, see {log}")
+    # The fallback settles the circuit in time, and its inductors of 1 GH do not settle: at ff, 3.0 V, 85 C it
+    # returned an output and gate that the inductor between them should join, 1.3 V apart.
+    if "Transient op started" in printed:
+        fail(f"{name}: the operating point needed ngspice's transient fallback, which the loop-breaking inductors "
+             f"leave unsettled, see {log}")
     figures = {}
     for key, value in re.findall(r"^(\w+) = (\S*)\s*$", printed, re.M):
         try:
@@ -148,6 +153,7 @@ def main():
     figures = {}
     figures.update(run(settings, "ca", (ROOT / "bench/stability/ca.sp").read_text()))
     for stage in NETWORKS:
+        margins = []
         for phase in ("az", "tr"):
             for mode in ("dm", "cm"):
                 name = f"{stage}_{phase}_{mode}"
@@ -156,8 +162,8 @@ def main():
                 if missing := [key for key in expected if key not in found]:
                     fail(f"{name}: no figure {', '.join(missing)}, see {settings['folder'] / name}.log")
                 figures.update(found)
-        figures[f"pm_{stage}_deg"] = min(value for key, value in figures.items()
-                                         if re.fullmatch(f"pm_{stage}_(az|tr)_(dm|cm)_\\d", key))
+                margins += [found[key] for key in expected]
+        figures[f"pm_{stage}_deg"] = min(margins)
     figures.update(run(settings, "vcmi", (ROOT / "bench/stability/vcmi.sp").read_text()))
     for key in ("pm_ca_dm_deg", "pm_ca_cm_deg", "pm_p_deg", "pm_i_deg", "pm_vcmi_deg"):
         if key not in figures:

@@ -209,8 +209,10 @@ Loop transient over its CPU budget
    64-cycle runs slow_hot stopped once and fast_cold five times; with three 0.5 ns pieces everywhere, tt
    stopped 1.2 ns into phi_cmp rising in its third cycle. Three 0.5 ns pieces with phi_cmp in six ran 64
    cycles at all four corners, and then 256 cycles with no stop: 377 to 395 points a cycle, 41.5 to 44.9 CPU
-   minutes beside eleven to thirteen other simulations on 8 cores, density within 0.0078 of the model. The
-   bench keeps these edges. That is about a fifth off, not the factor of three that the budget needs, so the row
+   minutes beside eleven to thirteen other simulations on 8 cores, density within 0.0078 of the model (all of
+   these are ``signoff sim`` loop runs on copies of commit 5d97c4b with only the edges changed, extracted core,
+   schematic leaves). In the whole sign-off run of 1fb67d9 the same edges took 45.3 to 49.2 CPU minutes with no
+   rerun. The bench keeps these edges. That is about a fifth off, not the factor of three that the budget needs, so the row
    stays open.
 
 Loop transient stopped for good at tt with the extracted core
@@ -273,8 +275,10 @@ Stability and offset benches lost their operating points: one deck for every amp
    code in seconds at the same corner, and a ``.nodeset`` for the undecided latches in the shared deck did not
    help. The bench is now a command (``bench/stability.py``) that runs one deck for the charge amplifier, one for
    each P and I loop (with a ``.nodeset`` for each latch that a static phase leaves undecided, set as the cycle
-   leaves it) and one for the vcmi buffer; with ``signoff sim`` it met every phase-margin row at tt, slow_hot,
-   slow_cold and fast_cold, about 2.5 minutes a corner. The offset samples that failed had a singular matrix
+   leaves it) and one for the vcmi buffer; with ``signoff sim`` on commit 1fb67d9 (extracted core, schematic
+   leaves) it met every phase-margin row at tt, slow_hot, slow_cold and fast_cold, about 2.5 minutes a corner.
+   The comparator deck had lost its operating point at sf, 3.0 V, -40 C; a hand-run copy of that deck with
+   ``rshunt = 1e12`` found it, and the deck keeps it (1.48 ns resolve there in the third crossed-corner run). The offset samples that failed had a singular matrix
    at the CMFB capacitors of the P stage's OTA, whose switches are all open in the operating point; the loop and
    stability decks give such nodes ``rshunt = 1e12`` and the offset deck did not. With it the three samples
    that had failed (seeds 1, 2 and 9 of the sign-off run of 0691e25) ran through.
@@ -286,7 +290,10 @@ Stability and offset benches lost their operating points: one deck for every amp
    which moved the phase margins there by under 0.1 degree. The same runs showed the toggle's slave latch in its
    metastable middle (q at 0.85 V, both lead capacitors half switched in) from its start guess alone, and the P
    transfer loop's margin at 121.6 degrees; a source now holds q low as the latch does in the cycle, and the margin
-   there is 111.8 degrees at the top code.
+   there is 111.8 degrees at the top code (hand-run copies of the bench's deck from that run, extracted core,
+   schematic leaves). The bench now also refuses a deck whose operating point needed ngspice's transient
+   fallback: with the 1 GH loop-breaking inductors unsettled, that fallback had left an OTA's output and gate,
+   which an inductor joins, 1.3 V apart.
 
 Loop bench ran out of memory reading its own state
    Four loop benches at once were killed by the kernel's out-of-memory handler: spicelib's RawRead took about
@@ -355,6 +362,7 @@ Start-up bench over its minutes at slow_cold
    taken 38 minutes, and in the crossed-corner runs the cold corners took 20 to 32 minutes, so the time-out was
    marginal under load rather than a new fault. The loop bench's tolerances (``reltol = 1e-3``, ``trtol = 20``)
    ran tt, slow_hot and slow_cold in about 4 minutes each, but stopped with "timestep too small" during the
-   supply ramp at fast_cold with every step limit, with or without KLU and with the load flip-flop's clock high or low; at tt
-   they moved vcmi's error by 0.16 mV. The bench keeps the sign-off's tolerances and gets 60 minutes. Run alone
+   supply ramp at fast_cold with every step limit, with or without KLU and with the load flip-flop's clock high
+   or low; at tt they moved vcmi's error by 0.16 mV (``signoff sim`` on copies of 1fb67d9, extracted core,
+   schematic leaves). The bench keeps the sign-off's tolerances and gets 60 minutes. Run alone
    with ``signoff sim`` on commit f530c1d, slow_cold took 31.8 CPU minutes and met both rows (8.39 us, 4.46 mV).
