@@ -123,7 +123,8 @@ the stability bench, its test and the documents, so the circuits and the other b
 02:13 the make was stopped, and the other 35 runs went on from the same working tree at f530c1d, three at a time,
 until 03:16: the stability bench again at ss_cold_typ, ff_hot_low and sf_cold, every other corner whole, and the
 comparator and fbsw benches at sf_cold. Every one of the 48 bench and corner pairs gave its figures, and every
-figure meets its row. The table is the output of ``python3 bench/crossed_table.py`` on that run's logs.
+figure meets its row. Like the sign-off, every run simulates the extracted core and the other leaves' schematics.
+The table is the output of ``python3 bench/crossed_table.py`` on that run's logs.
 
 ====================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 row                   ss_cold_typ  ff_hot_low   sf_cold      sf_hot       fs_cold      fs_hot       ss_hot_bcs   ff_cold_wcs

@@ -55,7 +55,8 @@ extracted core, schematic for the other leaves, unless the row says otherwise.
 | slowest electrode edge (ns) | project: at most 10 | 4.43 | 6.10 | 4.95 | 3.27 |
 
 (1) The phase margins are those of the stability bench on commit f530c1d, run with `signoff sim` at each corner
-(schematic leaves, extracted core). The run of 1fb67d9 gave the same charge-amplifier and vcmi figures and, before
+(schematic leaves, extracted core), and again with the same figures on commit dbc409e, which also refuses an operating
+point from ngspice's transient fallback. The run of 1fb67d9 gave the same charge-amplifier and vcmi figures and, before
 the toggle's slave latch was held in the P decks, 89.7, 94.0, 91.3 and 87.6 degrees for the P stage and 71.4,
 66.7, 70.4 and 74.1 for the integrator.
 (2) In the run of 1fb67d9 the start-up bench at slow_cold had not finished after its 40 minutes (a crossed-corner
@@ -79,9 +80,9 @@ crossed-corner run beside it for two hours, against an aim of 30 minutes and 200
 FAIL for the start-up time-out of note (2) alone, and SIGNOFF PASS for `signoff/ca_core.toml`.
 The rows of the drawn core
 alone are in `signoff/ca_core.toml`: DRC and LVS clean, DC gain in hold at least 70 dB (78.8 dB at slow_hot,
-the lowest, in `signoff run signoff/ca_core.toml` on commit 7648379), area 29,723 um2. The first layout put
+the lowest, extracted, in `signoff run signoff/ca_core.toml` on commit 7648379), area 29,723 um2. The first layout put
 102.7 mV of output offset after CDS on the charge amplifier, because its two halves coupled differently to the
-reset clock; the core is now drawn as one half and its mirror image. The vcmi reference is a buffered follower
+reset clock (Design failures); the core is now drawn as one half and its mirror image. The vcmi reference is a buffered follower
 that sinks the 15 pC Cref reset charge of every cycle (`doc/vcmi_reference.rst`). The short block benches ran at
 eight crossed corners of process, supply, temperature and passives (`doc/crossed_corners.rst`), and every figure
 met its row there. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted model, and the
