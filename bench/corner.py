@@ -6,12 +6,14 @@ from pathlib import Path
 
 
 def settings(bench):
-    """Corner name, supplies, run folder, model header and netlist; a bench run outside signoff stops here."""
+    """Corner name, supplies, temperature, run folder, model header and netlist; a bench run outside signoff
+    stops here."""
     try:
         return {
             "name": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "vrail": float(os.environ["SIGNOFF_VRAIL"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],

@@ -6,18 +6,22 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
+import blocks  # noqa: E402
 import corner  # noqa: E402
+from model import fit  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
 from model import measure  # noqa: E402
 
 ACCEL_G = 2.0
+KP_CODE, KI_CODE = 1, 3  # Kp = 1 and the top ki code, as the pins below
 CYCLES = 256  # a shorter run, for design work only: --cycles
 WINDOW = 128
 SETTLE_CYCLES = 10000
@@ -275,6 +279,12 @@ def joined_waveforms(chunks, chunk=None):
     return {key: np.concatenate(pieces) for key, pieces in joined.items()}
 
 
+def parting_cycle(bits, model_bits):
+    """First cycle at which two bitstreams differ; their length when they never do."""
+    differ = np.flatnonzero(np.asarray(bits) != np.asarray(model_bits))
+    return int(differ[0]) if differ.size else len(bits)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES)
@@ -285,13 +295,15 @@ def main():
     window = min(WINDOW, cycles // 2)
     settings = corner.settings("loop bench")
     folder = settings["folder"]
-    nominal = loopmodel.Loop(vrail=settings["vrail"])
-    simulator = loopmodel.Simulator(nominal)
 
-    # first model, nominal block values without fitted errors or noise: settle, then the same cycles
-    settled = loopmodel.settle(nominal, ACCEL_G, SETTLE_CYCLES)
-    _, trace = simulator.run(ACCEL_G, cycles, settled, record=("integrator", "p"))
+    # model fitted at this corner, noise off: settle, then the same cycles from the same state
+    values = blocks.measure(settings)
+    fitted = fit.fitted_loop(values, settings["vrail"], settings["temp"], kp_code=KP_CODE, ki_code=KI_CODE)
+    quiet = replace(fitted, noise=loopmodel.Noise())
+    settled = loopmodel.settle(quiet, ACCEL_G, SETTLE_CYCLES)
+    _, trace = loopmodel.Simulator(quiet).run(ACCEL_G, cycles, settled, record=("integrator", "p"))
     model_bits = trace["bit"][:, 0]
+    fitted_at = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # transistors from the same state
     bias = bias_points(folder, settings)
@@ -326,19 +338,27 @@ def main():
     print(f"model_density = {model_density:.6f}")
     print(f"density_agreement = {abs(density - model_density):.6f}")
     print(f"density_all_cycles = {measure.density(bits):.6f}")
+    print(f"model_density_all_cycles = {measure.density(model_bits):.6f}")
+    print(f"parting_cycle = {parting_cycle(bits, model_bits)}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"integrator_first_mv = {integrator * 1e3:.3f}")
     print(f"model_integrator_first_mv = {trace['integrator'][0, 0] * 1e3:.3f}")
     print(f"p_first_mv = {proportional * 1e3:.3f}")
     print(f"model_p_first_mv = {trace['p'][0, 0] * 1e3:.3f}")
     print(f"mean_x_nm = {displacement:.4f}")
+    print(f"model_settled_x_nm = {settled.x[0] * 1e9:.4f}")
     for name, (mean, reset_end) in references.items():
         print(f"{name}_mean_last_cycle = {mean:.4f}")
         print(f"{name}_reset_end_last_cycle = {reset_end:.4f}")
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    every_run = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
+
+    def minutes(before, after):
+        return ((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)) / 60
+
     print(f"loop_cpu_s = {cpu_seconds:.1f}")
-    print(f"loop_cpu_min = {every_run / 60:.2f}")
+    print(f"loop_cpu_min = {minutes(fitted_at, end):.2f}")
+    print(f"fit_cpu_min = {minutes(start, fitted_at):.2f}")
+    print(f"cpu_min = {minutes(start, end):.2f}")
     print(f"loop_points_per_cycle = {time.size / cycles:.0f}")
     print(f"loop_reruns = {reruns}")
 

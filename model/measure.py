@@ -123,3 +123,90 @@ def decay_rate(error):
         raise ValueError("the error is zero or changes sign, so it has no rate")
     slope, _ = np.polyfit(np.arange(error.size), np.log(np.abs(error)), 1)
     return float(-slope)
+
+
+def windowed_density(bits):
+    """Hann-weighted mean of a bitstream. The weights fall to zero at both ends, so the phase of a limit-cycle
+    tone where the record starts and stops barely moves it, where a plain mean carries up to two bits of it."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 3:
+        raise ValueError("a windowed density needs a one-dimensional record of at least three bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("a bitstream holds only 0 and 1")
+    weights = np.hanning(bits.size + 2)[1:-1]
+    return float(np.dot(weights, bits) / weights.sum())
+
+
+def nonlinearity_ppm(accel_g, densities, full_scale_g=4.0):
+    """Largest residual from the least-squares line of density on acceleration, read back in g through the
+    line's slope, as ppm of full_scale_g."""
+    accel_g = np.asarray(accel_g, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    if accel_g.shape != densities.shape or accel_g.ndim != 1 or accel_g.size < 3:
+        raise ValueError("nonlinearity needs at least three levels, one density each")
+    if not (np.all(np.isfinite(accel_g)) and np.all(np.isfinite(densities))):
+        raise ValueError("a level or a density is not finite")
+    if np.unique(accel_g).size != accel_g.size:
+        raise ValueError("each level must be a different acceleration")
+    slope, intercept = np.polyfit(accel_g, densities, 1)
+    if slope == 0:
+        raise ValueError("the density does not follow the acceleration")
+    residual_g = (densities - (slope * accel_g + intercept)) / slope
+    return float(np.max(np.abs(residual_g)) / full_scale_g * 1e6)
+
+
+def displacement_ratio(with_integral, proportional_only):
+    """|mean displacement with the integral path| over |mean displacement in P-only mode|, each from its
+    own record of the proof-mass position."""
+    with_integral = np.asarray(with_integral, dtype=float)
+    proportional_only = np.asarray(proportional_only, dtype=float)
+    for record in (with_integral, proportional_only):
+        if record.ndim != 1 or record.size == 0 or not np.all(np.isfinite(record)):
+            raise ValueError("a displacement record must be a finite one-dimensional array")
+    reference = abs(proportional_only.mean())
+    if reference == 0:
+        raise ValueError("the P-only mass sits exactly at centre, so the ratio has no meaning")
+    return float(abs(with_integral.mean()) / reference)
+
+
+def dynamic_range_db(bits, period, signal_hz, band_hz, guard_bins=3):
+    """Full-scale sine over the noise in band, from the Hann-windowed spectrum of a +-1 bitstream.
+
+    The signal power is summed over its bin and guard_bins on each side; the noise over every other bin from
+    the first above DC up to band_hz. The sine must sit on a bin.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 1024 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("dynamic range needs a bitstream of at least 1024 bits of 0 and 1")
+    count = bits.size
+    resolution = 1 / (count * period)
+    signal_bin = signal_hz / resolution
+    if abs(signal_bin - round(signal_bin)) > 1e-6:
+        raise ValueError("the sine is not on a bin of the record")
+    signal_bin = int(round(signal_bin))
+    last = int(np.floor(band_hz / resolution))
+    if not guard_bins + 1 < signal_bin < last - guard_bins:
+        raise ValueError("the sine lies outside the band or too close to its ends")
+    stream = 2.0 * bits - 1.0
+    power = np.abs(np.fft.rfft(stream * np.hanning(count))) ** 2
+    around = np.arange(signal_bin - guard_bins, signal_bin + guard_bins + 1)
+    signal = power[around].sum()
+    in_band = np.arange(guard_bins + 1, last + 1)
+    noise = power[np.setdiff1d(in_band, around)].sum()
+    if noise <= 0:
+        raise ValueError("no noise in band")
+    return float(10 * np.log10(signal / noise))
+
+
+def recovery_cycles(bits, reference, window=128, tolerance=0.01):
+    """Cycles until the running mean of window bits comes within tolerance of reference and stays there."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or bits.size < 2 * window:
+        raise ValueError("recovery needs a record of at least two windows")
+    means = np.convolve(bits, np.ones(window) / window, mode="valid")
+    outside = np.flatnonzero(np.abs(means - reference) > tolerance)
+    if outside.size == 0:
+        return window
+    if outside[-1] == means.size - 1:
+        raise ValueError("the bitstream has not recovered by the end of the record")
+    return int(outside[-1] + 1 + window)

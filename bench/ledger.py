@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""CPU ledger of the last sign-off run: minutes by bench and corner, from the run folders signoff leaves."""
+
+import re
+import sys
+from pathlib import Path
+
+CPU = re.compile(r"^cpu_min\s*=\s*([-+.0-9eE]+)\s*$", re.M)
+
+
+def minutes(folder):
+    """The bench's own CPU minutes where it prints them; otherwise the wall minutes from its deck to the end of
+    its log, which for a one-thread ngspice run on a core of its own is its CPU time."""
+    log = folder / "run.log"
+    found = CPU.findall(log.read_text(errors="replace"))
+    if found:
+        return float(found[-1]), "cpu"
+    starts = [path.stat().st_mtime for path in folder.iterdir() if path.name in ("run.sp", "run.log.cmd")]
+    if not starts:
+        starts = [min(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())]
+    return (log.stat().st_mtime - min(starts)) / 60, "wall"
+
+
+def ledger(root):
+    rows = []
+    for log in sorted(root.glob("*/spec/*/*/run.log")) + sorted(root.glob("*/spec/*/*/*/run.log")):
+        folder = log.parent
+        parts = folder.relative_to(root).parts
+        configuration, bench, corner = parts[0], parts[2], "/".join(parts[3:])
+        rows.append((configuration, bench, corner, *minutes(folder)))
+    for log in sorted(root.glob("*/faults/*/run.log")):
+        folder = log.parent
+        parts = folder.relative_to(root).parts
+        rows.append((parts[0], f"fault {parts[2]}", "all", *minutes(folder)))
+    return [row for row in rows if ".sim." not in row[0]]
+
+
+def main():
+    root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    rows = ledger(root)
+    if not rows:
+        print(f"ledger: no run folders under {root}", file=sys.stderr)
+        sys.exit(1)
+    print(f"{'configuration':16} {'bench':34} {'corner':12} {'minutes':>8}  kind")
+    for configuration, bench, corner, value, kind in rows:
+        print(f"{configuration:16} {bench:34} {corner:12} {value:8.2f}  {kind}")
+    by_bench = {}
+    for _, bench, _, value, _ in rows:
+        by_bench[bench] = by_bench.get(bench, 0.0) + value
+    print("by bench: " + ", ".join(f"{bench} {value:.1f}" for bench, value in sorted(by_bench.items(),
+                                                                                    key=lambda item: -item[1])))
+    print(f"ledger total: {sum(row[3] for row in rows):.1f} min")
+
+
+if __name__ == "__main__":
+    main()
