@@ -117,7 +117,7 @@ Cases from the second reading
      - major
      - A short macro run starts the integrator 40 mV away from its settled value and must see it return at the
        model's rate and with the model's sign.
-     - Now: the recovery bench, 64 macro cycles from the settled state at +2 g with the integrator 40 mV off, at
+     - Now: the recovery bench, 32 macro cycles from the settled state at +2 g with the integrator 40 mV off, at
        every corner. The row recovery_rate holds the decay rate within 25 % of the model's, and the planted fault
        that crosses the integrator wires at the comparator must fail it.
    * - 14
@@ -161,9 +161,10 @@ runs with other settings.
      - The integrator nulls the CA sample, not the mass, so a CA output offset of 1 mV moves the PI mass position
        by more than the P-only loop leaves, and the displacement ratio fails.
      - blocker
-     - The CA output offset after CDS, with no mismatch, is budgeted at 0.3 mV at every corner.
-     - Now: the coupling bench (real feedback switches, balanced sensor) and the row ca_output_offset. Later: the
-       model bench prints the fitted offset and the displacement ratio.
+     - The CA output offset after CDS, with no mismatch, is budgeted at 0.1 mV at every corner (finding 24 narrowed
+       it from 0.3 mV).
+     - Now: the coupling bench (real feedback switches, balanced sensor) and the row ca_output_offset; the model
+       bench prints the fitted offset and holds the displacement ratio.
    * - 18
      - Once ca_core is extracted its devices are renumbered and may be split a finger each, so the startup bench's
        probe of the CA tail by name fails, and the loop grows by about 90 devices.
@@ -176,9 +177,69 @@ runs with other settings.
      - major
      - Agreement compares with the fitted model with its noise off, from the same state over the same cycles, and
        prints the first cycle at which the two bitstreams part.
-     - Later: the model bench and the fitted model, listed in ``signoff/pending``.
+     - Now: the loop bench fits the model at its own corner and prints the agreement, the first P and I samples
+       beside the fitted model's and the parting cycle.
    * - 20
      - A sinc3 by 128 has a gain of 2^21, so +1/-1 bits overflow a 22-bit output after 382 ones in a row.
      - major
      - Bits are taken as 0 or 1 on 22-bit registers and 2^20 is subtracted at the output.
-     - Later: the decimator bench, listed in ``signoff/pending``.
+     - Now: the decimator bench runs all ones, all zeros and a +8 g stream against the Python reference.
+
+Cases from the review of the remaining plan
+-------------------------------------------
+
+These came from a whole CI run on a clean clone, the loop waveforms at tt, two more transistor loops at other
+accelerations, and runs of the first model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - CI took 71 minutes and 393 CPU minutes on 8 cores, with the start-up bench at 20 and 26 CPU minutes at the
+       cold corners and the recovery bench at 13 a corner and again under its fault. The model fit would be paid
+       three times a corner on top, so CI could not finish on a 2-core machine.
+     - blocker
+     - Start-up runs its supply ramp at the sign-off's tolerances and the cycles after it at the loop's; recovery
+       runs 32 cycles a side; the fit uses short block runs at the loop's tolerances. Every command bench prints its
+       CPU minutes and CI prints a ledger by bench and corner.
+     - Now: ``bench/ledger.py`` after every sign-off run; the ledger of the last whole run is in the README.
+   * - 22
+     - Fitting the CA gain and cubic term by a sweep over +-200 nm costs 9 to 16 CPU minutes at the sign-off's
+       tolerances, and the fixture given only the loop's tolerances lost its operating point.
+     - major
+     - Gain, offset and bit error come from two short fixture runs at +-10 fF of imbalance with the bit toggling,
+       at the loop's tolerances and started as the loop is, every lasting state set by ``.ic``.
+     - Now: the model bench prints the fit's CPU time beside its values.
+   * - 23
+     - A level's plain mean carries up to two bits of tone phase at the record's ends, 103 to 182 ppm at 50 ms.
+     - major
+     - Each level's density is a Hann-weighted mean, and nonlinearity is printed at 50 and 200 ms.
+     - Now: ``measure.windowed_density`` with its tests (a known density with a tone that the record cuts); the
+       model bench prints both record lengths.
+   * - 24
+     - With a leak of 1/6720 a cycle, or -0.3 mV of CA offset with Brownian noise, the displacement ratio reaches
+       0.11 to 0.22 while both block rows pass. The mismatch sigma alone (2.0 mV at the CA output) gives 0.9.
+     - major
+     - Integrator DC gain at least 5000 and CA output offset within 0.1 mV, at every corner. The ratio takes the
+       worst of four noise seeds, and the model bench prints it with the mismatch sigma added in each sign.
+     - Now: rows integrator_dc_gain and ca_output_offset; the model bench's displacement_ratio and its
+       mismatch figures.
+   * - 25
+     - The first two sinc3 words after reset come from a partly filled filter (-5.07 g and -1.00 g at rest), and a
+       reference that copies the RTL's arithmetic shares the slip.
+     - minor
+     - Valid stays low for the first two words. The reference is a direct convolution with the 382-tap kernel.
+     - Now: the decimator bench compares valid words only and counts a valid strobe among the first two words as
+       a mismatch; its planted fault raises the strobe a word early.
+   * - 26
+     - The transistor P output after the first transfer differed from the first model by 0.3 to 1.0 mV, while the
+       integrator agreed within 0.5 %.
+     - major
+     - The fitted model carries each Kp, the lead, the P offset and the held sample's state.
+     - Now: the loop bench prints the first P and I samples beside the fitted model's.
