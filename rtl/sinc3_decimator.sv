@@ -1,19 +1,19 @@
 // sinc3 decimator by 128 for the donforcebalance bitstream.
 //
 // Three integrators run at the bit rate and three differentiators once every 128 bits, all modulo 2^22.
-// We take the bit as 0 or 1, so a filter full of ones gives 2^21 and still fits, and subtract 2^20 at the
-// output to get a signed word of -2^20 to +2^20. Each word covers the 382 bits that end on the last bit of
-// its 128-bit frame. The first two words after reset come from a partly filled filter, so valid stays low
-// for them.
+// We take the bit as 0 or 1, so a filter full of ones gives 2^21 and still fits, and subtract 2^20 at
+// the output to get a two's-complement word of -2^20 to +2^20. Each word covers the 382 bits that end
+// on the last bit of its 128-bit frame. The first two words after reset come from a partly filled
+// filter, so valid stays low for them.
 
 `timescale 1ns / 1ps
 
 module sinc3_decimator (
-  input  logic               clk,
-  input  logic               rst_n,
-  input  logic               bit_in,
-  output logic signed [21:0] word,
-  output logic               valid
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        bit_in,
+  output logic [21:0] word,
+  output logic        valid
 );
 
   localparam int Width = 22;
@@ -74,7 +74,7 @@ module sinc3_decimator (
         delay1 <= integrator3;
         delay2 <= difference1;
         delay3 <= difference2;
-        word   <= signed'(difference3 - HalfScale);
+        word   <= difference3 - HalfScale;
         valid  <= filled == 2'd2;
         if (filled != 2'd2) filled <= filled + 2'd1;
       end

@@ -10,7 +10,7 @@ module sinc3_reset_tb;
   logic               clk = 1'b0;
   logic               rst_n = 1'b0;
   logic               bit_in = 1'bx;
-  logic signed [21:0] word;
+  logic        [21:0] word;
   logic               valid;
   int                 unknowns = 0;
   int                 checks = 0;
