@@ -12,7 +12,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := signoff/donforcebalance.toml signoff/ca_core.toml
 
-.PHONY: all deps netlists schematics sensor layout picture signoff test crossed clean
+.PHONY: all deps netlists schematics sensor layout picture signoff test crossed flow clean
 
 all: netlists sensor layout
 
@@ -70,6 +70,10 @@ crossed: all
 	  xargs -P $(CROSSED_JOBS) -n 2 sh -c 'signoff sim bench/crossed.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 \
 	    > $(BUILD)/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -h '^row ' $(BUILD)/crossed/*.log
+
+# the decimator through the kit's ORFS flow, outside sign-off (its bench runs the same script)
+flow:
+	flow/run.sh $(BUILD)/flow
 
 test: deps netlists
 	$(PYTHON) -m pytest -q tests

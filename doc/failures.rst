@@ -366,3 +366,16 @@ Start-up bench over its minutes at slow_cold
    or low; at tt they moved vcmi's error by 0.16 mV (``signoff sim`` on copies of 1fb67d9, extracted core,
    schematic leaves). The bench keeps the sign-off's tolerances and gets 60 minutes. Run alone
    with ``signoff sim`` on commit f530c1d, slow_cold took 31.8 CPU minutes and met both rows (8.39 us, 4.46 mV).
+
+Decimator
+---------
+
+Flow stopped after synthesis with STA-0171
+   OpenSTA's Verilog reader gave a syntax error on line 18 of Yosys's netlist, ``output signed [21:0] word``, in the
+   first run of ``flow/run.sh`` on the RTL of commit 12d7c47. The port is now a plain 22-bit vector that holds the
+   word in two's complement, and the benches read it that way.
+
+Detailed routing took most of the flow's time
+   At CORE_UTILIZATION 40 and PLACE_DENSITY 0.6 the whole flow took 331 s on one thread, 246 s of it in detailed
+   routing, whose first pass left 340 violations (mostly Metal2 spacing and shorts). At 30 and 0.5 the first pass
+   left 296, routing took 132 s and the flow 230 s, with no violation left in either run.

@@ -85,13 +85,20 @@ the lowest, extracted, in `signoff run signoff/ca_core.toml` on commit 7648379),
 reset clock (Design failures); the core is now drawn as one half and its mirror image. The vcmi reference is a buffered follower
 that sinks the 15 pC Cref reset charge of every cycle (`doc/vcmi_reference.rst`). The short block benches ran at
 eight crossed corners of process, supply, temperature and passives (`doc/crossed_corners.rst`), and every figure
-met its row there. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted model, and the
-decimator rows the decimator; both are listed in `signoff/pending` with their planted faults.
+met its row there. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted model, which is listed in
+`signoff/pending` with its planted fault.
+
+The sinc3 decimator (`doc/decimator.rst`) is judged at tt alone by its own two command benches, run with
+`signoff sim` on commit cea7fc4. Its Verilator bench found no word that differs from the Python reference
+among 244 valid words, and its Icarus reset test no unknown output bit in 522 clocks. Through the kit's ORFS flow
+it routes with no violation, and with a 5 % derate its worst setup slack is 24.94 ns at the slow corner and
+24.99 ns at the fast one, and its worst hold slack 0.384 ns and 0.163 ns. The planted fault that moves the frame
+strobe one clock early gives 488 mismatches. The two benches take about 0.2 and 4.6 CPU minutes.
 
 ## Tools and set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, OpenVAF, Python 3.11 and the
-`signoff` command. `signoff` is the project's sign-off: it runs every bench at every corner and holds each figure
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, OpenVAF, Verilator, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off: it runs every bench at every corner and holds each figure
 to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -108,7 +115,7 @@ make test
 `.ci/run` does both from a clean tree and prints its wall and CPU time. While designing, one bench at one corner is run with
 `signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `make crossed` runs the short block benches at the
 crossed corners of `bench/crossed.toml`, outside CI, `python3 bench/crossed_table.py` prints their figures, and
-`doc/crossed_corners.rst` records what they gave. `python3 -m model` prints the loop model's settled
+`doc/crossed_corners.rst` records what they gave. `make flow` runs the decimator's flow into build/flow. `python3 -m model` prints the loop model's settled
 state at +2 g and its limit-cycle figures.
 
 ## Files
@@ -118,11 +125,14 @@ state at +2 g and its limit-cycle figures.
 | xschem/ | the eight leaf cells as xschem schematics and symbols; xschem/gen/ draws ota_fc, p_network and i_network |
 | layout/ | the KLayout script of the drawn core and its picture (doc/ca_core_layout.png, `make picture`) |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
-| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, recovery, start-up, stability) and the crossed-corner table printer |
-| model/ | the loop model and the measurement code |
+| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, recovery, start-up, stability, decimator, flow) and the crossed-corner table printer |
+| model/ | the loop model, the sinc3 reference and the measurement code |
+| rtl/ | the sinc3 decimator in SystemVerilog |
+| tb/ | the decimator's Verilator testbench and Icarus reset test |
+| flow/ | the decimator's ORFS configuration, SDC and run script |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review, design failures, the vcmi reference, the crossed corners |
-| tests/ | pytest tests of the measurement code, the model, the start-up bench's netlist reading and the stability bench's decks, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review, design failures, the vcmi reference, the crossed corners, the decimator |
+| tests/ | pytest tests of the measurement code, the model, the sinc3 reference, the decimator and flow benches' readers, the start-up bench's netlist reading and the stability bench's decks, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Pins
 
