@@ -12,7 +12,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := signoff/donforcebalance.toml signoff/ca_core.toml
 
-.PHONY: all deps netlists schematics sensor layout picture signoff ledger test crossed clean
+.PHONY: all deps netlists schematics sensor layout picture signoff ledger test crossed flow clean
 
 all: netlists sensor layout
 
@@ -74,6 +74,10 @@ crossed: all
 # minutes by bench and corner of the last sign-off run
 ledger:
 	$(PYTHON) bench/ledger.py $(BUILD)/signoff
+
+# the decimator through the kit's ORFS flow, outside sign-off (its bench runs the same script)
+flow:
+	flow/run.sh $(BUILD)/flow
 
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
