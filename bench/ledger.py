@@ -9,12 +9,15 @@ CPU = re.compile(r"^cpu_min\s*=\s*([-+.0-9eE]+)\s*$", re.M)
 
 
 def minutes(folder):
-    """The bench's own CPU minutes where it prints them; otherwise the wall minutes from its deck to the end of
-    its log, which for a one-thread ngspice run on a core of its own is its CPU time."""
-    log = folder / "run.log"
-    found = CPU.findall(log.read_text(errors="replace"))
-    if found:
+    """A command bench's own CPU minutes (it must print them); for a deck, the wall minutes from the deck to the
+    end of its log, which for a one-thread ngspice run on a core of its own is its CPU time."""
+    command = folder / "command.log"
+    if command.is_file():
+        found = CPU.findall(command.read_text(errors="replace"))
+        if not found:
+            raise SystemExit(f"ledger: {command} prints no cpu_min")
         return float(found[-1]), "cpu"
+    log = folder / "run.log"
     starts = [path.stat().st_mtime for path in folder.iterdir() if path.name in ("run.sp", "run.log.cmd")]
     if not starts:
         starts = [min(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())]
@@ -23,7 +26,9 @@ def minutes(folder):
 
 def ledger(root):
     rows = []
-    for log in sorted(root.glob("*/spec/*/*/run.log")) + sorted(root.glob("*/spec/*/*/*/run.log")):
+    for log in sorted(root.glob("*/spec/*/*/*.log")) + sorted(root.glob("*/spec/*/*/*/*.log")):
+        if log.name not in ("run.log", "command.log"):
+            continue
         folder = log.parent
         parts = folder.relative_to(root).parts
         configuration, bench, corner = parts[0], parts[2], "/".join(parts[3:])
