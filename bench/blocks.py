@@ -21,9 +21,11 @@ LEAD = loopbench.LEAD
 VCM = 1.5
 SAMPLE = 1699e-9  # CA output just before phi_sns falls
 DECISION = 1939e-9  # P and I outputs just before phi_cmp rises
-# Set and reset 1 ns into the phi_cmp edge, a breakpoint of every cycle, where their difference still grows
-# linearly with the comparator's input
-REGENERATION = 1941e-9
+# Set less reset is read at breakpoints of the phi_cmp edge. The comparator is fitted at the last of them where
+# it stays within 5 mV over every row, so still grows linearly with the input: 1 ns into the edge at tt, 0.75 ns
+# at fast_cold, whose latch regenerates fastest.
+REGENERATION = (1940.75e-9, 1941e-9, 1941.25e-9, 1941.5e-9)
+LINEAR_METRIC = 5e-3
 BIT_READ = 500e-9
 FEEDBACK_END = 1020e-9
 CODE_CHANGE = 200e-9  # gain pins move in phi_fb, while the stages auto-zero
@@ -70,8 +72,9 @@ FIGURES = [
     "fb_ep_rest_v2s_1", "fb_en_rest_v2s_1", "fb_ep_rest_v2s_0", "fb_en_rest_v2s_0",
     "ca_vn_100k", "ca_sense_crossover_hz", "cpu_s",
 ]
-# printed too: each kp code's own lead and the CPU time of each run
-EXTRAS = ["lead_0", "lead_1", "lead_2", "lead_3",
+# printed too: each kp code's own lead, the instant in the cycle at which the comparator is read, and the CPU
+# time of each run
+EXTRAS = ["lead_0", "lead_1", "lead_2", "lead_3", "cmp_read_s",
           "cpu_s_bias", "cpu_s_sense", "cpu_s_proportional", "cpu_s_stages", "cpu_s_integrator",
           "cpu_s_amplifiers"]
 
@@ -160,6 +163,15 @@ def fit_comparator(metric, proportional, integral, held, bits):
     if not np.array_equal(decided, bits.astype(bool)):
         raise BlockError("a bit disagrees with the sign of the fitted comparator metric")
     return weight_slope / slope, -intercept / slope, -held_slope / slope
+
+
+def linear_reading(metrics, limit):
+    """Index of the last of several readings of a growing metric whose every value is within limit."""
+    within = [index for index, metric in enumerate(metrics)
+              if np.all(np.isfinite(metric)) and np.max(np.abs(metric)) <= limit]
+    if not within:
+        raise BlockError("the comparator metric is past its linear range at every reading")
+    return within[-1]
 
 
 def clamp_level(positive, negative):
@@ -435,15 +447,18 @@ def stages_run(folder, settings, bias):
     proportional = differential(waves, "v(xdut.p_p)", "v(xdut.p_n)", starts + DECISION)
     integral = differential(waves, "v(xdut.i_p)", "v(xdut.i_n)", starts + DECISION)
     bits = (at(waves, "v(xdut.bit)", starts + PERIOD - 5e-9) > vdd / 2).astype(float)
+    rows = np.array(COMPARATOR_ROWS)
     # set_n falls for bit 1
-    metric = -differential(waves, "v(xdut.xcmp.set_n)", "v(xdut.xcmp.reset_n)", starts + REGENERATION)
+    metrics = [-differential(waves, "v(xdut.xcmp.set_n)", "v(xdut.xcmp.reset_n)", starts[rows] + instant)
+               for instant in REGENERATION]
+    reading = linear_reading(metrics, LINEAR_METRIC)
 
     i_gains, _ = fit_integrator(ki_codes[1:], i_inputs[1:], np.diff(integral))
-    rows = np.array(COMPARATOR_ROWS)
-    weight, threshold, hysteresis = fit_comparator(metric[rows], proportional[rows], integral[rows],
+    weight, threshold, hysteresis = fit_comparator(metrics[reading], proportional[rows], integral[rows],
                                                    bits[rows - 1], bits[rows])
     figures = {f"i_gain_{code}": value for code, value in i_gains.items()}
-    figures.update({"cmp_weight": weight, "cmp_offset_v": threshold, "cmp_hysteresis_v": hysteresis})
+    figures.update({"cmp_weight": weight, "cmp_offset_v": threshold, "cmp_hysteresis_v": hysteresis,
+                    "cmp_read_s": REGENERATION[reading]})
     return figures, cpu
 
 

@@ -212,3 +212,11 @@ def test_sense_only_keeps_the_differential_loop_in_sense():
     assert "while mode < 1\n" in cut
     with pytest.raises(blocks.BlockError):
         blocks.sense_only(deck.replace("while phase < 3", "while phase < 4"))
+
+
+def test_linear_reading_takes_the_last_within_the_limit():
+    metrics = [[0.1e-3, -0.1e-3], [2e-3, -2.4e-3], [18e-3, -17e-3], [290e-3, -280e-3]]
+    assert blocks.linear_reading(metrics, 5e-3) == 1
+    assert blocks.linear_reading(metrics[::-1], 5e-3) == 3
+    with pytest.raises(blocks.BlockError):
+        blocks.linear_reading(metrics[2:], 5e-3)
