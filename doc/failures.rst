@@ -366,3 +366,48 @@ Start-up bench over its minutes at slow_cold
    or low; at tt they moved vcmi's error by 0.16 mV (``signoff sim`` on copies of 1fb67d9, extracted core,
    schematic leaves). The bench keeps the sign-off's tolerances and gets 60 minutes. Run alone
    with ``signoff sim`` on commit f530c1d, slow_cold took 31.8 CPU minutes and met both rows (8.39 us, 4.46 mV).
+
+Model fit
+---------
+
+These came from the blocks bench (``bench/blocks.py``), run through ``signoff sim`` at the four corners with the
+extracted core, and from copies of its decks run with other tolerances or with the schematic core.
+
+Charge amplifier gain 6.7 % low with the extracted core
+   At tt the fixture gives 23.35 mV at the P sample for Cn - Cp = 10 fF, where vrail / Cint gives 25 mV, and the
+   same at the sign-off's tolerances. With the schematic core in the same deck it gives 24.95 mV. The extraction
+   puts 12.6 fF from each OTA input to its own output tap (inm to tapp, inp to tapn) and 9.7 fF to its folding
+   node. Holding the gate still against that coupling moves the summing nodes by 0.16 mV differentially through
+   the 2 pF CDS capacitor, and with about 8 pF on each summing node (sensor, Cref, pad, Cint) some 6 % of the
+   signal charge stays there instead of on Cint. The cap_cmim corners move the gain further, to 0.88 at the wcs
+   corners and 0.99 at fast_cold (bcs), because the bench sensor does not scale with them; at slow_hot the
+   schematic core gives 0.943 and the extracted one 0.885. Not fixed. The fitted model carries the measured gain.
+   Routing the input nets away from the tap wires should recover most of it.
+
+Held integrator output grew with the loop bench's tolerances
+   An integrator held at 0.5 V with no input rose by about 20 uV a cycle at tt with ``reltol = 1e-3``,
+   ``abstol = 1e-10``, ``chgtol = 1e-13`` and ``trtol = 20``, and by 3.9 uV a cycle when held at 40 mV, where the
+   sign-off's tolerances give a droop of about 4 uV a cycle. With ``reltol = 1e-4`` and the loop's other options
+   it still grew, and with the default ``abstol``, ``chgtol`` and ``trtol`` it did not, so the looser charge
+   tolerance lets charge go astray at the switch edges. The leak run of the blocks bench keeps the sign-off's
+   tolerances.
+
+Kp = 4 with the loop bench's tolerances
+   The P output at Kp = 4 drifted by about 2 mV through phi_tr, and the fitted Kp came out 4.15 from 10 mV inputs
+   and 2.65 from 2.5 mV, against 4.01 at the sign-off's tolerances (the gains bench gives 4.015). Kp = 1 agreed
+   within 0.1 %. The P stage run of the blocks bench keeps the sign-off's tolerances.
+
+Integrator output that grows at the slow corners
+   Held at +-0.5 V with no input, the integrator's output rises by 15 uV a cycle at slow_hot and 20 uV at
+   slow_cold (17 uV with ``reltol = 1e-5``), so its leak is negative there: -2.9e-5 and -4.0e-5 a cycle, against
+   8.4e-6 at tt and 4.7e-5 at fast_cold. The istage bench takes the absolute value of the droop over its first
+   five cycles, and those are mostly the settling of the OTA's common mode from its start (49, 34, 23, 16 and
+   11 uV at tt, then about 4 uV), so its DC gains (18750 at tt, 164400 at slow_cold) show neither the sign nor
+   the settled size. The cause of the growth is not found yet. The fitted model carries the measured leak with
+   its sign, and the istage bench is unchanged.
+
+Lead coefficient below 0.9 at the hot and fast corners
+   The P stage's lead falls at the corners where the switches leak most: at Kp = 0.5 it is 0.92 at tt, 0.82 at
+   slow_hot and 0.89 at fast_cold, and at the default Kp = 1 it is 0.96, 0.89 and 0.94. The smallest lead
+   capacitor loses the most, which fits a held sample that decays through the off switches over its 2 us hold.
+   Not changed. The fitted model takes the lead of the loop's kp code.
