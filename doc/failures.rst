@@ -381,8 +381,8 @@ Charge amplifier gain 6.7 % low with the extracted core
    the 2 pF CDS capacitor, and with about 8 pF on each summing node (sensor, Cref, pad, Cint) some 6 % of the
    signal charge stays there instead of on Cint. The cap_cmim corners move the gain further, to 0.88 at the wcs
    corners and 0.99 at fast_cold (bcs), because the bench sensor does not scale with them; at slow_hot the
-   schematic core gives 0.943 and the extracted one 0.885. Not fixed. The fitted model carries the measured gain.
-   Routing the input nets away from the tap wires should recover most of it.
+   schematic core gives 0.943 and the extracted one 0.885. Not fixed. The blocks bench reports the measured
+   gain for the model fit. Routing the input nets away from the tap wires should recover most of it.
 
 Held integrator output grew with the loop bench's tolerances
    An integrator held at 0.5 V with no input rose by about 20 uV a cycle at tt with ``reltol = 1e-3``,
@@ -403,11 +403,11 @@ Integrator output that grows at the slow corners
    8.4e-6 at tt and 4.7e-5 at fast_cold. The istage bench takes the absolute value of the droop over its first
    five cycles, and those are mostly the settling of the OTA's common mode from its start (49, 34, 23, 16 and
    11 uV at tt, then about 4 uV), so its DC gains (18750 at tt, 164400 at slow_cold) show neither the sign nor
-   the settled size. The cause of the growth is not found yet. The fitted model carries the measured leak with
-   its sign, and the istage bench is unchanged.
+   the settled size. The cause of the growth is not found yet. The blocks bench reports the leak with its sign,
+   and the istage bench is unchanged.
 
 Lead coefficient below 0.9 at the hot and fast corners
    The P stage's lead falls at the corners where the switches leak most: at Kp = 0.5 it is 0.92 at tt, 0.82 at
    slow_hot and 0.89 at fast_cold, and at the default Kp = 1 it is 0.96, 0.89 and 0.94. The smallest lead
    capacitor loses the most, which fits a held sample that decays through the off switches over its 2 us hold.
-   Not changed. The fitted model takes the lead of the loop's kp code.
+   Not changed. The blocks bench reports the lead of every kp code.
