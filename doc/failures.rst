@@ -387,10 +387,10 @@ Charge amplifier gain 6.7 % low with the extracted core
 Held integrator output grew with the loop bench's tolerances
    An integrator held at 0.5 V with no input rose by about 20 uV a cycle at tt with ``reltol = 1e-3``,
    ``abstol = 1e-10``, ``chgtol = 1e-13`` and ``trtol = 20``, and by 3.9 uV a cycle when held at 40 mV, where the
-   sign-off's tolerances give a droop of about 4 uV a cycle. With ``reltol = 1e-4`` and the loop's other options
-   it still grew, and with the default ``abstol``, ``chgtol`` and ``trtol`` it did not, so the looser charge
-   tolerance lets charge go astray at the switch edges. The leak run of the blocks bench keeps the sign-off's
-   tolerances.
+   sign-off's tolerances give a droop of about 4 uV a cycle. It still grew with ``reltol = 1e-4`` and the loop's
+   other options, and with ``reltol = 1e-3`` and the default ``abstol`` and ``chgtol``. Only the sign-off's
+   tolerances (``reltol = 1e-4``, the defaults otherwise) gave the droop, which ``reltol = 1e-5`` confirmed. The
+   leak run of the blocks bench keeps the sign-off's tolerances.
 
 Kp = 4 with the loop bench's tolerances
    The P output at Kp = 4 drifted by about 2 mV through phi_tr, and the fitted Kp came out 4.15 from 10 mV inputs
