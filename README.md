@@ -118,7 +118,7 @@ state at +2 g and its limit-cycle figures.
 | xschem/ | the eight leaf cells as xschem schematics and symbols; xschem/gen/ draws ota_fc, p_network and i_network |
 | layout/ | the KLayout script of the drawn core and its picture (doc/ca_core_layout.png, `make picture`) |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
-| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, recovery, start-up, stability) and the crossed-corner table printer |
+| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, recovery, start-up, stability), the block runs of the model fit (blocks.py, with its fixtures in bench/blocks/) and the crossed-corner table printer |
 | model/ | the loop model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the design review, design failures, the vcmi reference, the crossed corners |
