@@ -1,4 +1,5 @@
 import json
+import shutil
 import sys
 
 import numpy as np
@@ -220,3 +221,13 @@ def test_linear_reading_takes_the_last_within_the_limit():
     assert blocks.linear_reading(metrics[::-1], 5e-3) == 3
     with pytest.raises(blocks.BlockError):
         blocks.linear_reading(metrics[2:], 5e-3)
+
+
+@pytest.mark.parametrize("case", ["blocks_missing_node.sp", "blocks_bad_deck.sp"])
+def test_failed_run_stops_the_bench(tmp_path, case):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / case
+    shutil.copy(ROOT / "tests/cases" / case, deck)
+    with pytest.raises(blocks.BlockError):
+        blocks.run(tmp_path, deck)
