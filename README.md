@@ -125,8 +125,8 @@ state at +2 g and its limit-cycle figures.
 | xschem/ | the eight leaf cells as xschem schematics and symbols; xschem/gen/ draws ota_fc, p_network and i_network |
 | layout/ | the KLayout script of the drawn core and its picture (doc/ca_core_layout.png, `make picture`) |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
-| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, recovery, start-up, stability, decimator, flow) and the crossed-corner table printer |
-| model/ | the loop model, the sinc3 reference and the measurement code |
+| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, model, recovery, start-up, stability, decimator, flow), the block runs of the model fit (blocks.py, with its fixtures in bench/blocks/), the CPU ledger and the crossed-corner table printer |
+| model/ | the loop model and its fit, the sinc3 reference and the measurement code |
 | rtl/ | the sinc3 decimator in SystemVerilog |
 | tb/ | the decimator's Verilator testbench and Icarus reset test |
 | flow/ | the decimator's ORFS configuration, SDC and run script |
