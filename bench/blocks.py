@@ -59,6 +59,7 @@ COMPARATOR_ROWS = range(1, 9)
 # integrator leak and clamp: held output and input (V) of each instance
 HOLDS = {"xhold_p": (0.5, 0.0), "xhold_n": (-0.5, 0.0)}
 LEAK_CYCLES = 8
+HOLD_LOST = 0.1
 LEAK_FROM = 4  # the steps of the first cycles carry the OTA's common-mode settling from its start
 CLAMPS = {"xclamp_p": (1.6, 0.5), "xclamp_n": (-1.6, -0.5)}
 CLAMP_CYCLES = 3
@@ -144,6 +145,20 @@ def fit_leak(levels, steps):
     levels, steps = _checked(levels, steps)
     leak, offset = _solve(np.column_stack([-levels, np.ones_like(levels)]), steps, "integrator hold")
     return leak, offset
+
+
+def hold_leak(outputs, start):
+    """Leak a cycle of integrators holding their outputs with no input, each output read once a cycle from
+    start (V). An integrator that keeps less than a tenth of start has lost its whole output: leak 1."""
+    outputs = [np.asarray(output, dtype=float) for output in outputs]
+    if any(output.size <= LEAK_FROM or not np.all(np.isfinite(output)) for output in outputs):
+        raise BlockError("a held integrator output is short or not finite")
+    if min(np.min(np.abs(output)) for output in outputs) < HOLD_LOST * start:
+        return 1.0
+    levels = np.concatenate([output[LEAK_FROM - 1:-1] for output in outputs])
+    steps = np.concatenate([np.diff(output)[LEAK_FROM - 1:] for output in outputs])
+    leak, _ = fit_leak(levels, steps)
+    return leak
 
 
 def fit_comparator(metric, proportional, integral, held, bits):
@@ -498,11 +513,7 @@ def integrator_runs(folder, settings, bias):
     about 4e-5 a cycle, where the leak is under 1e-5."""
     held, leak_cpu = integrators(folder, settings, bias, "leak", HOLDS, LEAK_CYCLES, loop_tolerances=False)
     clamped, clamp_cpu = integrators(folder, settings, bias, "clamp", CLAMPS, CLAMP_CYCLES, loop_tolerances=True)
-    levels_before = np.concatenate([held[instance][LEAK_FROM - 1:-1] for instance in HOLDS])
-    steps = np.concatenate([np.diff(held[instance])[LEAK_FROM - 1:] for instance in HOLDS])
-    if np.any(np.abs(levels_before) < 0.4):
-        raise BlockError(f"leak: a holding integrator left its level, see {folder / 'leak.log'}")
-    leak, _ = fit_leak(levels_before, steps)
+    leak = hold_leak([held[instance] for instance in HOLDS], min(abs(level) for level, _ in HOLDS.values()))
     positive, negative = clamped["xclamp_p"][-1], clamped["xclamp_n"][-1]
     figures = {"i_leak": leak, "i_clamp_pos_v": positive, "i_clamp_neg_v": negative,
                "i_clamp_v": clamp_level(positive, negative)}

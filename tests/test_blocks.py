@@ -126,6 +126,19 @@ def test_leak_needs_both_levels():
         blocks.fit_leak([0.5, 0.5, 0.5], case["steps"][:3])
 
 
+def test_hold_leak_of_a_known_droop_and_of_a_lost_hold():
+    # 1e-4 a cycle from +-0.5 V: the fit over the late cycles gives it back
+    cycles = np.arange(8)
+    drooping = [0.5 * (1 - 1e-4) ** cycles, -0.5 * (1 - 1e-4) ** cycles]
+    assert blocks.hold_leak(drooping, 0.5) == pytest.approx(1e-4, rel=1e-3)
+    growing = [0.5 * (1 + 3e-5) ** cycles, -0.5 * (1 + 3e-5) ** cycles]
+    assert blocks.hold_leak(growing, 0.5) == pytest.approx(-3e-5, rel=1e-2)
+    lost = [np.r_[0.5, np.zeros(7)], np.r_[-0.5, np.zeros(7)]]
+    assert blocks.hold_leak(lost, 0.5) == 1.0
+    with pytest.raises(blocks.BlockError):
+        blocks.hold_leak([np.r_[0.5, np.nan, np.full(6, 0.5)], drooping[1]], 0.5)
+
+
 # comparator
 
 def test_comparator_known_answer():
