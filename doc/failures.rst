@@ -424,3 +424,24 @@ Lead coefficient below 0.9 at the hot and fast corners
    slow_hot and 0.89 at fast_cold, and at the default Kp = 1 it is 0.96, 0.89 and 0.94. The smallest lead
    capacitor loses the most, which fits a held sample that decays through the off switches over its 2 us hold.
    Not changed. The blocks bench reports the lead of every kp code.
+
+Loop model and its bench
+------------------------
+
+These came from the model bench (``bench/model.py``) run on its own in Python with the nominal block values, and
+through ``signoff sim`` at tt.
+
+Dynamic range of 75 dB with the sine at 25 Hz
+   The full-scale sine first sat at 25 Hz, so its second to fourth harmonics (50, 75 and 100 Hz) fell inside the
+   100 Hz band and were counted as noise. The first model gave 74.9 dB with its noise and 79.3 dB without it. The
+   sine now sits at 55 Hz, on a bin of the 200 ms record, with every harmonic above the band: 83.5 dB with noise,
+   86.3 dB with the Brownian force alone.
+
+Planted integrator fault that stopped the fit instead of moving a figure
+   The first circuit fault swapped the ki0 and p_only pins of the integrator network, which holds the integrator
+   in reset at the default ki code. The blocks bench then refused the run ("a holding integrator left its
+   level"), so the model rows failed for want of a value rather than by a figure. A measurement should report
+   what the block does: the leak fit now returns 1 when a held output keeps less than a tenth of its level. The
+   fault is now a p_only pin wired to phi_fb in the stage, which clears the integrator in every feedback phase;
+   at tt the fit gives a leak of 1 and a clamp of 3 mV, and the model gives a displacement ratio of 1.02 and
+   433 ppm of nonlinearity (``signoff sim`` on a patched copy of commit 786f771).
