@@ -7,9 +7,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import corner
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
 BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice", "spice/donforcebalance.spice"]
 
 # each OTA by its instance path in the macro and its cell
@@ -25,8 +31,19 @@ CYCLES = 5
 SAMPLE_IN_CYCLE = 1.9e-6  # in phi_tr, so the switched loads do not alias
 RESET_END_IN_CYCLE = 1.2e-6
 VDDD = 1.2
-STEP_LIMITS = (None, 20e-9, 17e-9)  # a run that stops with "timestep too small" is run again with the next
 VCMI_BAND = 10e-3
+TAIL_BAND = 0.05
+# The ramp runs at the sign-off's tolerances up to LEAD before the first phase edge, and the cycles continue
+# from every node voltage there at the loop bench's, which stopped during the ramp at fast_cold.
+LEAD = 20e-9
+HANDOVER = PHASES_START - LEAD
+# a run that stops with "timestep too small" is run again with the next step limit
+RAMP_STEP_LIMITS = (20e-9, 17e-9, 10e-9)
+CYCLE_STEP_LIMITS = (100e-9, 20e-9, 5e-9)
+# nodes held by bench sources, which an .ic would fight
+DRIVEN = {"vdd_s", "vrail_s", "vddd_s", "0"}
+TRACES = ["v(vdd)", "v(vrail)", "v(xdut.vcmi)", "v(xdut.vcm)", "i(vdd_src)", "i(vrail_src)", "i(vddd_src)",
+          *(f"tail_{name}" for name in AMPLIFIERS)]
 
 
 def fail(message):
@@ -91,46 +108,47 @@ def tail_vectors(netlist_text):
     return saves, lets
 
 
-def write_deck(settings, saves, lets, step_limit):
+def write_deck(settings, name, ramp, saves, lets, conditions, step_limit):
+    """The ramp deck (ramp true) from power-up to HANDOVER, or the cycles deck from HANDOVER to the end."""
     vdd, vrail = settings["vdd"], settings["vrail"]
     includes = [f".include {settings['header']}", f".include {settings['netlist']}"]
     includes += [f".include {ROOT / block}" for block in BLOCKS + ["bench/clocks.inc"]]
-    stop = PHASES_START + CYCLES * PERIOD
-    samples = int(round((stop - PERIOD + SAMPLE_IN_CYCLE) / PERIOD))
-    last_cycle = PHASES_START + (CYCLES - 1) * PERIOD
-    reset_end = last_cycle + RESET_END_IN_CYCLE - 2e-9
-    amplifier_names = list(AMPLIFIERS)
+    traces = " ".join(TRACES)
+    if ramp:
+        level = f"pwl(0 0 {RAMP_START} 0 {RAMP_END} {{level}})"
+        shift = PHASES_START
+        # Every node starts at 0 V, as it is before the supplies rise, so the run needs no operating point.
+        options = ""
+        analysis = [f"tran 20n {HANDOVER:g} 0 {step_limit:g} uic", *lets, f"write {name}.raw {traces}",
+                    "linearize", f"write {name}_state.raw"]
+        save = ".save all " + " ".join(saves)
+    else:
+        level = "{level}"
+        shift = LEAD
+        options = """* floating capacitor nodes get a path to ground for the operating point; the loop bench's tolerances
+.option rshunt=1e12
+.option reltol=1e-3 abstol=1e-10 chgtol=1e-13 trtol=20 method=gear klu"""
+        analysis = [f"tran {PERIOD:g} {LEAD + CYCLES * PERIOD:g} 0 {step_limit:g}", *lets, f"write {name}.raw {traces}"]
+        save = ".save v(vdd) v(vrail) v(xdut.vcm) v(xdut.vcmi) i(vdd_src) i(vrail_src) i(vddd_src) " + " ".join(saves)
 
-    sampling = []
-    for name in amplifier_names:
-        sampling += [f"  meas tran {name}_now find tail_{name} at=$&t", f"  let samples_{name}[k] = {name}_now"]
-    deviation = [f"let dev_{name} = abs(samples_{name}/samples_{name}[{samples - 1}] - 1)" for name in amplifier_names]
-    deviation.append(f"let dev = dev_{amplifier_names[0]}")
-    for name in amplifier_names[1:]:
-        deviation.append(f"let dev = (dev_{name} gt dev)*dev_{name} + (dev_{name} le dev)*dev")
-    finals = []
-    for name in amplifier_names:
-        finals += [f"let tail_{name}_ua = samples_{name}[{samples - 1}]*1e6", f'echo "tail_{name}_ua = $&tail_{name}_ua"']
-
-    ramp = f"pwl(0 0 {RAMP_START} 0 {RAMP_END} {{level}})"
     body = f"""donforcebalance start-up: supply ramp, OTA tails and common-mode references
 {chr(10).join(includes)}
 
-* supplies ramp together through their source impedance and board decoupling; the reference current follows them
-vdd_src vdd_s 0 {ramp.format(level=vdd)}
+* supplies through their source impedance and board decoupling; the reference current follows them
+vdd_src vdd_s 0 {level.format(level=vdd)}
 rvdd vdd_s vdd 1
 cvdd vdd 0 10n
-vrail_src vrail_s 0 {ramp.format(level=vrail)}
+vrail_src vrail_s 0 {level.format(level=vrail)}
 rvrail vrail_s vrail 1
 cvrail vrail 0 10n
-vddd_src vddd_s 0 {ramp.format(level=VDDD)}
+vddd_src vddd_s 0 {level.format(level=VDDD)}
 rvddd vddd_s vddd 1
 cvddd vddd 0 10n
-iref_src vdd iref {ramp.format(level='10u')}
+iref_src vdd iref {level.format(level='10u')}
 riref vdd iref 10meg
 
 * Phases start once the supply is up: full-swing phases on a supply near 0.6 V stop ngspice at slow_cold.
-xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd} tshift={PHASES_START * 1e9:g}
+xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd} tshift={shift * 1e9:g}
 
 * default gains: Kp = 1, top integrator code
 xdut vdd 0 vrail vddd iref phi_fb phi_rst phi_sns phi_tr phi_cmp
@@ -144,140 +162,189 @@ csensor_p ep_b pm_b 3p
 csensor_n en_b pm_b 3p
 xff ffq ffqn 0 bs vddd vddd 0 sg13g2_dfrbp_1
 
-.save v(vdd) v(vrail) v(xdut.vcm) v(xdut.vcmi) i(vdd_src) i(vrail_src) i(vddd_src)
-.save {' '.join(saves)}
-
+{options}
+{chr(10).join(conditions)}
+{save}
 .control
-tran 20n {stop:g}{"" if step_limit is None else f" 0 {step_limit:g}"}
-{chr(10).join(lets)}
-
-meas tran vdd_final find v(vdd) at={stop - 10e-9:g}
-let v90 = 0.9*vdd_final
-meas tran t90 when v(vdd)=$&v90 rise=1
-
-* tails once a cycle from before the ramp to the end
-let times = vector({samples})*{PERIOD:g} + {SAMPLE_IN_CYCLE:g}
-{chr(10).join(f"let samples_{name} = vector({samples})" for name in amplifier_names)}
-let k = 0
-repeat {samples}
-  let t = times[k]
-{chr(10).join(sampling)}
-  let k = k + 1
-end
-
-* worst deviation from the last sample over the tails, then the first sample after which all stay within 5 %
-{chr(10).join(deviation)}
-let settled_at = times[0]
-let k = 0
-repeat {samples}
-  if dev[k] gt 0.05
-    let settled_at = times[k] + {PERIOD:g}
-  end
-  let k = k + 1
-end
-let bias_settle_us = (settled_at - t90)*1e6
-if bias_settle_us lt 0
-  let bias_settle_us = 0
-end
-
-* vcmi against half the rail once a cycle, at the end of phi_rst, until it stays within its band
-let vcmi_settled_at = times[0]
-let k = 0
-repeat {samples}
-  let t = times[k] - {SAMPLE_IN_CYCLE - RESET_END_IN_CYCLE + 2e-9:g}
-  meas tran vcmi_now find v(xdut.vcmi) at=$&t
-  meas tran vrail_now find v(vrail) at=$&t
-  if abs(vcmi_now - vrail_now/2) gt {VCMI_BAND:g}
-    let vcmi_settled_at = times[k] + {PERIOD:g}
-  end
-  let k = k + 1
-end
-let vcmi_settle_us = (vcmi_settled_at - {SAMPLE_IN_CYCLE:g} + {RESET_END_IN_CYCLE:g} - t90)*1e6
-echo "vcmi_settle_us = $&vcmi_settle_us"
-print times {' '.join('dev_' + name for name in amplifier_names)}
-{chr(10).join(finals)}
-echo "bias_settle_us = $&bias_settle_us"
-
-* references in the last cycle, and vcmi against half the rail at the end of phi_rst
-meas tran vcmi_mean avg v(xdut.vcmi) from={last_cycle:g} to={stop:g}
-meas tran vcm_mean avg v(xdut.vcm) from={last_cycle:g} to={stop:g}
-meas tran vcmi_reset_end find v(xdut.vcmi) at={reset_end:g}
-meas tran vcm_reset_end find v(xdut.vcm) at={reset_end:g}
-meas tran vrail_reset_end find v(vrail) at={reset_end:g}
-meas tran vcmi_max max v(xdut.vcmi) from={last_cycle:g} to={stop:g}
-meas tran vcmi_min min v(xdut.vcmi) from={last_cycle:g} to={stop:g}
-meas tran vcm_max max v(xdut.vcm) from={last_cycle:g} to={stop:g}
-meas tran vcm_min min v(xdut.vcm) from={last_cycle:g} to={stop:g}
-let vcmi_error_mv = abs(vcmi_reset_end - vrail_reset_end/2)*1e3
-let vcmi_ripple_mv = (vcmi_max - vcmi_min)*1e3
-let vcm_ripple_mv = (vcm_max - vcm_min)*1e3
-echo "vcmi_mean_v = $&vcmi_mean"
-echo "vcmi_reset_end_v = $&vcmi_reset_end"
-echo "vcm_mean_v = $&vcm_mean"
-echo "vcm_reset_end_v = $&vcm_reset_end"
-echo "vcmi_error_mv = $&vcmi_error_mv"
-echo "vcmi_ripple_mv = $&vcmi_ripple_mv"
-echo "vcm_ripple_mv = $&vcm_ripple_mv"
-
-* supply power over the last cycle
-meas tran idd_mean avg i(vdd_src) from={last_cycle:g} to={stop:g}
-meas tran irail_mean avg i(vrail_src) from={last_cycle:g} to={stop:g}
-meas tran iddd_mean avg i(vddd_src) from={last_cycle:g} to={stop:g}
-let power_mw = -(idd_mean*{vdd} + irail_mean*{vrail} + iddd_mean*{VDDD})*1e3
-echo "power_mw = $&power_mw"
+{chr(10).join(analysis)}
 .endc
 .end
 """
-    path = settings["folder"] / "startup.sp"
+    path = settings["folder"] / f"{name}.sp"
     path.write_text(body)
     return path
 
 
 def run(deck):
-    """Run one deck; returns its log text, or None when ngspice stopped with "timestep too small"."""
+    """Run one deck; returns False when ngspice stopped with "timestep too small", True when it finished."""
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
+    check_log(text, log_path)
     if re.search(r"timestep too small", text, re.I):
-        return None
-    broken = re.search(r"^\s*Error|aborted|could not be simulated|meas\S* .*fail", text, re.M | re.I)
-    if result.returncode != 0 or broken:
+        return False
+    if result.returncode != 0 or re.search(r"^\s*Error|aborted|could not be simulated", text, re.M | re.I):
         fail(f"ngspice failed, see {log_path}")
-    return text
+    return True
 
 
-def figures(text):
-    """The figures that the deck echoes, each once, as numbers."""
-    names = ["tail_ca_ua", "tail_p_ua", "tail_i_ua", "bias_settle_us", "vcmi_settle_us", "vcmi_mean_v", "vcmi_reset_end_v",
-             "vcm_mean_v", "vcm_reset_end_v", "vcmi_error_mv", "vcmi_ripple_mv", "vcm_ripple_mv", "power_mw"]
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            fail(f"{name} was not printed exactly once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            fail(f"{name} is not a number: {found[0]}")
+def check_log(text, log_path):
+    """A run whose state ngspice did not take as given fails."""
+    if "IC on non-existent node" in text:
+        fail(f"an .ic names a node that does not exist, see {log_path}")
+    if re.search(r"transient op", text, re.I):
+        fail(f"the operating point needed ngspice's transient fallback, see {log_path}")
+
+
+def run_with_limits(settings, name, ramp, saves, lets, conditions, limits):
+    """The deck at each step limit in turn until one finishes; returns the number of reruns."""
+    for reruns, step_limit in enumerate(limits):
+        deck = write_deck(settings, name, ramp, saves, lets, conditions, step_limit)
+        if run(deck):
+            return reruns
+        deck.with_suffix(".log").rename(deck.parent / f"{name}.stopped{reruns}.log")
+    fail(f"ngspice stopped with \"timestep too small\" at every step limit, see {name}.stopped*.log")
+
+
+def state_conditions(traces, at):
+    """.ic lines for every node voltage at time at, from the traces of a raw file; bench sources keep theirs."""
+    time = np.abs(traces["time"])
+    point = int(np.argmin(np.abs(time - at)))
+    if abs(time[point] - at) > 1e-12:
+        raise measure.WaveformError(f"the state has no point at {at:g} s")
+    lines = []
+    for name, trace in traces.items():
+        match = re.fullmatch(r"v\((.+)\)", name, re.I)
+        if not match or "#" in name:
+            continue
+        node = match.group(1)
+        if node.lower() in DRIVEN or node.lower().startswith(("xclk.", "phi_")):
+            continue
+        if not np.isfinite(trace[point]):
+            raise measure.WaveformError(f"{name} is not finite at {at:g} s")
+        lines.append(f".ic v({node})={trace[point]:.9g}")
+    if len(lines) < 100:
+        raise measure.WaveformError(f"the state holds only {len(lines)} nodes")
+    return lines
+
+
+def read_run(path):
+    """Time and TRACES from a run's raw file. ngspice names a sum of one tail probe i(tail_NAME)."""
+    traces = {re.sub(r"^i\((tail_\w+)\)$", r"\1", name.lower()): trace for name, trace in measure.read_raw(path).items()}
+    missing = [name for name in ["time", *TRACES] if name not in traces]
+    if missing:
+        raise measure.WaveformError(f"{Path(path).name} has no trace {', '.join(missing)}")
+    time = np.abs(traces["time"])
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise measure.WaveformError(f"{Path(path).name} has no usable time axis")
+    return {"time": time, **{name: traces[name] for name in TRACES}}
+
+
+def joined(first, second, offset):
+    """Traces of a run and of the run that continues it from time offset, on one time axis."""
+    keep = first["time"] <= offset * (1 + 1e-9)
+    later = second["time"] > 0
+    return {name: np.concatenate((first[name][keep], second[name][later] + (offset if name == "time" else 0.0)))
+            for name in first}
+
+
+def rise_time(time, wave, level):
+    """First time the wave rises through level, between the points either side."""
+    above = np.asarray(wave) >= level
+    if above[0] or not above.any():
+        raise measure.WaveformError(f"the wave does not rise through {level:g}")
+    k = int(np.argmax(above))
+    return float(time[k - 1] + (level - wave[k - 1]) * (time[k] - time[k - 1]) / (wave[k] - wave[k - 1]))
+
+
+def worst_deviation(samples):
+    """Largest |sample / last sample - 1| over the named sample series, at each instant."""
+    deviations = [np.abs(np.asarray(series) / series[-1] - 1) for series in samples.values()]
+    return np.max(deviations, axis=0)
+
+
+def settled_after(instants, outside, period=PERIOD):
+    """One period after the last instant whose sample is outside its band, or the first instant when none is."""
+    outside = np.asarray(outside, dtype=bool)
+    if not outside.any():
+        return float(instants[0])
+    return float(instants[np.nonzero(outside)[0][-1]] + period)
+
+
+def figures(waves, vdd, vrail):
+    """Start-up figures from the joined traces of the whole run."""
+    time = waves["time"]
+    stop = PHASES_START + CYCLES * PERIOD
+    if time[-1] < stop * (1 - 1e-9):
+        raise measure.WaveformError(f"the run ends at {time[-1]:.9g} s, short of {stop:.9g} s")
+    stop = min(stop, time[-1])
+    vdd_final = measure.sample(time, waves["v(vdd)"], [stop - 10e-9])[0]
+    t90 = rise_time(time, waves["v(vdd)"], 0.9 * vdd_final)
+
+    # tails once a cycle from before the ramp to the end; worst deviation from the last sample
+    count = int(round((stop - PERIOD + SAMPLE_IN_CYCLE) / PERIOD))
+    instants = np.arange(count) * PERIOD + SAMPLE_IN_CYCLE
+    tails = {name: measure.sample(time, waves[f"tail_{name}"], instants) for name in AMPLIFIERS}
+    settled = settled_after(instants, worst_deviation(tails) > TAIL_BAND)
+    values = {f"tail_{name}_ua": series[-1] * 1e6 for name, series in tails.items()}
+    values["bias_settle_us"] = max(settled - t90, 0.0) * 1e6
+
+    # vcmi against half the rail at the end of phi_rst in every cycle
+    resets = instants - (SAMPLE_IN_CYCLE - RESET_END_IN_CYCLE + 2e-9)
+    error = measure.sample(time, waves["v(xdut.vcmi)"], resets) - measure.sample(time, waves["v(vrail)"], resets) / 2
+    vcmi_settled = settled_after(instants, np.abs(error) > VCMI_BAND) - SAMPLE_IN_CYCLE + RESET_END_IN_CYCLE
+    values["vcmi_settle_us"] = (vcmi_settled - t90) * 1e6
+
+    # references in the last cycle
+    last_cycle = PHASES_START + (CYCLES - 1) * PERIOD
+    reset_end = last_cycle + RESET_END_IN_CYCLE - 2e-9
+    inside = (time >= last_cycle) & (time <= stop)
+    for name in ("vcmi", "vcm"):
+        wave = waves[f"v(xdut.{name})"]
+        values[f"{name}_mean_v"] = measure.time_average(time, wave, last_cycle, stop)
+        values[f"{name}_reset_end_v"] = measure.sample(time, wave, [reset_end])[0]
+        edges = measure.sample(time, wave, [last_cycle, stop])
+        window = np.concatenate((edges, wave[inside]))
+        values[f"{name}_ripple_mv"] = (window.max() - window.min()) * 1e3
+    vrail_reset_end = measure.sample(time, waves["v(vrail)"], [reset_end])[0]
+    values["vcmi_error_mv"] = abs(values["vcmi_reset_end_v"] - vrail_reset_end / 2) * 1e3
+
+    # supply power over the last cycle
+    supplies = [(vdd, "i(vdd_src)"), (vrail, "i(vrail_src)"), (VDDD, "i(vddd_src)")]
+    values["power_mw"] = -sum(level * measure.time_average(time, waves[name], last_cycle, stop)
+                              for level, name in supplies) * 1e3
     return values
 
 
 def main():
+    start = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     settings = corner.settings("startup bench")
-    netlist_text = Path(settings["netlist"]).read_text()
-    saves, lets = tail_vectors(netlist_text)
-    for reruns, step_limit in enumerate(STEP_LIMITS):
-        text = run(write_deck(settings, saves, lets, step_limit))
-        if text is not None:
-            break
-    else:
-        fail("ngspice stopped with \"timestep too small\" at every step limit, see startup.log")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name, value in figures(text).items():
+    folder = settings["folder"]
+    saves, lets = tail_vectors(Path(settings["netlist"]).read_text())
+
+    # ramp, then the cycles from where it ends
+    reruns = run_with_limits(settings, "ramp", True, saves, lets, [], RAMP_STEP_LIMITS)
+    try:
+        conditions = state_conditions(measure.read_raw(folder / "ramp_state.raw"), HANDOVER)
+        ramp = read_run(folder / "ramp.raw")
+    except measure.WaveformError as error:
+        fail(f"cannot read the ramp run: {error}")
+    reruns += run_with_limits(settings, "cycles", False, saves, lets, conditions, CYCLE_STEP_LIMITS)
+    try:
+        cycles = read_run(folder / "cycles.raw")
+        values = figures(joined(ramp, cycles, HANDOVER), settings["vdd"], settings["vrail"])
+    except measure.WaveformError as error:
+        fail(f"cannot measure the run: {error}")
+
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"reruns = {reruns}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    end = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (end[1].ru_utime + end[1].ru_stime) - (start[1].ru_utime + start[1].ru_stime)
+    own = (end[0].ru_utime + end[0].ru_stime) - (start[0].ru_utime + start[0].ru_stime)
+    print(f"cpu_s = {children:.1f}")
+    print(f"cpu_min = {(children + own) / 60:.2f}")
 
 
 if __name__ == "__main__":
