@@ -8,6 +8,7 @@ at slow_hot and fast_cold one undecided latch or CMFB loop among them lost it fo
 """
 
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -170,6 +171,13 @@ def main():
             fail(f"no figure {key}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
+
+
+def cpu_minutes():
+    """CPU time of this bench and every simulation it ran."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 if __name__ == "__main__":
