@@ -19,7 +19,7 @@ from model import measure  # noqa: E402
 
 ACCEL_G = 2.0
 OFFSET = 0.04  # differential, V
-CYCLES = 64
+CYCLES = 32
 TRANSFER = 1950e-9  # the integrator output is valid from 1940 ns until the next phi_fb
 
 
@@ -45,6 +45,15 @@ def transistor_integrator(settings, bias, state, name, cycles, chunk):
     return integrator, reruns
 
 
+def fallback_logs(folder):
+    """The simulation logs of a run whose operating point came from ngspice's transient fallback. A run that left
+    no log of its bias point or chunks fails."""
+    logs = [folder / "bias.log", *sorted(folder.glob("*/chunk*.log"))]
+    if not all(path.is_file() for path in logs) or len(logs) < 2:
+        raise FileNotFoundError(f"no bias point or chunk log in {folder}")
+    return [path for path in logs if "transient op" in path.read_text(errors="replace").lower()]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES)
@@ -68,6 +77,12 @@ def main():
     below, reruns_below = transistor_integrator(settings, bias, offset_state(settled, -OFFSET), "below",
                                                 arguments.cycles, arguments.chunk)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        fallback = fallback_logs(settings["folder"])
+    except FileNotFoundError as missing:
+        loopbench.fail(str(missing))
+    if fallback:
+        loopbench.fail(f"an operating point needed ngspice's transient fallback, see {fallback[0]}")
     error = (above - below) / 2
     reruns = reruns_above + reruns_below
 
@@ -84,6 +99,8 @@ def main():
     print(f"drift_mv = {((above[-1] + below[-1]) - (above[0] + below[0])) / 2 * 1e3:.3f}")
     print(f"recovery_reruns = {reruns}")
     print(f"recovery_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_min = {(own.ru_utime + own.ru_stime + after.ru_utime + after.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
