@@ -34,7 +34,8 @@ VDDD = 1.2
 VCMI_BAND = 10e-3
 TAIL_BAND = 0.05
 # The ramp runs at the sign-off's tolerances up to LEAD before the first phase edge, and the cycles continue
-# from every node voltage there at the loop bench's, which stopped during the ramp at fast_cold.
+# from every node voltage there with the loop bench's solver and current tolerances, which stopped the ramp at
+# fast_cold.
 LEAD = 20e-9
 HANDOVER = PHASES_START - LEAD
 # a run that stops with "timestep too small" is run again with the next step limit
@@ -125,9 +126,11 @@ def write_deck(settings, name, ramp, saves, lets, conditions, step_limit):
     else:
         level = "{level}"
         shift = LEAD
-        options = """* floating capacitor nodes get a path to ground for the operating point; the loop bench's tolerances
+        # The loop bench's reltol = 1e-3 and trtol = 20 left vcmi 1.7 mV further from vrail/2 at the end of the
+        # run at slow_cold; its abstol and chgtol with KLU moved it by 0.2 mV and take half the time.
+        options = """* floating capacitor nodes get a path to ground for the operating point
 .option rshunt=1e12
-.option reltol=1e-3 abstol=1e-10 chgtol=1e-13 trtol=20 method=gear klu"""
+.option reltol=1e-4 abstol=1e-10 chgtol=1e-13 method=gear klu"""
         analysis = [f"tran {PERIOD:g} {LEAD + CYCLES * PERIOD:g} 0 {step_limit:g}", *lets, f"write {name}.raw {traces}"]
         save = ".save v(vdd) v(vrail) v(xdut.vcm) v(xdut.vcmi) i(vdd_src) i(vrail_src) i(vddd_src) " + " ".join(saves)
 
