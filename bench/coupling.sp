@@ -6,6 +6,8 @@ Bit-dependent error at the P sample: feedback in either direction, sensor balanc
 
 * KLU: with the default sparse solver the operating point failed at fast_cold (Design failures)
 .option klu
+* every floating switched-capacitor node gets a path to ground, so that the operating point is a true one
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd}

@@ -6,6 +6,8 @@ charge amplifier settling after a 1 V differential output step
 
 * KLU: with the default sparse solver the operating point failed at fast_cold (Design failures)
 .option klu
+* every floating switched-capacitor node gets a path to ground, so that the operating point is a true one
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 
