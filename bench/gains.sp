@@ -4,7 +4,9 @@ P and I stage gains per code, and the integral corner of every kp and ki code
 .include bench/clocks.inc
 
 .param xstep=0.1 kstep=3 k1=0 k0=0
-.options reltol=1e-5 vntol=1e-8 rshunt=1e12
+* Every node gets 10 pS to ground: with 1 pS the P stage's operating point failed at slow_hot at this reltol. The
+* leak takes about 80 ppm a cycle off the held charges, far below what the gains resolve.
+.options reltol=1e-5 vntol=1e-8 rshunt=1e11
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -40,10 +42,16 @@ xidut iinp iinn ioutp ioutn k1 k0 p_only vcm ibi phi_fb phi_rst phi_sns phi_tr v
 cip ioutp 0 20f
 cin ioutn 0 20f
 
+* every latch and floating capacitor as the cycle leaves it before phi_fb
 .ic v(xpdut.cmc)=1.05 v(xpdut.xnet.x)=0 v(xpdut.xnet.xb)={vdd} v(xpdut.xnet.tr)=0 v(xpdut.xnet.trb)={vdd}
-.ic v(xpdut.xnet.q)=0 v(xpdut.xnet.qb)={vdd}
+.ic v(xpdut.xnet.q)=0 v(xpdut.xnet.qb)={vdd} v(xpdut.xnet.m)=0 v(xpdut.xnet.mb)={vdd}
+.ic v(xpdut.xnet.aap)=1.5 v(xpdut.xnet.aan)=1.5 v(xpdut.xnet.abp)=1.5 v(xpdut.xnet.abn)=1.5
+.ic v(xpdut.sump)=1.5 v(xpdut.sumn)=1.5
 .ic v(xidut.cmc)=1.05 v(xidut.xnet.x)=0 v(xidut.xnet.xb)={vdd} v(xidut.xnet.tr)=0 v(xidut.xnet.trb)={vdd}
 .ic v(xidut.xnet.bp)=1.5 v(xidut.xnet.bn)=1.5 v(xidut.sump)=1.5 v(xidut.sumn)=1.5
+.ic v(xidut.xnet.ap)=1.5 v(xidut.xnet.an)=1.5
+.ic v(xpdut.xamp.csp)=1.5 v(xpdut.xamp.csn)=1.5 v(xpdut.xamp.csb1)=1.05 v(xpdut.xamp.csb2)=1.05
+.ic v(xidut.xamp.csp)=1.5 v(xidut.xamp.csn)=1.5 v(xidut.xamp.csb1)=1.05 v(xidut.xamp.csb2)=1.05
 
 .control
 * one run per code: the same code drives kp and ki
