@@ -27,9 +27,11 @@ xdut inp inn outp outn ki1 ki0 p_only vcm ib phi_fb phi_rst phi_sns phi_tr vdd v
 cloadp outp 0 20f
 cloadn outn 0 20f
 
-* C4 starts with vc4 across the pair
+* C4 starts with vc4 across the pair; every latch and the other floating capacitors as the cycle leaves them
 .ic v(xdut.cmc)=1.05 v(xdut.xnet.x)=0 v(xdut.xnet.xb)={vdd} v(xdut.xnet.tr)=0 v(xdut.xnet.trb)={vdd}
 .ic v(xdut.xnet.bp)={1.5 + vc4/2} v(xdut.xnet.bn)={1.5 - vc4/2} v(xdut.sump)=1.5 v(xdut.sumn)=1.5
+.ic v(xdut.xnet.ap)=1.5 v(xdut.xnet.an)=1.5
+.ic v(xdut.xamp.csp)=1.5 v(xdut.xamp.csn)=1.5 v(xdut.xamp.csb1)=1.05 v(xdut.xamp.csb2)=1.05
 
 .control
 * step per cycle for each code
