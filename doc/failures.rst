@@ -376,52 +376,56 @@ deck is named.
 
 Start-up bench over its CPU budget
    As one run at the sign-off's tolerances the start-up bench took 20.1 CPU minutes at fast_cold and 25.7 at
-   slow_cold, against 6. It is now two runs. The ramp runs from power-up to 20 ns before the first phase edge at
-   the sign-off's tolerances, with ``uic``, since every node is at 0 V before the supplies rise and the run then
-   needs no operating point. The clocked cycles continue from every node voltage where the ramp ends. With the
-   loop bench's tolerances there (``reltol = 1e-3``, ``trtol = 20``) the cycles took under a minute, but vcmi
-   ended 6.16 mV from vrail/2 at slow_cold against 4.46 mV in one run at the sign-off's tolerances, because it is
-   still recovering from the Cref charge (-39.8, -22.3, -13.5, -8.6 and -6.2 mV at the end of the five resets),
-   and the tt run stopped 39 ns into the first phi_fb with the 100 ns and 20 ns step limits. Hand-run copies of
-   that slow_cold cycles deck gave 4.45 mV in 4.3 CPU minutes at the sign-off's own options, 4.64 mV in 2.4
-   minutes with ``reltol = 1e-4``, KLU and the loop bench's ``abstol`` and ``chgtol``, and 4.90 mV in 1.5
-   minutes with ``trtol = 20`` added. The bench takes the second: 1.8 to 2.7 CPU minutes a corner with no rerun,
-   and the bias start-up figure (8.39 us) is unchanged at every corner.
+   slow_cold, against 6. It is now two runs. The ramp runs from power-up to 20 ns before the first phase edge at the
+   sign-off's tolerances, with ``uic``, since every node is at 0 V before the supplies rise and the run then needs
+   no operating point. The clocked cycles continue from every node voltage where the ramp ends. With the loop
+   bench's tolerances there (``reltol = 1e-3``, ``trtol = 20``) the cycles took under a minute, but vcmi ended 6.16
+   mV from vrail/2 at slow_cold against 4.46 mV in one run at the sign-off's tolerances, because it is still
+   recovering from the Cref charge (-39.8, -22.3, -13.5, -8.6 and -6.2 mV at the end of the five resets), and the tt
+   run stopped 39 ns into the first phi_fb with the 100 ns and 20 ns step limits. Hand-run copies of that slow_cold
+   cycles deck gave 4.45 mV in 4.3 CPU minutes at the sign-off's own options, 4.64 mV in 2.4 minutes with ``reltol =
+   1e-4``, KLU and the loop bench's ``abstol`` and ``chgtol``, and 4.90 mV in 1.5 minutes with ``trtol = 20`` added.
+   The bench takes the second. By its own ``cpu_min`` it took 2.35 CPU minutes at tt, 1.76 at slow_hot, 2.32 at
+   slow_cold and 2.67 at fast_cold, with no rerun, on the shared 8-core machine. Bias start-up stays 8.39 us at
+   every corner, and the vcmi error is 4.48, 4.07, 4.64 and 3.88 mV (4.28, 3.80, 4.46 and 3.77 mV as one run).
 
 Recovery bench over its CPU budget
-   Two runs of 64 cycles took about 13 CPU minutes a corner. Each run is now 32 cycles, about 6.4 to 6.8 CPU
-   minutes a corner for both. Over 32 cycles the error decays by only 1.75 mV of its 40 mV at tt (model 1.82 mV),
-   and the bits of the two runs differ, which leaves 35 uV rms (90 uV at most) about the fitted exponential. To
-   see what this does to the rate, the model was started from 40 successive cycles of its settled trajectory at
-   +2 g: the 32-cycle rate spread by 4.3 % (1 sigma, -7 % to +8 %), against 1.9 % over 64 cycles. That is the
-   resolution of the row, well inside its 25 % band. The planted fault (integrator wires crossed) still fails
-   it: -1.164 at tt on a copy of the tree with the patch applied (6.4 CPU minutes). The bench now also fails when
-   the bias point or a chunk of either run needed ngspice's transient fallback; none did.
+   Two runs of 64 cycles took about 13 CPU minutes a corner. Each run is now 32 cycles. By the bench's own
+   ``cpu_min``, both took 6.84 CPU minutes at tt, 7.04 at slow_hot, 7.21 at slow_cold and 7.86 at fast_cold, on the
+   shared 8-core machine, so the 8-minute budget has little room under load. Nearly all of it is the loop bench's
+   transient at about 6.5 CPU s a cycle, which this bench cannot change. The rate ratios are 0.990, 0.982, 0.946 and
+   1.019. Over 32 cycles the error decays by only 1.75 mV of its 40 mV at tt (model 1.82 mV), and the bits of the
+   two runs differ, which leaves 35 uV rms (90 uV at most) about the fitted exponential. To see what this does to
+   the rate, the model was started from 40 successive cycles of its settled trajectory at +2 g: the 32-cycle rate
+   spread by 4.3 % (1 sigma, -7 % to +8 %), against 1.9 % over 64 cycles. That is the resolution of the row, well
+   inside its 25 % band. The planted fault (integrator wires crossed) still fails it: -1.164 at tt on a copy of the
+   tree with the patch applied (6.4 CPU minutes). The bench now also fails when the bias point or a chunk of either
+   run needed ngspice's transient fallback; none did.
 
 Block benches on ngspice's transient fallback
-   The settle and coupling benches had no node shunt, so the switched-capacitor plates that every open switch
-   leaves floating made gmin and source stepping fail, and ngspice took the transient operating point (settle at
-   tt in ``signoff sim``). Both now set ``rshunt = 1e12``, and the charge amplifier fixture starts every latch of
-   the P and I stages and every floating capacitor (the lead, sampling and C4 plates, the OTAs' CMFB capacitors)
-   as the cycle leaves it before phi_fb, where each run starts with every phase low. Hand-run copies of both
-   decks then found their operating point at all four corners by dynamic gmin stepping or at once.
+   The settle and coupling benches had no node shunt, so the switched-capacitor plates that every open switch leaves
+   floating made gmin and source stepping fail, and ngspice took the transient operating point (settle at tt in
+   ``signoff sim``). Both now set ``rshunt = 1e12``, and the charge amplifier fixture starts every latch of the P
+   and I stages and every floating capacitor (the lead, sampling and C4 plates, the OTAs' CMFB capacitors) as the
+   cycle leaves it before phi_fb, where each run starts with every phase low. Hand-run copies of both decks then
+   found their operating point at all four corners by dynamic gmin stepping or at once.
 
    The gains deck runs at ``reltol = 1e-5``, and at slow_hot the P stage's operating point failed for every code
-   with 1 pS on each node, also with KLU, more iterations, or every floating plate and stack node set by
-   ``.ic``. With ``reltol = 1e-4``, or with 10 pS on each node, it was found at once. The deck now sets
-   ``rshunt = 1e11``, which leaks about 80 ppm a cycle off a held charge, and at tt moved the integral corners by
-   under 0.1 % (227.19 to 226.98 Hz). The transient fallback had read Kp 1.7 % high at slow_hot (0.5585 against
-   0.5493 at code 0, integral corner 212.8 against 216.4 Hz).
+   with 1 pS on each node, also with KLU, more iterations, or every floating plate and stack node set by ``.ic``.
+   With ``reltol = 1e-4``, or with 10 pS on each node, it was found at once. The deck now sets ``rshunt = 1e11``,
+   which leaks about 80 ppm a cycle off a 250 fF plate, and at tt moved the integral corners by under 0.1 % (227.19
+   to 226.98 Hz). The transient fallback had read Kp 1.7 % high at slow_hot (0.5585 against 0.5493 at code 0,
+   integral corner 212.8 against 216.4 Hz).
 
-   The istage deck found a true operating point before as well, but it started the OTA's CMFB capacitors and
-   the sampling plates from wherever the shunt left them. Their first cycles moved the held output, and that
-   transient, not the droop of C4, set the DC gain read over the first five cycles. A hand-run copy of the
+   At tt and fast_cold the istage deck found a true operating point before as well, but it started the OTA's CMFB
+   capacitors and the sampling plates from wherever the shunt left them. Their first cycles moved the held output,
+   and that transient, not the droop of C4, set the DC gain read over the first five cycles. A hand-run copy of the
    droop run at tt, 30 cycles from the old start, drooped 47 ppm a cycle over the first five and 6.5 ppm a cycle
-   from cycle 10 on. With those nodes set where the cycle leaves them it droops about 7 ppm a cycle from the
-   start. The DC gain figures changed with it: 110,600 at tt, 18,900 at slow_hot, 19,900 at slow_cold and
-   11,600 at fast_cold, against 18,750, 30,860, 164,400 and 6,720 before. At the slow corners the held output
-   grows rather than droops, and the figure reads the magnitude. At slow_cold both starts grow by about 33 ppm
-   a cycle from cycle 10 on (a gain of about 30,000). Over the first five cycles the new start still reads
-   50 ppm a cycle, since the CMFB capacitors start at 1.05 V rather than at that corner's own level, and the old
-   start read 164,400 only because its start transient cancelled the growth. These are hand-run copies of the
-   droop run with ki at its top code, schematic leaves.
+   from cycle 10 on. With those nodes set where the cycle leaves them it droops about 7 ppm a cycle from the start.
+   The DC gain figures changed with it: 110,600 at tt, 18,900 at slow_hot, 19,900 at slow_cold and 11,600 at
+   fast_cold, against 18,750, 30,860, 164,400 and 6,720 before. At the slow corners the held output grows rather
+   than droops, and the figure reads the magnitude. At slow_cold both starts grow by about 33 ppm a cycle from cycle
+   10 on (a gain of about 30,000). Over the first five cycles the new start still reads 50 ppm a cycle, since the
+   CMFB capacitors start at 1.05 V rather than at that corner's own level, and the old start read 164,400 only
+   because its start transient cancelled the growth. These are hand-run copies of the droop run with ki at its top
+   code, schematic leaves.
