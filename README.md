@@ -34,35 +34,40 @@ extracted core, schematic for the other leaves, unless the row says otherwise.
 | power (mW) | at most 3.0 at tt | 2.28 | (2.08) | (2.06) | (2.49) |
 | loop transient CPU time (min, one thread) | project: at most 15 | 47.7, unmet | 45.3, unmet | 46.4, unmet | 49.2, unmet |
 | loop transient reruns | project: 0 | 0 | 0 | 0 | 0 |
-| integrator error decay rate over 64 cycles, against the model's | project: 0.75 to 1.25 | 1.011 | 0.988 | 0.952 | 1.045 |
-| settling, 1 V differential step (ns) | at most 400 | 263.3 | 334.4 | 264.6 | 213.9 |
+| integrator error decay rate over 32 cycles, against the model's (2) | project: 0.75 to 1.25 | 0.990 | 0.982 | 0.946 | 1.019 |
+| settling, 1 V differential step (ns) (2) | at most 400 | 262.2 | 335.7 | 267.5 | 212.8 |
 | phase margin, CA differential (deg) (1) | at least 55 | 70.5 | 68.0 | 69.2 | 71.1 |
 | phase margin, CA common mode (deg) (1) | at least 55 | 89.8 | 89.8 | 89.8 | 89.7 |
 | phase margin, P stage (deg) (1) | at least 55 | 90.8 | 95.5 | 92.4 | 88.7 |
 | phase margin, integrator (deg) (1) | at least 55 | 71.4 | 66.7 | 70.4 | 74.1 |
 | phase margin, vcmi buffer (deg) (1) | project: at least 55 | 88.7 | 88.8 | 88.8 | 88.5 |
-| bias start-up (us) (2) | at most 20 | 8.39 | 8.39 | 8.39 (2) | 8.39 |
-| vcmi error at the end of phi_rst (mV) (2) | project: at most 10 | 4.28 | 3.80 | 4.46 (2) | 3.77 |
+| bias start-up (us) (2) | at most 20 | 8.39 | 8.39 | 8.39 | 8.39 |
+| vcmi error at the end of phi_rst (mV) (2) | project: at most 10 | 4.48 | 4.07 | 4.64 | 3.88 |
 | CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 15.5 | | |
-| CA output offset after CDS, no mismatch (mV) | project: within 0.3 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
+| CA output offset after CDS, no mismatch (mV) (2) | project: within 0.1 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
 | CA input offset after CDS, 10 mismatch samples at tt (uV) | reported (stretch) | mean 0.23, sigma 203.5 | | | |
-| bit-dependent error at the P sample (mV) | project: within 1 | -0.00010 | -0.00003 | -0.00003 | -0.00026 |
-| integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 228.2 | 212.8 | 223.6 | 232.3 |
-| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 116.3 | 111.3 | 115.0 | 118.0 |
-| integrator DC gain | project: at least 1000 | 18750 | 30860 | 164400 | 6720 |
+| bit-dependent error at the P sample (mV) (2) | project: within 1 | -0.00008 | -0.00002 | -0.00004 | -0.00026 |
+| integral corner at Kp = 0.5, top ki code (Hz) (2) | project: at most 240 | 227.0 | 216.4 | 224.7 | 226.7 |
+| integral corner at Kp = 1, top ki code (Hz) (2) | 30 to 120 (stretch) | 116.2 | 112.7 | 115.4 | 116.3 |
+| integrator DC gain (2) | project: at least 5000 | 110600 | 18930 | 19870 | 11580 |
 | comparator, 1 mV decided right from either held bit | project | yes | yes | yes | yes |
 | comparator resolve time (ns) | project: at most 5 | 1.64 | 2.49 | 1.80 | 1.04 |
 | slowest electrode edge (ns) | project: at most 10 | 4.43 | 6.10 | 4.95 | 3.27 |
+| start-up bench CPU time (min) (2) | project: at most 6 | 2.35 | 1.76 | 2.32 | 2.67 |
+| recovery bench CPU time, both runs (min) (2) | project: at most 8 | 6.84 | 7.04 | 7.21 | 7.86 |
+| stability bench CPU time (min) (2) | reported | 0.28 | 0.31 | 0.38 | 0.39 |
 
 (1) The phase margins are those of the stability bench on commit f530c1d, run with `signoff sim` at each corner
 (schematic leaves, extracted core), and again with the same figures on commit dbc409e, which also refuses an operating
 point from ngspice's transient fallback. The run of 1fb67d9 gave the same charge-amplifier and vcmi figures and, before
 the toggle's slave latch was held in the P decks, 89.7, 94.0, 91.3 and 87.6 degrees for the P stage and 71.4,
 66.7, 70.4 and 74.1 for the integrator.
-(2) In the run of 1fb67d9 the start-up bench at slow_cold had not finished after its 40 minutes (a crossed-corner
-run of two simulations ran beside it), so that run has no start-up figure there. The slow_cold figures shown come
-from `signoff sim` of the start-up bench on commit f530c1d (same circuits and bench), which took 31.8 CPU minutes
-with little else running. The bench now has 60 minutes (Design failures).
+(2) From `signoff sim` of the bench at each corner on the benches of commit 80347a8 (schematic leaves, extracted
+core), on the shared 8-core machine. The CPU times are the benches' own `cpu_min`, every simulation included. No
+figure rests on an operating point from ngspice's transient fallback. The recovery figure at tt comes from the
+same bench before it checked its own logs for the fallback; those logs show none. The start-up bench now runs the
+supply ramp and the clocked cycles as two runs, and the block decks set every latch and floating capacitor where
+the cycle leaves it, which moved the integrator's DC gain (Design failures).
 Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer.
 
 The loop transient runs its 256 cycles at every corner with no restart, and its density agrees with the first
@@ -73,11 +78,12 @@ series devices, so that no Newton step crosses a flip that takes a few ps (Desig
 recorded attempts; that row stands in `signoff/pending`, and so does CI's time (see below). The stability bench
 runs one deck for each amplifier loop, so that no loop's operating point depends on another's. The recovery bench
 runs the macro twice, with its integrator 40 mV above and 40 mV below the model's settled value, and holds the
-decay rate of half their difference over 64 cycles within 25 % of the model's. The planted fault that crosses the
-two integrator wires to the comparator turns that row to -1.09, -1.09, -1.10 and -1.06 at the four corners, and
-the sign-off catches it. The whole run of 1fb67d9 took 8373 s and 633.2 CPU minutes on 8 cores, with a
+decay rate of half their difference over 32 cycles within 25 % of the model's. The planted fault that crosses the
+two integrator wires to the comparator turned that row to -1.09, -1.09, -1.10 and -1.06 at the four corners over
+64 cycles in the run of 1fb67d9, and to -1.16 at tt over 32 cycles (`signoff sim` on a patched copy of the tree).
+The whole run of 1fb67d9 took 8373 s and 633.2 CPU minutes on 8 cores, with a
 crossed-corner run beside it for two hours, against an aim of 30 minutes and 200 CPU minutes; it ended SIGNOFF
-FAIL for the start-up time-out of note (2) alone, and SIGNOFF PASS for `signoff/ca_core.toml`.
+FAIL for the start-up bench's time-out at slow_cold alone, and SIGNOFF PASS for `signoff/ca_core.toml`.
 The rows of the drawn core
 alone are in `signoff/ca_core.toml`: DRC and LVS clean, DC gain in hold at least 70 dB (78.8 dB at slow_hot,
 the lowest, extracted, in `signoff run signoff/ca_core.toml` on commit 7648379), area 29,723 um2. The first layout put
