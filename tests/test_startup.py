@@ -198,3 +198,13 @@ def test_run_without_a_trace_fails(traces_raw, tmp_path):
     subprocess.run(["ngspice", "-b", "startup_traces.sp"], cwd=tmp_path, capture_output=True)
     with pytest.raises(measure.WaveformError):
         startup.read_run(traces_raw)
+
+
+def test_clean_log_passes(tmp_path):
+    startup.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", tmp_path)
+
+
+@pytest.mark.parametrize("line", ["Note: Transient op started", "Warning : IC on non-existent node xdut.nope, ignored"])
+def test_fallback_or_lost_state_fails(tmp_path, line):
+    with pytest.raises(SystemExit):
+        startup.check_log(f"Note: Starting dynamic gmin stepping\n{line}\n", tmp_path)
