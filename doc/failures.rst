@@ -409,6 +409,8 @@ Block benches on ngspice's transient fallback
    and I stages and every floating capacitor (the lead, sampling and C4 plates, the OTAs' CMFB capacitors) as the
    cycle leaves it before phi_fb, where each run starts with every phase low. Hand-run copies of both decks then
    found their operating point at all four corners by dynamic gmin stepping or at once.
+   The offset bench includes the same fixture. Its ten mismatch samples at tt then gave 0.28 uV mean and
+   203.6 uV sigma of input offset (0.23 and 203.5 uV before), with no transient fallback in any sample.
 
    The gains deck runs at ``reltol = 1e-5``, and at slow_hot the P stage's operating point failed for every code
    with 1 pS on each node, also with KLU, more iterations, or every floating plate and stack node set by ``.ic``.
