@@ -45,7 +45,7 @@ extracted core, schematic for the other leaves, unless the row says otherwise.
 | vcmi error at the end of phi_rst (mV) (2) | project: at most 10 | 4.48 | 4.07 | 4.64 | 3.88 |
 | CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 15.5 | | |
 | CA output offset after CDS, no mismatch (mV) (2) | project: within 0.1 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
-| CA input offset after CDS, 10 mismatch samples at tt (uV) | reported (stretch) | mean 0.23, sigma 203.5 | | | |
+| CA input offset after CDS, 10 mismatch samples at tt (uV) (2) | reported (stretch) | mean 0.28, sigma 203.6 | | | |
 | bit-dependent error at the P sample (mV) (2) | project: within 1 | -0.00008 | -0.00002 | -0.00004 | -0.00026 |
 | integral corner at Kp = 0.5, top ki code (Hz) (2) | project: at most 240 | 227.0 | 216.4 | 224.7 | 226.7 |
 | integral corner at Kp = 1, top ki code (Hz) (2) | 30 to 120 (stretch) | 116.2 | 112.7 | 115.4 | 116.3 |
