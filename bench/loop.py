@@ -14,7 +14,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
-import blocks  # noqa: E402
 import corner  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
@@ -296,7 +295,10 @@ def main():
     settings = corner.settings("loop bench")
     folder = settings["folder"]
 
-    # model fitted at this corner, noise off: settle, then the same cycles from the same state
+    # model fitted at this corner, noise off: settle, then the same cycles from the same state. The block runs
+    # build their decks with this module's helpers, so they are imported here rather than at the top.
+    import blocks
+
     values = blocks.measure(settings)
     fitted = fit.fitted_loop(values, settings["vrail"], settings["temp"], kp_code=KP_CODE, ki_code=KI_CODE)
     quiet = replace(fitted, noise=loopmodel.Noise())
