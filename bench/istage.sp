@@ -31,6 +31,8 @@ cloadn outn 0 20f
 .ic v(xdut.cmc)=1.05 v(xdut.xnet.x)=0 v(xdut.xnet.xb)={vdd} v(xdut.xnet.tr)=0 v(xdut.xnet.trb)={vdd}
 .ic v(xdut.xnet.bp)={1.5 + vc4/2} v(xdut.xnet.bn)={1.5 - vc4/2} v(xdut.sump)=1.5 v(xdut.sumn)=1.5
 .ic v(xdut.xnet.ap)=1.5 v(xdut.xnet.an)=1.5
+* C3 sections that a low ki code leaves on open switches; without these the operating point failed at sf_hot
+.ic v(xdut.xnet.t1p)=1.5 v(xdut.xnet.t1n)=1.5 v(xdut.xnet.t2p)=1.5 v(xdut.xnet.t2n)=1.5
 .ic v(xdut.xamp.csp)=1.5 v(xdut.xamp.csn)=1.5 v(xdut.xamp.csb1)=1.05 v(xdut.xamp.csb2)=1.05
 
 .control
