@@ -431,3 +431,11 @@ Block benches on ngspice's transient fallback
    CMFB capacitors start at 1.05 V rather than at that corner's own level, and the old start read 164,400 only
    because its start transient cancelled the growth. These are hand-run copies of the droop run with ki at its top
    code, schematic leaves.
+
+   At the crossed corners (``signoff sim bench/crossed.toml``) the istage deck still needed the transient fallback
+   at sf_hot for ki codes 0 to 2, whose switched-off C3 sections left their plates on open switches alone. Those
+   plates now start at vcm too, and the deck found a true operating point at sf_hot and at the four sign-off
+   corners, with the same DC gain figures. The other seven crossed corners ran just before this change, with no
+   fallback, and their DC gain is 12,960 at the least (ff_cold_wcs). The start-up bench met both rows at all eight
+   in 1.6 to 2.3 CPU minutes. At fs_hot and ff_cold_wcs its ramp stopped once, 2.8 to 3.1 us into the supply ramp
+   with the 20 ns step limit, and ran through with the next.
