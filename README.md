@@ -62,8 +62,8 @@ extracted core, schematic for the other leaves, unless the row says otherwise.
 point from ngspice's transient fallback. The run of 1fb67d9 gave the same charge-amplifier and vcmi figures and, before
 the toggle's slave latch was held in the P decks, 89.7, 94.0, 91.3 and 87.6 degrees for the P stage and 71.4,
 66.7, 70.4 and 74.1 for the integrator.
-(2) From `signoff sim` of the bench at each corner on the benches of commit 80347a8 (schematic leaves, extracted
-core), on the shared 8-core machine. The CPU times are the benches' own `cpu_min`, every simulation included. No
+(2) From `signoff sim` of the bench at each corner on the benches of commit 80347a8, the integrator's on 3cc1042
+(schematic leaves, extracted core), on the shared 8-core machine. The CPU times are the benches' own `cpu_min`, every simulation included. No
 figure rests on an operating point from ngspice's transient fallback. The recovery figure at tt comes from the
 same bench before it checked its own logs for the fallback; those logs show none. The start-up bench now runs the
 supply ramp and the clocked cycles as two runs, and the block decks set every latch and floating capacitor where
