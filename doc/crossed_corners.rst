@@ -151,3 +151,17 @@ its operating point at sf_cold (1.48 ns resolve in this run). The lowest margins
 64.96 degrees and the integrator's 65.6 degrees at ss_hot_bcs, and the integrator's DC gain falls to 7800 at
 ff_cold_wcs and 13,200 at fs_hot, still well above its 1000. vcmi stays within 6.7 mV of vrail/2 (ff_cold_wcs).
 
+Later, the start-up bench (supply ramp and clocked cycles as two runs) and the istage bench (every latch and
+floating capacitor started where the cycle leaves it) ran again at the eight crossed corners with ``signoff sim
+bench/crossed.toml``, two simulations at a time, on the schematic leaves with the extracted core. Every figure meets
+its row, the integrator's DC gain against its new limit of 5000. The istage run at sf_hot needed the transient
+fallback for ki codes 0 to 2 and was run again after the deck's fix (Design failures).
+
+====================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+row                   ss_cold_typ  ff_hot_low   sf_cold      sf_hot       fs_cold      fs_hot       ss_hot_bcs   ff_cold_wcs
+====================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+startup               8.39 us      8.39 us      8.39 us      8.39 us      8.39 us      8.39 us      8.39 us      8.39 us
+vcmi_error            3.163 mV     5.466 mV     3.942 mV     4.428 mV     4.195 mV     4.741 mV     3.474 mV     6.824 mV
+integrator_dc_gain    17525        91209        19494        20842        75277        84143        15071        12964
+start-up CPU (min)    2.27         2.11         1.80         1.57         1.95         2.00         1.63         1.90
+====================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
