@@ -161,6 +161,8 @@ def run_ngspice(folder, deck, required=True):
     ignored = re.findall(r"IC on non-existent node\s*-?\s*(\S+?),? ignored", text)
     if ignored or "IC on non-existent node" in text:
         fail(f"an .ic names a node that does not exist ({', '.join(ignored) or 'see the log'}), see {log_path}")
+    if re.search(r"transient op", text, re.I):
+        fail(f"the operating point came from ngspice's transient fallback, see {log_path}")
     finished = result.returncode == 0 and not re.search(r"^\s*Error|aborted|too small|could not be simulated", text, re.M)
     if required and not finished:
         fail(f"ngspice failed, see {log_path}")
