@@ -12,7 +12,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := signoff/donforcebalance.toml signoff/ca_core.toml
 
-.PHONY: all deps netlists schematics sensor layout picture signoff ledger test crossed flow clean
+.PHONY: all deps netlists schematics sensor layout picture signoff ledger test crossed offset-sources flow clean
 
 all: netlists sensor layout
 
@@ -70,6 +70,52 @@ crossed: all
 	  xargs -P $(CROSSED_JOBS) -n 2 sh -c 'signoff sim bench/crossed.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 \
 	    > $(BUILD)/crossed/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -h '^row ' $(BUILD)/crossed/*.log
+
+# Offset sources outside CI: the offset bench's ten samples with every kind of mismatch, then with the MIM
+# capacitors' alone (a deck variant), then with the MOS transistors' alone. signoff switches every kind on
+# together, and the kit's cap_cmim draws its spread whatever the deck sets, so the MOS-only samples run in plain
+# ngspice with the kit's typical capacitor section and the netlist that signoff simulated.
+OFFSET_SAMPLES := 10
+OFFSET_OUT := $(BUILD)/offset_sources
+KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+OFFSET_MOS_LOGS := $(foreach n,$(shell seq 1 $(OFFSET_SAMPLES)),$(OFFSET_OUT)/mos/sample_$(n)/run.log)
+
+offset-sources: all
+	@mkdir -p $(OFFSET_OUT)
+	git rev-parse --short HEAD > $(OFFSET_OUT)/commit
+	signoff sim signoff/donforcebalance.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j 2 \
+	  --out $(OFFSET_OUT)/all > $(OFFSET_OUT)/all.log 2>&1 || { cat $(OFFSET_OUT)/all.log; exit 1; }
+	signoff sim signoff/donforcebalance.toml offset -D offset_deck=bench/offset_mim.sp --corner tt \
+	  --samples $(OFFSET_SAMPLES) -j 2 --out $(OFFSET_OUT)/mim > $(OFFSET_OUT)/mim.log 2>&1 || { cat $(OFFSET_OUT)/mim.log; exit 1; }
+	@! grep -l 'Transient op finished' $(OFFSET_OUT)/all/spec/offset/*/run.log $(OFFSET_OUT)/mim/spec/offset/*/run.log || \
+	  { echo "these samples rest on ngspice's transient fallback"; exit 1; }
+	rm -rf $(OFFSET_OUT)/mos
+	$(MAKE) -j 2 $(OFFSET_MOS_LOGS)
+	@for kind in all mim; do echo "$$kind:"; grep -E '^(offset|row)' $(OFFSET_OUT)/$$kind.log; done
+	@echo "mos:"; grep -h '^offset_uv' $(OFFSET_MOS_LOGS) | awk '{ n++; s += $$3; q += $$3 * $$3; print "  " $$0 } \
+	  END { m = s / n; printf "  mean %.4g uV, sigma %.4g uV of %d samples\n", m, sqrt((q - n * m * m) / (n - 1)), n }'
+
+# tt and the [spice] options, as signoff writes them, with the typical capacitor, resistor and bipolar sections
+$(OFFSET_OUT)/mos/sample_%/run.log: bench/offset.sp
+	@mkdir -p $(@D)
+	printf '%s\n' "* offset with MOS mismatch alone, sample $*" \
+	  ".lib $(KIT_NGSPICE)/models/cornerMOSlv.lib mos_tt_mismatch" \
+	  ".lib $(KIT_NGSPICE)/models/cornerMOShv.lib mos_tt_mismatch" \
+	  ".lib $(KIT_NGSPICE)/models/cornerRES.lib res_typ" \
+	  ".lib $(KIT_NGSPICE)/models/cornerCAP.lib cap_typ" \
+	  ".lib $(KIT_NGSPICE)/models/cornerHBT.lib hbt_typ" \
+	  ".lib $(KIT_NGSPICE)/models/cornerDIO.lib dio_tt" \
+	  ".include $(KIT_NGSPICE)/models/sg13g2_bondpad.lib" \
+	  ".option seed=$* method=gear reltol=1e-4" ".temp 27" ".param vdd=3.3 vrail=2.5" \
+	  ".include $(abspath $(OFFSET_OUT)/all/spec/offset/tt_sample_1/cells.spice)" \
+	  ".include bench/offset.sp" ".end" > $(@D)/run.sp
+	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" $(foreach osdi,$(wildcard $(KIT_NGSPICE)/osdi/*.osdi),"osdi $(osdi)") \
+	  "setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" > $(@D)/.spiceinit
+	cd $(@D) && ngspice -b run.sp > run.out 2>&1
+	@! grep -E '^Error|Transient op finished|IC on non-existent node|Timestep too small' $(@D)/run.out || \
+	  { echo "sample $* failed or rests on the transient fallback, see $(@D)/run.out"; exit 1; }
+	@grep -q '^offset_uv = ' $(@D)/run.out || { echo "sample $* printed no offset, see $(@D)/run.out"; exit 1; }
+	mv $(@D)/run.out $@
 
 # minutes by bench and corner of the last sign-off run
 ledger:

@@ -1,4 +1,4 @@
-charge amplifier output offset after CDS with a balanced sensor, referred to the OTA input
+* charge amplifier output offset after CDS with a balanced sensor, referred to the OTA input
 .include bench/clocks.inc
 .include spice/charge_amp.spice
 .include spice/p_stage.spice
