@@ -82,7 +82,7 @@ OFFSET_MOS_LOGS := $(foreach n,$(shell seq 1 $(OFFSET_SAMPLES)),$(OFFSET_OUT)/mo
 
 offset-sources: all
 	@mkdir -p $(OFFSET_OUT)
-	git rev-parse --short HEAD > $(OFFSET_OUT)/commit
+	git describe --always --dirty > $(OFFSET_OUT)/commit
 	signoff sim signoff/donforcebalance.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j 2 \
 	  --out $(OFFSET_OUT)/all > $(OFFSET_OUT)/all.log 2>&1 || { cat $(OFFSET_OUT)/all.log; exit 1; }
 	signoff sim signoff/donforcebalance.toml offset -D offset_deck=bench/offset_mim.sp --corner tt \
@@ -95,7 +95,8 @@ offset-sources: all
 	@echo "mos:"; grep -h '^offset_uv' $(OFFSET_MOS_LOGS) | awk '{ n++; s += $$3; q += $$3 * $$3; print "  " $$0 } \
 	  END { m = s / n; printf "  mean %.4g uV, sigma %.4g uV of %d samples\n", m, sqrt((q - n * m * m) / (n - 1)), n }'
 
-# tt and the [spice] options, as signoff writes them, with the typical capacitor, resistor and bipolar sections
+# The tt conditions and the [spice] options are copied here by hand, so keep them in step with the limits and the
+# configuration. The capacitor, resistor and bipolar sections are the typical ones.
 $(OFFSET_OUT)/mos/sample_%/run.log: bench/offset.sp
 	@mkdir -p $(@D)
 	printf '%s\n' "* offset with MOS mismatch alone, sample $*" \
