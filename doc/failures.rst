@@ -519,3 +519,13 @@ Block benches on ngspice's transient fallback
    fallback, and their DC gain is 12,960 at the least (ff_cold_wcs). The start-up bench met both rows at all eight
    in 1.6 to 2.3 CPU minutes. At fs_hot and ff_cold_wcs its ramp stopped once, 2.8 to 3.1 us into the supply ramp
    with the 20 ns step limit, and ran through with the next.
+
+Comparator weight read three ways
+   The blocks bench fits the I pair's weight from the comparator's set and reset nodes while regeneration is still
+   linear, and reads 0.276 at tt (0.273 to 0.278 at the four corners). The comparator bench, which decides with
+   40 mV on the I pair, gives 0.255, and the recovery bench's decay rate, which scales with the weight over Kp,
+   is 0.99 of the nominal model's at tt where 0.276 over the fitted Kp of 1.023 would give 1.08. The early reading
+   seems to weigh the pairs' drain capacitances, which differ (four fingers against one), more than the decision
+   does. With 0.276 the model puts the integral corner at Kp = 0.5 and the top ki code at 252 Hz, above its
+   240 Hz bound, while the gains bench's row with the nominal 1/4 gives 227 Hz. Not fixed: the item stands in
+   ``signoff/pending`` until the fit reads the weight from the decisions themselves.
