@@ -437,14 +437,19 @@ Dynamic range of 75 dB with the sine at 25 Hz
    sine now sits at 55 Hz, on a bin of the 200 ms record, with every harmonic above the band: 83.5 dB with noise,
    86.3 dB with the Brownian force alone.
 
-Planted integrator fault that stopped the fit instead of moving a figure
+Planted circuit faults that stopped the fit instead of moving a figure
    The first circuit fault swapped the ki0 and p_only pins of the integrator network, which holds the integrator
    in reset at the default ki code. The blocks bench then refused the run ("a holding integrator left its
    level"), so the model rows failed for want of a value rather than by a figure. A measurement should report
-   what the block does: the leak fit now returns 1 when a held output keeps less than a tenth of its level. The
-   fault is now a p_only pin wired to phi_fb in the stage, which clears the integrator in every feedback phase;
-   at tt the fit gives a leak of 1 and a clamp of 3 mV, and the model gives a displacement ratio of 1.02 and
-   433 ppm of nonlinearity (``signoff sim`` on a patched copy of commit 786f771).
+   what the block does, so the leak fit now returns 1 when a held output keeps less than a tenth of its level.
+   The second fault wired the network's p_only pin to phi_fb, which clears the integrator in every feedback phase.
+   At tt and slow_hot it moved the figures as it should (at tt a leak of 1, a displacement ratio of 1.02 and
+   433 ppm), but in the whole run of commit bd24b45 the comparator fit stopped at two corners ("the comparator
+   metric does not rise with the P input"), because its stimulus is placed about the threshold for an integrator
+   that holds. signoff then found no pass-to-fail change there and failed the fault. The fault is now a typo in
+   one Cref capacitor's width (44.76 um against 44.67 um), a slip that leaves every block measurable: the fit reads
+   a CA offset of -14.1 mV at tt, and the displacement ratio goes to 0.79 to 0.81 at the four corners
+   (``signoff sim`` of the model bench on a patched copy of commit 7a1c0e5).
 
 CI time and operating points
 ----------------------------
