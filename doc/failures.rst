@@ -449,7 +449,7 @@ Planted circuit faults that stopped the fit instead of moving a figure
    that holds. signoff then found no pass-to-fail change there and failed the fault. The fault is now a typo in
    one Cref capacitor's width (44.76 um against 44.67 um), a slip that leaves every block measurable: the fit reads
    a CA offset of -14.1 mV at tt, and the displacement ratio goes to 0.79 to 0.81 at the four corners
-   (``signoff sim`` of the model bench on a patched copy of commit 7a1c0e5).
+   (``signoff sim`` of the model bench on a patched copy of the tree of commit af890f8).
 
 CI time and operating points
 ----------------------------
