@@ -22,84 +22,133 @@ reads a = (2d - 1) x 6.1 g, so +2 g gives about 0.664. Everything runs on sg13_h
 The charge amplifier's core (ca_core) is drawn (`layout/ca_core.py`) and every bench that holds it simulates
 its extracted netlist. The other seven leaves are schematics with the kit's device models, junction areas and
 estimated wire loads. The corners are those of the locked limits: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C),
-slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
+slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The model rows come from the loop model fitted at
+each corner from block simulations on the same netlists (`doc/loop_model.rst`).
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 1fb67d9 (2026-12-21),
-extracted core, schematic for the other leaves, unless the row says otherwise.
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit bd24b45 with an empty
+HOME (2026-12-21), unless the row says otherwise.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 | 0.6719 | 0.6641 | 0.6641 |
-| density agreement with the first model | at most 0.02 | 0.0000 | 0.0078 | 0.0000 | 0.0000 |
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 | 0.6719 | 0.6641 | 0.6719 |
+| density agreement with the fitted model, noise off | at most 0.02 | 0.0000 | 0.0078 | 0.0000 | 0.0156 |
+| first cycle at which the two bitstreams part | printed | 15 | 3 | 5 | 3 |
+| first P sample, transistors / fitted model (mV) | printed | 0.572 / 0.234 | -0.328 / -0.980 | -3.349 / -3.358 | 2.836 / 3.158 |
+| first I sample, transistors / fitted model (mV) | printed | 4.310 / 4.269 | 5.185 / 5.134 | 4.525 / 4.540 | 4.592 / 4.568 |
 | power (mW) | at most 3.0 at tt | 2.28 | (2.08) | (2.06) | (2.49) |
-| loop transient CPU time (min, one thread) | project: at most 15 | 47.7, unmet | 45.3, unmet | 46.4, unmet | 49.2, unmet |
-| loop transient reruns | project: 0 | 0 | 0 | 0 | 0 |
-| integrator error decay rate over 32 cycles, against the model's (2) | project: 0.75 to 1.25 | 0.990 | 0.982 | 0.946 | 1.019 |
-| settling, 1 V differential step (ns) (2) | at most 400 | 262.2 | 335.7 | 267.5 | 212.8 |
-| phase margin, CA differential (deg) (1) | at least 55 | 70.5 | 68.0 | 69.2 | 71.1 |
-| phase margin, CA common mode (deg) (1) | at least 55 | 89.8 | 89.8 | 89.8 | 89.7 |
-| phase margin, P stage (deg) (1) | at least 55 | 90.8 | 95.5 | 92.4 | 88.7 |
-| phase margin, integrator (deg) (1) | at least 55 | 71.4 | 66.7 | 70.4 | 74.1 |
-| phase margin, vcmi buffer (deg) (1) | project: at least 55 | 88.7 | 88.8 | 88.8 | 88.5 |
-| bias start-up (us) (2) | at most 20 | 8.39 | 8.39 | 8.39 | 8.39 |
-| vcmi error at the end of phi_rst (mV) (2) | project: at most 10 | 4.48 | 4.07 | 4.64 | 3.88 |
-| CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot | | 15.5 | | |
-| CA output offset after CDS, no mismatch (mV) (2) | project: within 0.1 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
-| CA input offset after CDS, 10 mismatch samples at tt (uV) (2) | reported (stretch) | mean 0.28, sigma 203.6 | | | |
-| bit-dependent error at the P sample (mV) (2) | project: within 1 | -0.00008 | -0.00002 | -0.00004 | -0.00026 |
-| integral corner at Kp = 0.5, top ki code (Hz) (2) | project: at most 240 | 227.0 | 216.4 | 224.7 | 226.7 |
-| integral corner at Kp = 1, top ki code (Hz) (2) | 30 to 120 (stretch) | 116.2 | 112.7 | 115.4 | 116.3 |
-| integrator DC gain (2) | project: at least 5000 | 110600 | 18930 | 19870 | 11580 |
+| loop transient CPU time (min, one thread) | project: at most 15 | 30.5, unmet | 29.3, unmet | 30.2, unmet | 30.8, unmet |
+| loop transient reruns | project: 0 | 0 | 0 | 1, unmet | 0 |
+| nonlinearity over +-4 g, 200 ms a level (ppm of 4 g) | at most 300 (150 stretch) | 15.6 | 22.8 | 20.7 | 18.0 |
+| the same over the last 50 ms (ppm) | printed | 33.0 | 37.3 | 36.3 | 28.7 |
+| nonlinearity in P-only mode, 200 ms (ppm) | printed (stretch) | 394 | 408 | 371 | 392 |
+| displacement ratio, 50 ms at +4 g, worst of four seeds | at most 0.2 | 0.035 | 0.011 | 0.010 | 0.055 |
+| displacement ratio with +2.0 / -2.0 mV of CA offset | printed | 1.112 / 0.377 | 1.106 / 0.360 | 1.290 / 0.368 | 1.000 / 0.382 |
+| dynamic range in 100 Hz (dB) (2) | at least 100 (stretch) | 83.7 | 84.8 | 82.8 | 85.0 |
+| limit-cycle period (cycles) / worst 128-cycle window error (2) | plan: at most 8 / under 0.015 | 6.28 / 0.0151 | 6.23 / 0.0164 | 2.97 / 0.0162 | 5.96 / 0.0159 |
+| recovery after 5 ms at +8 g (ms) | printed | 7.70 | 7.56 | 6.70 | 6.54 |
+| model bench CPU time, fit included (min) | project: at most 6 (fit 4) | 3.27 | 2.93 | 2.83 | 3.36 |
+| integrator error decay rate over 32 cycles, against the model's | project: 0.75 to 1.25 | 0.990 | 0.982 | 0.946 | 1.018 |
+| settling to 0.1 % after the step (ns) (1) | at most 400 | 262.2 | 335.7 | 267.5 | 212.8 |
+| phase margin, CA differential (deg) | at least 55 | 70.5 | 68.0 | 69.2 | 71.1 |
+| phase margin, CA common mode (deg) | at least 55 | 89.8 | 89.8 | 89.8 | 89.7 |
+| phase margin, P stage (deg) | at least 55 | 90.8 | 95.5 | 92.4 | 88.7 |
+| phase margin, integrator (deg) | at least 55 | 71.4 | 66.7 | 70.4 | 74.1 |
+| phase margin, vcmi buffer (deg) | project: at least 55 | 88.7 | 88.8 | 88.8 | 88.5 |
+| bias start-up (us) | at most 20 | 8.39 | 8.39 | 8.39 | 8.39 |
+| vcmi error at the end of phi_rst (mV) | project: at most 10 | 4.48 | 4.07 | 4.64 | 3.88 |
+| CA input noise at 100 kHz (nV/rtHz), .noise estimate | at most 20 at slow_hot |  | 15.5 |  |  |
+| CA output offset after CDS, no mismatch (mV) | project: within 0.1 | 0.0013 | -0.0133 | -0.0133 | 0.0217 |
+| bit-dependent error at the P sample (mV) | project: within 1 | -0.00008 | -0.00002 | -0.00004 | -0.00026 |
+| integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 227.0 | 216.4 | 224.7 | 226.7 |
+| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 116.2 | 112.7 | 115.4 | 116.3 |
+| integrator DC gain | project: at least 5000 | 110590 | 18930 | 19865 | 11577 |
+| CA input offset after CDS, 10 mismatch samples at tt (uV) | reported (stretch) | mean 0.28, sigma 203.6 | | | |
 | comparator, 1 mV decided right from either held bit | project | yes | yes | yes | yes |
 | comparator resolve time (ns) | project: at most 5 | 1.64 | 2.49 | 1.80 | 1.04 |
 | slowest electrode edge (ns) | project: at most 10 | 4.43 | 6.10 | 4.95 | 3.27 |
-| start-up bench CPU time (min) (2) | project: at most 6 | 2.35 | 1.76 | 2.32 | 2.67 |
-| recovery bench CPU time, both runs (min) (2) | project: at most 8 | 6.84 | 7.04 | 7.21 | 7.86 |
-| stability bench CPU time (min) (2) | reported | 0.28 | 0.31 | 0.38 | 0.39 |
 
-(1) The phase margins are those of the stability bench on commit f530c1d, run with `signoff sim` at each corner
-(schematic leaves, extracted core), and again with the same figures on commit dbc409e, which also refuses an operating
-point from ngspice's transient fallback. The run of 1fb67d9 gave the same charge-amplifier and vcmi figures and, before
-the toggle's slave latch was held in the P decks, 89.7, 94.0, 91.3 and 87.6 degrees for the P stage and 71.4,
-66.7, 70.4 and 74.1 for the integrator.
-(2) From `signoff sim` of the bench at each corner on the benches of commit 80347a8, the integrator's on 3cc1042
-(schematic leaves, extracted core), on the shared 8-core machine. The CPU times are the benches' own `cpu_min`, every simulation included. No
-figure rests on an operating point from ngspice's transient fallback. The recovery figure at tt comes from the
-same bench before it checked its own logs for the fallback; those logs show none. The start-up bench now runs the
-supply ramp and the clocked cycles as two runs, and the block decks set every latch and floating capacitor where
-the cycle leaves it, which moved the integrator's DC gain (Design failures).
-Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer.
+(1) The settle bench's step is the charge amplifier's output for a 0.4 pF imbalance: 0.933 V at tt, 0.884 and
+0.885 V at the wcs corners and 0.988 V at fast_cold, because the extracted core's gain is low (Design failures).
+(2) Figures that the plan budgets but that gate nothing, or stretch rows; each unmet one is listed in
+`signoff/pending`.
 
-The loop transient runs its 256 cycles at every corner with no restart, and its density agrees with the first
-model within 0.0078. It starts 10 ns before a cycle and runs with gear and KLU; its phase edges are written in
-0.5 ns pieces (phi_cmp in 0.25 ns pieces), and the logic carries small MIM loads on its latch outputs and between
-series devices, so that no Newton step crosses a flip that takes a few ps (Design failures). It still takes about
-45 to 49 CPU minutes a corner beside the other sign-off simulations, against its 15-minute budget, after four
-recorded attempts; that row stands in `signoff/pending`, and so does CI's time (see below). The stability bench
-runs one deck for each amplifier loop, so that no loop's operating point depends on another's. The recovery bench
-runs the macro twice, with its integrator 40 mV above and 40 mV below the model's settled value, and holds the
-decay rate of half their difference over 32 cycles within 25 % of the model's. The planted fault that crosses the
-two integrator wires to the comparator turned that row to -1.09, -1.09, -1.10 and -1.06 at the four corners over
-64 cycles in the run of 1fb67d9, and to -1.16 at tt over 32 cycles (`signoff sim` on a patched copy of the tree).
-The whole run of 1fb67d9 took 8373 s and 633.2 CPU minutes on 8 cores, with a
-crossed-corner run beside it for two hours, against an aim of 30 minutes and 200 CPU minutes; it ended SIGNOFF
-FAIL for the start-up bench's time-out at slow_cold alone, and SIGNOFF PASS for `signoff/ca_core.toml`.
-The rows of the drawn core
-alone are in `signoff/ca_core.toml`: DRC and LVS clean, DC gain in hold at least 70 dB (78.8 dB at slow_hot,
-the lowest, extracted, in `signoff run signoff/ca_core.toml` on commit 7648379), area 29,723 um2. The first layout put
-102.7 mV of output offset after CDS on the charge amplifier, because its two halves coupled differently to the
-reset clock (Design failures); the core is now drawn as one half and its mirror image. The vcmi reference is a buffered follower
-that sinks the 15 pC Cref reset charge of every cycle (`doc/vcmi_reference.rst`). The short block benches ran at
-eight crossed corners of process, supply, temperature and passives (`doc/crossed_corners.rst`), and every figure
-met its row there. The nonlinearity, displacement-ratio and dynamic-range rows need the fitted model, which is listed in
-`signoff/pending` with its planted fault.
+The loop model's fitted values, from the same run (model bench):
 
-The sinc3 decimator (`doc/decimator.rst`) is judged at tt alone by its own two command benches, run with
-`signoff sim` on commit cea7fc4. Its Verilator bench found no word that differs from the Python reference
-among 244 valid words, and its Icarus reset test no unknown output bit in 522 clocks. Through the kit's ORFS flow
-it routes with no violation, and with a 5 % derate its worst setup slack is 24.94 ns at the slow corner and
-24.99 ns at the fast one, and its worst hold slack 0.384 ns and 0.163 ns. The planted fault that moves the frame
-strobe one clock early gives 488 mismatches. The two benches take about 0.2 and 4.6 CPU minutes.
+| fitted value | nominal | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| CA gain against vrail / Cint | 1 | 0.933 | 0.884 | 0.885 | 0.988 |
+| CA output offset (uV) | 0 | 1.3 | -13.3 | -13.4 | 21.7 |
+| bit-dependent error (uV) | 0 | 26.8 | 82.3 | 25.2 | 9.1 |
+| Kp at the default code | 1 | 1.023 | 1.058 | 1.024 | 1.035 |
+| lead a at the default code | 1 | 0.959 | 0.893 | 0.955 | 0.939 |
+| C3/C4 at the top ki code (1e-3) | 6 | 5.998 | 5.970 | 5.975 | 6.026 |
+| integrator leak a cycle (1e-6) | 0 | 8.4 | -29.2 | -40.3 | 46.7 |
+| integrator clamp (V) | 1 | 1.186 | 1.281 | 1.241 | 1.082 |
+| comparator I weight | 0.25 | 0.276 | 0.278 | 0.275 | 0.273 |
+| comparator hysteresis (uV) | 0 | 1.19 | 1.55 | 0.05 | 0.44 |
+| OTA noise at 100 kHz (nV/rtHz) |  | 13.7 | 15.5 | 12.0 | 11.8 |
+| fit CPU time (min) | at most 4 | 2.65 | 2.33 | 2.23 | 2.78 |
+
+The sinc3 decimator (`doc/decimator.rst`) is judged at tt alone by its own two command benches, in the same run.
+Its Verilator bench found no word that differs from the Python reference among 244 valid words, and its Icarus
+reset test no unknown output bit in 522 clocks. Through the kit's ORFS flow it routes with no violation, and with
+a 5 % derate its worst setup slack is 24.94 ns at the slow corner and 24.99 ns at the fast one, and its worst hold
+slack 0.384 ns and 0.163 ns.
+
+Power is held at tt only; the other corners are printed beside it. Power includes the vcmi buffer. The model rows
+run the fitted model with its noise (Brownian force, the charge amplifier's sample noise estimated from `.noise`,
+and 2kT/C3), each run from its own fixed seed. The transistor loop starts from the fitted model's settled state at
++2 g, and the agreement compares it with the fitted model over the same 256 cycles from the same state, noise
+off.
+
+The loop transient takes 29 to 31 CPU minutes a corner against its 15-minute row, which stays in
+`signoff/pending` with CI's time. The integral path holds the mean displacement at +4 g to 1 to 6 % of the
+P-only loop's, and nonlinearity at 16 to 23 ppm of 4 g against 371 to 408 ppm in P-only mode. It centres the
+capacitive bridge, not the mass: the mismatch run's CA output sigma of 2.0 mV (set by the two Cref capacitors,
+`doc/offset_sources.rst`) added in one sign leaves the mass as far off as the P-only loop does (ratio 1.0 to
+1.3), and in the other sign at about a third of it. The dynamic range, 83 to 85 dB in 100 Hz, is bounded by the
+sensor's Brownian noise near 86 dB, short of the 100 dB stretch row.
+
+Three faults are planted. In the run above, crossing the two integrator wires at the comparator turned the
+recovery row to -1.16, -1.11, -1.14 and -1.04, and raising the decimator's frame strobe one clock early gave
+mismatches. The circuit fault of that run, the integrator network's p_only pin wired to phi_fb, stopped the model
+fit at two corners instead of moving a figure, so signoff failed it. It is now a typo in one Cref capacitor's
+width, which leaves every block measurable and moves the displacement ratio to 0.80, 0.79, 0.80 and 0.81 at the
+four corners (`signoff sim` of the model bench on a patched copy, Design failures). The drawn core's own
+configuration, `signoff/ca_core.toml`, held DRC, LVS, its DC gain in hold and its layout fault in the same run
+(SIGNOFF PASS). The vcmi reference is a buffered follower that sinks the 15 pC Cref reset charge of every cycle
+(`doc/vcmi_reference.rst`), and the short block benches ran at eight crossed corners (`doc/crossed_corners.rst`).
+
+### CI time
+
+That run took 3684 s and 341.4 CPU minutes on 8 cores by `.ci/run`'s own count, with two to five other
+simulations beside it for about half of its time. The aim is 30 minutes and 200 CPU minutes, so that a 2-core
+machine finishes inside CI's two hours; the item stands in `signoff/pending`. CI prints this ledger
+(`bench/ledger.py`) after every sign-off run. A command bench gives its own CPU minutes, every simulation
+included; a deck gives the wall minutes of its run, which is its CPU time on a core of its own; a fault gives the
+wall minutes of its whole run, whose corners run side by side.
+
+| bench | minutes | tt | slow_hot | slow_cold | fast_cold | total |
+|---|---|---|---|---|---|---|
+| loop (fit included) | own CPU | 32.8 | 31.3 | 32.1 | 33.1 | 129.3 |
+| offset, 10 samples | wall | 36.0 | | | | 36.0 |
+| coupling | wall | 7.5 | 6.2 | 7.6 | 8.5 | 29.8 |
+| recovery | own CPU | 6.8 | 6.6 | 6.9 | 7.0 | 27.2 |
+| settle | wall | 4.7 | 4.4 | 5.1 | 5.6 | 19.8 |
+| gains | wall | 4.4 | 4.4 | 4.9 | 4.4 | 18.0 |
+| fault: crossed integrator wires (recovery) | wall | | | | | 15.7 |
+| model (fit included) | own CPU | 3.3 | 2.9 | 2.8 | 3.4 | 12.4 |
+| comparator | wall | 2.7 | 3.0 | 3.4 | 3.1 | 12.3 |
+| startup | own CPU | 2.6 | 2.3 | 2.6 | 2.8 | 10.3 |
+| istage | wall | 2.5 | 2.3 | 2.2 | 2.2 | 9.2 |
+| fault: integrator cleared every cycle (model) | wall | | | | | 5.6 |
+| flow | own CPU | 4.8 | | | | 4.8 |
+| fbsw, stability, noise, decimator, its fault | | | | | | 3.8 |
+| ca_core configuration (gain, layout fault) | wall | | | | | 1.1 |
+
+The offset bench now runs two cycles a sample instead of four (about 1 minute a sample, 14.5 CPU minutes for the
+ten in `signoff sim` on commit fb4bf96, mean 0.13 uV, sigma 203.6 uV), and the model fault is now the Cref width
+typo, which runs the model bench at each corner (about 3.5 CPU minutes each).
 
 ## Tools and set-up
 
