@@ -34,8 +34,9 @@ BLOCKS = ["spice/charge_amp.spice", "spice/p_stage.spice", "spice/i_stage.spice"
 AMPLIFIERS = ("xca.xcore", "xp.xamp", "xi.xamp")
 CHUNK = 32  # cycles a transient run; each chunk starts from every node voltage at the end of the last
 # step limit of a chunk; a chunk that stops with "timestep too small" is restarted from its last whole cycle with
-# the next one
-STEP_LIMITS = (100e-9, 20e-9, 5e-9)
+# the next one. With 100 ns first, a chunk at slow_cold stopped in phi_cmp once the run started from the fitted
+# model's state; 20 ns ran every corner through (Design failures).
+STEP_LIMITS = (20e-9, 5e-9)
 RESET_END = 1200e-9  # phi_rst starts to fall; vcmi has just taken the Cref reset charge
 SAVED = ["v(bs)", "v(sx)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.p_p)", "v(xdut.p_n)", "v(iref)",
          "v(xdut.vcm)", "v(xdut.vcmi)",

@@ -451,6 +451,25 @@ Planted circuit faults that stopped the fit instead of moving a figure
    a CA offset of -14.1 mV at tt, and the displacement ratio goes to 0.79 to 0.81 at the four corners
    (``signoff sim`` of the model bench on a patched copy of the tree of commit af890f8).
 
+Loop transient stopped at slow_cold from the fitted model's state
+   Started from the fitted model's settled state, one chunk of the loop transient at slow_cold stopped with
+   "timestep too small" at 1952 ns of its sixth cycle, in phi_cmp, naming vdd, and ran again with a 20 ns step
+   limit, so the row loop_reruns read 1 there in the whole run of commit bd24b45 (the other corners ran through
+   with 100 ns). With 20 ns as the first step limit all four corners ran through with no rerun, at 438 to 457
+   points a cycle against about 390, and 26.7 to 28.5 CPU minutes with little else running; 50 ns also ran
+   slow_cold through (``signoff sim`` of the loop bench on copies of commit fb4bf96). The block runs of the fit
+   take the same first limit. The bench now starts every chunk with 20 ns.
+
+Comparator weight read three ways
+   The blocks bench fits the I pair's weight from the comparator's set and reset nodes while regeneration is still
+   linear, and reads 0.276 at tt (0.273 to 0.278 at the four corners). The comparator bench, which decides with
+   40 mV on the I pair, gives 0.255, and the recovery bench's decay rate, which scales with the weight over Kp,
+   is 0.99 of the nominal model's at tt where 0.276 over the fitted Kp of 1.023 would give 1.08. The early reading
+   seems to weigh the pairs' drain capacitances, which differ (four fingers against one), more than the decision
+   does. With 0.276 the model puts the integral corner at Kp = 0.5 and the top ki code at 252 Hz, above its
+   240 Hz bound, while the gains bench's row with the nominal 1/4 gives 227 Hz. Not fixed: the item stands in
+   ``signoff/pending`` until the fit reads the weight from the decisions themselves.
+
 CI time and operating points
 ----------------------------
 
@@ -525,12 +544,3 @@ Block benches on ngspice's transient fallback
    in 1.6 to 2.3 CPU minutes. At fs_hot and ff_cold_wcs its ramp stopped once, 2.8 to 3.1 us into the supply ramp
    with the 20 ns step limit, and ran through with the next.
 
-Comparator weight read three ways
-   The blocks bench fits the I pair's weight from the comparator's set and reset nodes while regeneration is still
-   linear, and reads 0.276 at tt (0.273 to 0.278 at the four corners). The comparator bench, which decides with
-   40 mV on the I pair, gives 0.255, and the recovery bench's decay rate, which scales with the weight over Kp,
-   is 0.99 of the nominal model's at tt where 0.276 over the fitted Kp of 1.023 would give 1.08. The early reading
-   seems to weigh the pairs' drain capacitances, which differ (four fingers against one), more than the decision
-   does. With 0.276 the model puts the integral corner at Kp = 0.5 and the top ki code at 252 Hz, above its
-   240 Hz bound, while the gains bench's row with the nominal 1/4 gives 227 Hz. Not fixed: the item stands in
-   ``signoff/pending`` until the fit reads the weight from the decisions themselves.
