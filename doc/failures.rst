@@ -456,7 +456,7 @@ Loop transient stopped at slow_cold from the fitted model's state
    "timestep too small" at 1952 ns of its sixth cycle, in phi_cmp, naming vdd, and ran again with a 20 ns step
    limit, so the row loop_reruns read 1 there in the whole run of commit bd24b45 (the other corners ran through
    with 100 ns). With 20 ns as the first step limit all four corners ran through with no rerun, at 438 to 457
-   points a cycle against about 390, and 26.7 to 28.5 CPU minutes with little else running; 50 ns also ran
+   points a cycle against about 390, and 26.7 to 28.5 CPU minutes, run side by side; 50 ns also ran
    slow_cold through (``signoff sim`` of the loop bench on copies of commit fb4bf96). The block runs of the fit
    take the same first limit. The bench now starts every chunk with 20 ns.
 

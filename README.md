@@ -37,7 +37,7 @@ HOME (2026-12-21), unless the row says otherwise.
 | first I sample, transistors / fitted model (mV) | printed | 4.310 / 4.269 | 5.185 / 5.134 | 4.525 / 4.540 | 4.592 / 4.568 |
 | power (mW) | at most 3.0 at tt | 2.28 | (2.08) | (2.06) | (2.49) |
 | loop transient CPU time (min, one thread) | project: at most 15 | 30.5, unmet | 29.3, unmet | 30.2, unmet | 30.8, unmet |
-| loop transient reruns | project: 0 | 0 | 0 | 1, unmet | 0 |
+| loop transient reruns (3) | project: 0 | 0 | 0 | 1, unmet | 0 |
 | nonlinearity over +-4 g, 200 ms a level (ppm of 4 g) | at most 300 (150 stretch) | 15.6 | 22.8 | 20.7 | 18.0 |
 | the same over the last 50 ms (ppm) | printed | 33.0 | 37.3 | 36.3 | 28.7 |
 | nonlinearity in P-only mode, 200 ms (ppm) | printed (stretch) | 394 | 408 | 371 | 392 |
@@ -71,6 +71,11 @@ HOME (2026-12-21), unless the row says otherwise.
 0.885 V at the wcs corners and 0.988 V at fast_cold, because the extracted core's gain is low (Design failures).
 (2) Figures that the plan budgets but that gate nothing, or stretch rows; each unmet one is listed in
 `signoff/pending`.
+(3) In that run one chunk at slow_cold stopped in phi_cmp and ran again with a smaller step limit. The loop bench
+now starts every chunk with a 20 ns step limit instead of 100 ns, and `signoff sim` of the loop bench at the four
+corners (copies of commit fb4bf96 with that limit) ran with no rerun: density 0.6641, 0.6641, 0.6719 and 0.6641,
+agreement 0, 0.0078, 0.0156 and 0, loop CPU time 27.7, 26.7, 28.1 and 28.5 minutes, run side by side
+(Design failures). The recovery bench with the same limit gave the same rates and 6.0 to 6.5 CPU minutes.
 
 The loop model's fitted values, from the same run (model bench):
 
