@@ -100,7 +100,7 @@ reset test no unknown output bit in 522 clocks. Through the kit's ORFS flow it r
 a 5 % derate its worst setup slack is 24.94 ns at the slow corner and 24.99 ns at the fast one, and its worst hold
 slack 0.384 ns and 0.163 ns.
 
-Power is held at tt only; the other corners are printed beside it. Power includes the vcmi buffer. The model rows
+Power is held at tt only; the other corners are in brackets. Power includes the vcmi buffer. The model rows
 run the fitted model with its noise (Brownian force, the charge amplifier's sample noise estimated from `.noise`,
 and 2kT/C3), each run from its own fixed seed. The transistor loop starts from the fitted model's settled state at
 +2 g, and the agreement compares it with the fitted model over the same 256 cycles from the same state, noise
