@@ -89,7 +89,7 @@ def tone(quiet):
 
 def overload_recovery(quiet):
     """Cycles from the end of 5 ms at +8 g back at 0 g until the 128-cycle density is within 0.01 of where it
-    settles."""
+    settles; None when it has not within 30 ms."""
     state = loopmodel.settle(quiet, 0.0)
     accel = np.zeros((OVERLOAD_CYCLES + RECOVERY_CYCLES, 1))
     accel[:OVERLOAD_CYCLES] = OVERLOAD_G
@@ -126,7 +126,11 @@ def figures(values, vrail, temperature_c):
     period, window_error = tone(quiet)
     result["tone_period_cycles"] = period
     result["window_error"] = window_error
-    result["overload_recovery_ms"] = overload_recovery(quiet) * PERIOD * 1e3
+    # a loop that has not recovered within the record says so, and gives no time
+    recovered = overload_recovery(quiet)
+    result["overload_recovered"] = float(recovered is not None)
+    if recovered is not None:
+        result["overload_recovery_ms"] = recovered * PERIOD * 1e3
 
     codes = fitted
     for kp_code, kp in enumerate(codes.kp_codes):

@@ -199,7 +199,8 @@ def dynamic_range_db(bits, period, signal_hz, band_hz, guard_bins=3):
 
 
 def recovery_cycles(bits, reference, window=128, tolerance=0.01):
-    """Cycles until the running mean of window bits comes within tolerance of reference and stays there."""
+    """Cycles until the running mean of window bits comes within tolerance of reference and stays there; None when
+    it is still outside at the end of the record."""
     bits = np.asarray(bits, dtype=float)
     if bits.ndim != 1 or bits.size < 2 * window:
         raise ValueError("recovery needs a record of at least two windows")
@@ -208,5 +209,5 @@ def recovery_cycles(bits, reference, window=128, tolerance=0.01):
     if outside.size == 0:
         return window
     if outside[-1] == means.size - 1:
-        raise ValueError("the bitstream has not recovered by the end of the record")
+        return None
     return int(outside[-1] + 1 + window)

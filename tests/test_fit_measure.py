@@ -111,8 +111,9 @@ def test_recovery_after_a_run_of_ones():
     bits = np.concatenate([np.ones(1000), np.tile([1, 0], 1000)])
     after = measure.recovery_cycles(bits, 0.5)
     assert 998 + 128 - 2 <= after <= 998 + 128 + 2
+    assert measure.recovery_cycles(np.ones(1000), 0.5) is None
     with pytest.raises(ValueError):
-        measure.recovery_cycles(np.ones(1000), 0.5)
+        measure.recovery_cycles(np.ones(200), 0.5)
 
 
 def test_fit_of_the_nominal_blocks_is_the_first_model():
