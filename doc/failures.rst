@@ -451,6 +451,14 @@ Planted circuit faults that stopped the fit instead of moving a figure
    a CA offset of -14.1 mV at tt, and the displacement ratio goes to 0.79 to 0.81 at the four corners
    (``signoff sim`` of the model bench on a patched copy of the tree of commit af890f8).
 
+Model bench stopped by an overload that did not settle
+   In the whole run of commit 59c625e the Cref width fault moved the displacement ratio to 0.80 and 0.81 at three
+   corners, but at slow_cold the +8 g recovery had not settled within its 30 ms record (the 128-cycle density
+   stayed more than 0.01 from where it ends) and the measurement stopped the bench, so signoff found no value
+   there and failed the fault. A printed figure should not stop the rows: the bench now prints
+   ``overload_recovered = 0`` and no time in that case. On a patched copy at slow_cold it then gave a ratio of
+   0.807, and 0.0135 unpatched, with the overload recovered in 6.7 ms (``signoff sim``).
+
 Loop transient stopped at slow_cold from the fitted model's state
    Started from the fitted model's settled state, one chunk of the loop transient at slow_cold stopped with
    "timestep too small" at 1952 ns of its sixth cycle, in phi_cmp, naming vdd, and ran again with a 20 ns step

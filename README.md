@@ -25,28 +25,28 @@ estimated wire loads. The corners are those of the locked limits: tt (3.3 V, 27 
 slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C). The model rows come from the loop model fitted at
 each corner from block simulations on the same netlists (`doc/loop_model.rst`).
 
-Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit bd24b45 with an empty
+Every figure below comes from one whole sign-off run, `.ci/run` on a clean clone of commit 59c625e with an empty
 HOME (2026-12-21), unless the row says otherwise.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 | 0.6719 | 0.6641 | 0.6719 |
-| density agreement with the fitted model, noise off | at most 0.02 | 0.0000 | 0.0078 | 0.0000 | 0.0156 |
-| first cycle at which the two bitstreams part | printed | 15 | 3 | 5 | 3 |
-| first P sample, transistors / fitted model (mV) | printed | 0.572 / 0.234 | -0.328 / -0.980 | -3.349 / -3.358 | 2.836 / 3.158 |
-| first I sample, transistors / fitted model (mV) | printed | 4.310 / 4.269 | 5.185 / 5.134 | 4.525 / 4.540 | 4.592 / 4.568 |
-| power (mW) | at most 3.0 at tt | 2.28 | (2.08) | (2.06) | (2.49) |
-| loop transient CPU time (min, one thread) | project: at most 15 | 30.5, unmet | 29.3, unmet | 30.2, unmet | 30.8, unmet |
-| loop transient reruns (3) | project: 0 | 0 | 0 | 1, unmet | 0 |
-| nonlinearity over +-4 g, 200 ms a level (ppm of 4 g) | at most 300 (150 stretch) | 15.6 | 22.8 | 20.7 | 18.0 |
-| the same over the last 50 ms (ppm) | printed | 33.0 | 37.3 | 36.3 | 28.7 |
-| nonlinearity in P-only mode, 200 ms (ppm) | printed (stretch) | 394 | 408 | 371 | 392 |
-| displacement ratio, 50 ms at +4 g, worst of four seeds | at most 0.2 | 0.035 | 0.011 | 0.010 | 0.055 |
-| displacement ratio with +2.0 / -2.0 mV of CA offset | printed | 1.112 / 0.377 | 1.106 / 0.360 | 1.290 / 0.368 | 1.000 / 0.382 |
-| dynamic range in 100 Hz (dB) (2) | at least 100 (stretch) | 83.7 | 84.8 | 82.8 | 85.0 |
-| limit-cycle period (cycles) / worst 128-cycle window error (2) | plan: at most 8 / under 0.015 | 6.28 / 0.0151 | 6.23 / 0.0164 | 2.97 / 0.0162 | 5.96 / 0.0159 |
-| recovery after 5 ms at +8 g (ms) | printed | 7.70 | 7.56 | 6.70 | 6.54 |
-| model bench CPU time, fit included (min) | project: at most 6 (fit 4) | 3.27 | 2.93 | 2.83 | 3.36 |
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 | 0.6641 | 0.6719 | 0.6641 |
+| density agreement with the fitted model, noise off | at most 0.02 | 0.0000 | 0.0078 | 0.0156 | 0.0000 |
+| first cycle at which the two bitstreams part | printed | 101 | 45 | 10 | 47 |
+| first P sample, transistors / fitted model (mV) | printed | -0.566 / -0.101 | -2.145 / -2.511 | 2.835 / 2.704 | -0.348 / -0.815 |
+| first I sample, transistors / fitted model (mV) | printed | 4.050 / 4.034 | 4.106 / 4.139 | 4.446 / 4.423 | 4.249 / 4.221 |
+| power (mW) | at most 3.0 at tt | 2.29 | (2.08) | (2.06) | (2.49) |
+| loop transient CPU time (min, one thread) | project: at most 15 | 24.5, unmet | 23.6, unmet | 24.3, unmet | 25.4, unmet |
+| loop transient reruns | project: 0 | 0 | 0 | 0 | 0 |
+| nonlinearity over +-4 g, 200 ms a level (ppm of 4 g) | at most 300 (150 stretch) | 15.8 | 22.7 | 20.6 | 19.8 |
+| the same over the last 50 ms (ppm) | printed | 31.8 | 40.7 | 36.7 | 27.3 |
+| nonlinearity in P-only mode, 200 ms (ppm) | printed (stretch) | 405 | 366 | 394 | 381 |
+| displacement ratio, 50 ms at +4 g, worst of four seeds | at most 0.2 | 0.037 | 0.019 | 0.013 | 0.054 |
+| displacement ratio with +2.0 / -2.0 mV of CA offset | printed | 1.144 / 0.374 | 1.147 / 0.370 | 1.296 / 0.373 | 1.042 / 0.384 |
+| dynamic range in 100 Hz (dB) (2) | at least 100 (stretch) | 84.7 | 82.4 | 82.0 | 79.9 |
+| limit-cycle period (cycles) / worst 128-cycle window error (2) | plan: at most 8 / under 0.015 | 5.95 / 0.0154 | 5.85 / 0.0149 | 5.94 / 0.015 | 5.92 / 0.0153 |
+| recovery after 5 ms at +8 g (ms) | printed | 7.52 | 8.65 | 6.71 | 6.68 |
+| model bench CPU time, fit included (min) | project: at most 6 (fit 4) | 2.05 | 1.85 | 1.74 | 2.22 |
 | integrator error decay rate over 32 cycles, against the model's | project: 0.75 to 1.25 | 0.990 | 0.982 | 0.946 | 1.018 |
 | settling to 0.1 % after the step (ns) (1) | at most 400 | 262.2 | 335.7 | 267.5 | 212.8 |
 | phase margin, CA differential (deg) | at least 55 | 70.5 | 68.0 | 69.2 | 71.1 |
@@ -62,7 +62,7 @@ HOME (2026-12-21), unless the row says otherwise.
 | integral corner at Kp = 0.5, top ki code (Hz) | project: at most 240 | 227.0 | 216.4 | 224.7 | 226.7 |
 | integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | 116.2 | 112.7 | 115.4 | 116.3 |
 | integrator DC gain | project: at least 5000 | 110590 | 18930 | 19865 | 11577 |
-| CA input offset after CDS, 10 mismatch samples at tt (uV) | reported (stretch) | mean 0.28, sigma 203.6 | | | |
+| CA input offset after CDS, 10 mismatch samples at tt (uV) | reported (stretch) | mean 0.13, sigma 203.6 | | | |
 | comparator, 1 mV decided right from either held bit | project | yes | yes | yes | yes |
 | comparator resolve time (ns) | project: at most 5 | 1.64 | 2.49 | 1.80 | 1.04 |
 | slowest electrode edge (ns) | project: at most 10 | 4.43 | 6.10 | 4.95 | 3.27 |
@@ -71,28 +71,23 @@ HOME (2026-12-21), unless the row says otherwise.
 0.885 V at the wcs corners and 0.988 V at fast_cold, because the extracted core's gain is low (Design failures).
 (2) Figures that the plan budgets but that gate nothing, or stretch rows; each unmet one is listed in
 `signoff/pending`.
-(3) In that run one chunk at slow_cold stopped in phi_cmp and ran again with a smaller step limit. The loop bench
-now starts every chunk with a 20 ns step limit instead of 100 ns, and `signoff sim` of the loop bench at the four
-corners (copies of commit fb4bf96 with that limit) ran with no rerun: density 0.6641, 0.6641, 0.6719 and 0.6641,
-agreement 0, 0.0078, 0.0156 and 0, loop CPU time 27.7, 26.7, 28.1 and 28.5 minutes, run side by side
-(Design failures). The recovery bench with the same limit gave the same rates and 6.0 to 6.5 CPU minutes.
 
 The loop model's fitted values, from the same run (model bench):
 
 | fitted value | nominal | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | CA gain against vrail / Cint | 1 | 0.933 | 0.884 | 0.885 | 0.988 |
-| CA output offset (uV) | 0 | 1.3 | -13.3 | -13.4 | 21.7 |
-| bit-dependent error (uV) | 0 | 26.8 | 82.3 | 25.2 | 9.1 |
+| CA output offset (uV) | 0 | 1.3 | -13.3 | -13.3 | 21.7 |
+| bit-dependent error (uV) | 0 | 0.3 | -15.7 | 0.3 | -0.5 |
 | Kp at the default code | 1 | 1.023 | 1.058 | 1.024 | 1.035 |
-| lead a at the default code | 1 | 0.959 | 0.893 | 0.955 | 0.939 |
-| C3/C4 at the top ki code (1e-3) | 6 | 5.998 | 5.970 | 5.975 | 6.026 |
+| lead a at the default code | 1 | 0.960 | 0.893 | 0.955 | 0.939 |
+| C3/C4 at the top ki code (1e-3) | 6 | 5.998 | 5.976 | 5.975 | 6.026 |
 | integrator leak a cycle (1e-6) | 0 | 8.4 | -29.2 | -40.3 | 46.7 |
-| integrator clamp (V) | 1 | 1.186 | 1.281 | 1.241 | 1.082 |
+| integrator clamp (V) | 1 | 1.185 | 1.281 | 1.241 | 1.082 |
 | comparator I weight | 0.25 | 0.276 | 0.278 | 0.275 | 0.273 |
-| comparator hysteresis (uV) | 0 | 1.19 | 1.55 | 0.05 | 0.44 |
+| comparator hysteresis (uV) | 0 | 1.19 | 1.69 | 0.05 | 0.48 |
 | OTA noise at 100 kHz (nV/rtHz) |  | 13.7 | 15.5 | 12.0 | 11.8 |
-| fit CPU time (min) | at most 4 | 2.65 | 2.33 | 2.23 | 2.78 |
+| fit CPU time (min) | at most 4 | 1.72 | 1.51 | 1.38 | 1.80 |
 
 The sinc3 decimator (`doc/decimator.rst`) is judged at tt alone by its own two command benches, in the same run.
 Its Verilator bench found no word that differs from the Python reference among 244 valid words, and its Icarus
@@ -106,54 +101,49 @@ and 2kT/C3), each run from its own fixed seed. The transistor loop starts from t
 +2 g, and the agreement compares it with the fitted model over the same 256 cycles from the same state, noise
 off.
 
-The loop transient takes 29 to 31 CPU minutes a corner against its 15-minute row, which stays in
+The loop transient takes 24 to 25 CPU minutes a corner against its 15-minute row, which stays in
 `signoff/pending` with CI's time. The integral path holds the mean displacement at +4 g to 1 to 6 % of the
-P-only loop's, and nonlinearity at 16 to 23 ppm of 4 g against 371 to 408 ppm in P-only mode. It centres the
+P-only loop's, and nonlinearity at 16 to 23 ppm of 4 g against 366 to 405 ppm in P-only mode. It centres the
 capacitive bridge, not the mass: the mismatch run's CA output sigma of 2.0 mV (set by the two Cref capacitors,
-`doc/offset_sources.rst`) added in one sign leaves the mass as far off as the P-only loop does (ratio 1.0 to
-1.3), and in the other sign at about a third of it. The dynamic range, 83 to 85 dB in 100 Hz, is bounded by the
+`doc/offset_sources.rst`) added in one sign leaves the mass as far off as the P-only loop does (ratio 1.04 to
+1.30), and in the other sign at about a third of it. The dynamic range, 80 to 85 dB in 100 Hz, is bounded by the
 sensor's Brownian noise near 86 dB, short of the 100 dB stretch row.
 
 Three faults are planted. In the run above, crossing the two integrator wires at the comparator turned the
 recovery row to -1.16, -1.11, -1.14 and -1.04, and raising the decimator's frame strobe one clock early gave
-mismatches. The circuit fault of that run, the integrator network's p_only pin wired to phi_fb, stopped the model
-fit at two corners instead of moving a figure, so signoff failed it. It is now a typo in one Cref capacitor's
-width, which leaves every block measurable and moves the displacement ratio to 0.80, 0.79, 0.80 and 0.81 at the
-four corners (`signoff sim` of the model bench on a patched copy, Design failures). The drawn core's own
-configuration, `signoff/ca_core.toml`, held DRC, LVS, its DC gain in hold and its layout fault in the same run
-(SIGNOFF PASS). The vcmi reference is a buffered follower that sinks the 15 pC Cref reset charge of every cycle
+mismatches. A typo in one Cref capacitor's width moved the displacement ratio to 0.81, 0.80 and 0.81 at tt,
+slow_hot and fast_cold, but at slow_cold the model bench stopped on the +8 g recovery, which had not settled
+within its record, so signoff failed that fault for want of a value. The bench now prints such an overload as not
+recovered and goes on (Design failures); with it, `signoff sim` of the model bench at slow_cold on a patched copy
+of commit 5c73dde gave a ratio of 0.807 (0.0135 unpatched). The drawn core's own configuration, `signoff/ca_core.toml`,
+held DRC, LVS, its DC gain in hold and its layout fault in the same run (SIGNOFF PASS). The vcmi reference is a buffered follower that sinks the 15 pC Cref reset charge of every cycle
 (`doc/vcmi_reference.rst`), and the short block benches ran at eight crossed corners (`doc/crossed_corners.rst`).
 
 ### CI time
 
-That run took 3684 s and 341.4 CPU minutes on 8 cores by `.ci/run`'s own count, with two to five other
-simulations beside it for about half of its time. The aim is 30 minutes and 200 CPU minutes, so that a 2-core
-machine finishes inside CI's two hours; the item stands in `signoff/pending`. CI prints this ledger
-(`bench/ledger.py`) after every sign-off run. A command bench gives its own CPU minutes, every simulation
-included; a deck gives the wall minutes of its run, which is its CPU time on a core of its own; a fault gives the
-wall minutes of its whole run, whose corners run side by side.
+That run took 2640 s and 261.9 CPU minutes on 8 cores by `.ci/run`'s own count, with nothing else running. The
+aim is 30 minutes and 200 CPU minutes, so that a 2-core machine finishes inside CI's two hours; the item stands in
+`signoff/pending`. CI prints this ledger (`bench/ledger.py`) after every sign-off run. A command bench gives its
+own CPU minutes, every simulation included; a deck gives the wall minutes of its run, which is its CPU time on a
+core of its own; a fault gives the wall minutes of its whole run, whose corners run side by side.
 
 | bench | minutes | tt | slow_hot | slow_cold | fast_cold | total |
 |---|---|---|---|---|---|---|
-| loop (fit included) | own CPU | 32.8 | 31.3 | 32.1 | 33.1 | 129.3 |
-| offset, 10 samples | wall | 36.0 | | | | 36.0 |
-| coupling | wall | 7.5 | 6.2 | 7.6 | 8.5 | 29.8 |
-| recovery | own CPU | 6.8 | 6.6 | 6.9 | 7.0 | 27.2 |
-| settle | wall | 4.7 | 4.4 | 5.1 | 5.6 | 19.8 |
-| gains | wall | 4.4 | 4.4 | 4.9 | 4.4 | 18.0 |
-| fault: crossed integrator wires (recovery) | wall | | | | | 15.7 |
-| model (fit included) | own CPU | 3.3 | 2.9 | 2.8 | 3.4 | 12.4 |
-| comparator | wall | 2.7 | 3.0 | 3.4 | 3.1 | 12.3 |
-| startup | own CPU | 2.6 | 2.3 | 2.6 | 2.8 | 10.3 |
-| istage | wall | 2.5 | 2.3 | 2.2 | 2.2 | 9.2 |
-| fault: integrator cleared every cycle (model) | wall | | | | | 5.6 |
-| flow | own CPU | 4.8 | | | | 4.8 |
-| fbsw, stability, noise, decimator, its fault | | | | | | 3.8 |
-| ca_core configuration (gain, layout fault) | wall | | | | | 1.1 |
-
-The offset bench now runs two cycles a sample instead of four (about 1 minute a sample, 14.5 CPU minutes for the
-ten in `signoff sim` on commit fb4bf96, mean 0.13 uV, sigma 203.6 uV), and the model fault is now the Cref width
-typo, which runs the model bench at each corner (about 3.5 CPU minutes each).
+| loop (fit included) | own CPU | 26.4 | 25.2 | 25.7 | 27.2 | 104.6 |
+| recovery | own CPU | 6.2 | 5.8 | 6.2 | 6.4 | 24.6 |
+| coupling | wall | 5.5 | 4.9 | 5.8 | 6.7 | 22.8 |
+| gains | wall | 3.1 | 3.3 | 3.7 | 3.4 | 13.5 |
+| fault: crossed integrator wires (recovery) | wall | | | | | 12.1 |
+| comparator | wall | 2.8 | 2.7 | 2.9 | 2.7 | 11.1 |
+| settle | wall | 2.8 | 2.5 | 2.7 | 3.0 | 11.1 |
+| offset, 10 samples | wall | 10.2 | | | | 10.2 |
+| model (fit included) | own CPU | 2.0 | 1.9 | 1.7 | 2.2 | 7.9 |
+| startup | own CPU | 1.9 | 1.8 | 2.0 | 2.1 | 7.8 |
+| istage | wall | 2.0 | 1.7 | 1.8 | 2.0 | 7.5 |
+| fault: Cref width typo (model) | wall | | | | | 4.7 |
+| flow | own CPU | 3.4 | | | | 3.4 |
+| fbsw, stability, noise, decimator, its fault | | | | | | 3.0 |
+| ca_core configuration (gain, layout fault) | wall | | | | | 1.0 |
 
 ## Tools and set-up
 
