@@ -132,10 +132,9 @@ def figures(values, vrail, temperature_c):
     if recovered is not None:
         result["overload_recovery_ms"] = recovered * PERIOD * 1e3
 
-    codes = fitted
-    for kp_code, kp in enumerate(codes.kp_codes):
-        for ki_code, c3 in enumerate(codes.c3_codes):
-            corner_hz = codes.weight * c3 / codes.c4 / PERIOD / (2 * np.pi * kp)
+    for kp_code, kp in enumerate(fitted.kp_codes):
+        for ki_code, c3 in enumerate(fitted.c3_codes):
+            corner_hz = loopmodel.with_codes(fitted, kp_code, ki_code).integral_corner_hz()
             result[f"corner_kp{kp_code}_ki{ki_code}_hz"] = corner_hz
     result["bit_error_mv"] = fitted.ca_bit_error * 1e3
     result["full_scale_g"] = loopmodel.pulse_full_scale_g(fitted)

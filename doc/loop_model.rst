@@ -61,8 +61,8 @@ Fitted values
      - default, no KLU
 
 Every block run starts 10 ns before a cycle with every lasting state set by ``.ic``, and fails on an operating
-point from ngspice's transient fallback or an ``.ic`` on a missing node. The whole fit takes 2.0 to 2.5 CPU minutes
-a corner.
+point from ngspice's transient fallback or an ``.ic`` on a missing node. The whole fit took 1.4 to 1.8 CPU minutes
+a corner in the whole sign-off run of commit 59c625e (extracted ca_core, schematic leaves).
 
 Noise
 -----
