@@ -12,7 +12,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := signoff/donforcebalance.toml signoff/ca_core.toml
 
-.PHONY: all deps netlists schematics sensor layout picture signoff ledger test crossed offset-sources flow clean
+.PHONY: all deps netlists schematic-pictures sensor layout picture signoff ledger test crossed offset-sources flow clean
 
 all: netlists sensor layout
 
@@ -33,9 +33,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete, see $(BUILD)/xschem/$*.log"; exit 1; }
 
-# ota_fc, p_network and i_network are drawn by script; the other leaves are edited in xschem
-schematics:
-	cd xschem/gen && $(PYTHON) ota.py && $(PYTHON) pnet.py && $(PYTHON) inet.py
+# leaf pictures for the documents, committed, so remade on request only
+schematic-pictures: $(LEAVES:%=doc/schematics/%.png)
+
+doc/schematics/%.png: xschem/%.sch
+	@mkdir -p doc/schematics $(BUILD)/svg $(BUILD)/xschem_home/.xschem
+	HOME=$(abspath $(BUILD)/xschem_home) xschem -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --svg --plotfile $(abspath $(BUILD)/svg/$*.svg) $< > $(BUILD)/svg/$*.log 2>&1
+	rsvg-convert -b white -w 1600 $(BUILD)/svg/$*.svg -o $@
 
 sensor: $(BUILD)/mems_sensor.osdi
 
