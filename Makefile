@@ -12,7 +12,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := signoff/donforcebalance.toml signoff/ca_core.toml
 
-.PHONY: all deps netlists schematic-pictures sensor layout picture signoff ledger test crossed offset-sources flow clean
+.PHONY: all deps netlists schematic-pictures datasheet sensor layout picture signoff ledger test crossed offset-sources flow clean
 
 all: netlists sensor layout
 
@@ -42,6 +42,12 @@ doc/schematics/%.png: xschem/%.sch
 	  --tcl 'set dark_colorscheme 0; set undo_type memory' \
 	  --svg --plotfile $(abspath $(BUILD)/svg/$*.svg) $< > $(BUILD)/svg/$*.log 2>&1
 	rsvg-convert -b white -w 1600 $(BUILD)/svg/$*.svg -o $@
+
+# the datasheet's tables and curves from a finished sign-off run, committed, so remade on request only
+SIGNOFF_RUN ?= $(BUILD)/signoff
+
+datasheet: deps
+	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUN)
 
 sensor: $(BUILD)/mems_sensor.osdi
 

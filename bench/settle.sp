@@ -52,5 +52,8 @@ echo "vin_cm_excursion_mv = $&vin_cm_excursion_mv"
 echo "vin_cm_shift_mv = $&vin_cm_shift_mv"
 echo "step_v = $&vfinal"
 echo "out_cm_v = $&out_cm"
+
+* differential output for the datasheet's settling curve
+wrdata settle_wave.txt vd
 .endc
 .end

@@ -137,9 +137,9 @@ def windowed_density(bits):
     return float(np.dot(weights, bits) / weights.sum())
 
 
-def nonlinearity_ppm(accel_g, densities, full_scale_g=4.0):
-    """Largest residual from the least-squares line of density on acceleration, read back in g through the
-    line's slope, as ppm of full_scale_g."""
+def linearity_residual_ppm(accel_g, densities, full_scale_g=4.0):
+    """Residual of each level from the least-squares line of density on acceleration, read back in g through
+    the line's slope, as ppm of full_scale_g."""
     accel_g = np.asarray(accel_g, dtype=float)
     densities = np.asarray(densities, dtype=float)
     if accel_g.shape != densities.shape or accel_g.ndim != 1 or accel_g.size < 3:
@@ -152,7 +152,12 @@ def nonlinearity_ppm(accel_g, densities, full_scale_g=4.0):
     if slope == 0:
         raise ValueError("the density does not follow the acceleration")
     residual_g = (densities - (slope * accel_g + intercept)) / slope
-    return float(np.max(np.abs(residual_g)) / full_scale_g * 1e6)
+    return residual_g / full_scale_g * 1e6
+
+
+def nonlinearity_ppm(accel_g, densities, full_scale_g=4.0):
+    """Largest residual from the least-squares line, as ppm of full_scale_g."""
+    return float(np.max(np.abs(linearity_residual_ppm(accel_g, densities, full_scale_g))))
 
 
 def displacement_ratio(with_integral, proportional_only):

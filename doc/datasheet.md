@@ -1,0 +1,290 @@
+# donforcebalance datasheet
+
+donforcebalance is a closed-loop readout macro for a varying-gap capacitive MEMS accelerometer on IHP SG13G2. It
+holds the proof mass at centre with an electromechanical sigma-delta loop. Every 2 us cycle a fully differential
+charge amplifier senses the mass position, a proportional stage with a one-sample lead and an auto-zeroed
+integrator take the same sample, and a StrongARM comparator decides from their weighted sum which electrode gets
+the 2.5 V rail in the next feedback half-period. The density of ones in the bitstream is the acceleration, and the
+integral path drives the mean displacement to zero, so the gap nonlinearity that a finite loop gain leaves is
+largely removed. The macro runs on sg13_hv MOS from one 3.0 to 3.6 V supply and draws 2.29 mW at tt. A sinc3
+decimator by 128 in synthesisable SystemVerilog turns the bitstream into 22-bit words at 3.9 kHz.
+
+| figure | value |
+|---|---|
+| full scale (density 0 to 1) | -6.1 g to +6.1 g with the bench sensor and a 2.5 V rail |
+| specified range | -4 g to +4 g |
+| nonlinearity over the specified range | 16 to 23 ppm of 4 g (fitted model, four corners) |
+| sample rate, output word rate | 500 kHz, 3.906 kHz |
+| supplies | vdd 3.0 to 3.6 V, vrail 2.5 V, vddd 1.2 V |
+| power at tt | 2.29 mW (limit 3.0 mW) |
+| temperature | -40 to 85 C |
+
+## Block diagram
+
+```
+ acc --> [ sensor ] ep,en --> [ charge_amp: ca_network + ca_core ]
+            ^   ^   pm                 | sampled at the end of phi_sns
+            |   |   |                  +--> [ p_stage: Kp((1+a)x[n] - a x[n-1]) ] --> P --+
+            |   |   |                  |                                                 +--> [ comparator ] --> bit --> bs
+            |   |   |                  +--> [ i_stage: auto-zeroed, clamped ] ---------> I/4
+            |   +---+--------- [ fb_switches: ep, en, pm, Cref drivers ] <------ bit
+  vrail ----+                  [ bias: mirrors from iref, vcm, vcmi buffer ]
+
+  bs --> [ sinc3_decimator: /128, 22 bit ] --> word, valid
+```
+
+The charge amplifier (ca_network and the drawn core ca_core) integrates the sensor's differential charge on
+Cint = 1 pF against two 3.0 pF reference capacitors, with correlated double sampling of the OTA offset. Its output
+is about 6.25 mV per nm of displacement. The P stage (ota_fc and p_network) is an offset-compensated
+switched-capacitor amplifier whose gain Kp is set by its C1 bank, and its lead capacitors subtract a times the
+previous sample. The integrator (ota_fc and i_network) adds C3/C4 of the same sample every cycle, is clamped at
+about 1.2 V, and is held in reset in P-only mode. The comparator weighs the P pair against the I pair four to one
+and latches the bit in an SR latch, and fb_switches drives ep, en, pm and the Cref bottom plates from it. The bias
+cell mirrors the 10 uA reference, makes vcm and buffers vcmi = vrail/2, which must sink the 15 pC of Cref reset
+charge of every cycle.
+
+## Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply |
+| vrail | supply | 2.5 V | electrode feedback, sense excitation and vcmi; the scale factor follows it |
+| vddd | supply | 1.2 V | bitstream output level only |
+| iref | input | 10 uA into the pin | bias reference |
+| phi_fb, phi_rst, phi_sns, phi_tr, phi_cmp | input | vdd | clock phases, 500 kHz |
+| kp1, kp0 | input | vdd, static | proportional gain code |
+| ki1, ki0 | input | vdd, static | integral gain code |
+| p_only | input | vdd, static | high holds the integrator in reset |
+| ep, en | inout | 0 to vrail | sensor electrodes |
+| pm | output | 0 to vrail | proof-mass drive |
+| bs | output | vddd | bitstream, for one kit flip-flop input |
+
+## Phases
+
+The phases are non-overlapping, with at least 20 ns between any two, the gap into the next phi_fb included.
+
+| phase | time in the cycle (ns) | operation |
+|---|---|---|
+| phi_fb | 0 to 1000 | bit 1 puts vrail on ep and vss on en, bit 0 the reverse; the P stage and the integrator auto-zero |
+| phi_rst | 1020 to 1200 | electrodes and summing nodes reset to vcmi, Cref bottom plates to vrail, CDS stores the OTA offset |
+| phi_sns | 1220 to 1700 | pm steps to vrail and the Cref plates to vss, the charge lands on Cint; P and I sample at 1700 |
+| phi_tr | 1720 to 1960 | the P stage transfers, the integrator integrates |
+| phi_cmp | 1940 to 1975 | the comparator decides on P + I/4 and the latch takes the bit for the next phi_fb |
+
+A bit decided in cycle n acts in cycle n + 1, about 0.8 us after its sample. Nothing moves on the electrodes or pm
+between the start of phi_sns and the sample, so the feedback edges never reach a sample.
+
+## Modes
+
+| code | value |
+|---|---|
+| kp1 kp0 = 00, 01, 10, 11 | Kp = 0.5, 1, 2, 4 |
+| ki1 ki0 = 00, 01, 10, 11 | C3 = 6, 12, 18, 24 fF against C4 = 4 pF |
+| p_only = 1 | integrator held in reset, proportional loop only |
+
+The defaults are Kp = 1 and the top ki code. The integral corner is w (C3/C4) fs / (2 pi Kp) with w = 1/4, so it
+falls as Kp rises and stays at least a decade below the sensor's softened resonance of about 2.65 kHz. The table
+after the results gives it for every code from the fitted model.
+
+## Transfer function
+
+A density d reads a = (2d - 1) x FS, where FS is the full scale set by the mean squared electrode voltages of the
+feedback pulse, the sensor's gap, rest capacitance and mass. With the bench sensor (2.0 um gap, 2.5 pF per
+electrode, 33.2 ug) and a 2.5 V rail FS is about 6.1 g, so +2 g reads 0.664. The electrode floats at its drive level
+through the 20 ns gap after phi_fb, which is why FS is 6.1 g rather than the 6 g of a 50 % pulse. The decimator word
+w reads a = w / 2^20 x FS (the decimator's own document gives its operation and ports).
+
+## Results
+
+Transistor rows are simulated on the schematics of the leaves with the charge amplifier's core from its extracted
+layout wherever a bench holds it ("schematic, extracted core"), or on the schematics alone. Model rows run the loop
+model fitted at each corner from short block simulations on the same netlists (doc/loop_model.rst). The decimator
+rows come from its RTL and its routed layout. Every figure comes from the one sign-off run named below, and a row
+that a corner does not hold is left empty. The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold
+(ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
+
+<!-- results: written by doc/datasheet.py (make datasheet) from the run named below; edit that script -->
+Run: trial.
+
+| row | limit | view | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| bitstream density at +2 g, last 128 of 256 cycles, at tt | 0.637 to 0.6966 | schematic, extracted core | 0.6641 |  |  |  |
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | schematic, extracted core | 0.6641 | 0.6641 | 0.6719 | 0.6641 |
+| density against the fitted model, same cycles, noise off | at most 0.02 | schematic, extracted core | 0 | 0.007812 | 0.01562 | 0 |
+| mean power of every supply over the loop transient (mW) | at most 3 | schematic, extracted core | 2.287 |  |  |  |
+| charge amplifier settling to 0.1 % (ns) | at most 400 | schematic, extracted core | 262.2 | 335.7 | 267.5 | 212.8 |
+| phase margin, charge amplifier differential (deg) | at least 55 | schematic, extracted core | 70.45 | 67.95 | 69.15 | 71.08 |
+| phase margin, charge amplifier common mode (deg) | at least 55 | schematic, extracted core | 89.76 | 89.79 | 89.76 | 89.73 |
+| phase margin, P stage (deg) | at least 55 | schematic, extracted core | 90.83 | 95.49 | 92.39 | 88.75 |
+| phase margin, integrator (deg) | at least 55 | schematic, extracted core | 71.38 | 66.72 | 70.43 | 74.12 |
+| bias start-up (us) | at most 20 | schematic, extracted core | 8.39 | 8.39 | 8.39 | 8.39 |
+| charge amplifier input noise at 100 kHz, .noise estimate (nV/rtHz) | at most 20 | schematic, extracted core |  | 15.51 |  |  |
+| nonlinearity over -4 to +4 g, 200 ms a level (ppm of 4 g) | at most 300 | fitted model | 15.81 | 22.7 | 20.62 | 19.83 |
+| the same against the stretch limit (ppm of 4 g) | at most 150 (stretch) | fitted model | 15.81 | 22.7 | 20.62 | 19.83 |
+| nonlinearity in P-only mode (ppm of 4 g) | reported (stretch) | fitted model | 405 | 366.4 | 394.2 | 381.4 |
+| mean displacement at +4 g over that in P-only mode, worst of four seeds | at most 0.2 | fitted model | 0.03709 | 0.0192 | 0.01348 | 0.05444 |
+| dynamic range in 100 Hz (dB) | at least 100 (stretch) | fitted model | 84.73, unmet | 82.43, unmet | 82, unmet | 79.9, unmet |
+| charge amplifier input offset after CDS, mean of 10 mismatch samples (uV) | reported (stretch) | schematic, extracted core | 0.1296 |  |  |  |
+| charge amplifier input offset after CDS, sigma of 10 mismatch samples (uV) | reported (stretch) | schematic, extracted core | 203.6 |  |  |  |
+| charge amplifier core, bounding box (um2) | reported (stretch) | drawn layout | 29723 |  |  |  |
+| decimator words that differ from the reference | at most 0 | RTL | 0 |  |  |  |
+| decimator unknown output bits after reset | at most 0 | RTL | 0 |  |  |  |
+| decimator routing violations | at most 0 | routed layout | 0 |  |  |  |
+| decimator setup slack, slow library, 5 % derate (ns) | at least 0 | routed layout | 24.94 |  |  |  |
+| decimator hold slack, slow library, 5 % derate (ns) | at least 0 | routed layout | 0.3843 |  |  |  |
+| decimator setup slack, fast library, 5 % derate (ns) | at least 0 | routed layout | 24.99 |  |  |  |
+| decimator hold slack, fast library, 5 % derate (ns) | at least 0 | routed layout | 0.1632 |  |  |  |
+| phase margin, vcmi buffer (deg) | at least 55 | schematic, extracted core | 88.68 | 88.8 | 88.79 | 88.52 |
+| vcmi error at the end of phi_rst (mV) | at most 10 | schematic, extracted core | 4.477 | 4.067 | 4.638 | 3.88 |
+| bit-dependent error at the P sample (mV) | -1 to 1 | schematic, extracted core | -8.485e-05 | -2.471e-05 | -3.964e-05 | -0.0002554 |
+| integral corner at Kp = 0.5, top ki code (Hz) | at most 240 | schematic | 227 | 216.4 | 224.7 | 226.7 |
+| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | schematic | 116.2 | 112.7 | 115.4 | 116.3 |
+| integrator DC gain | at least 5000 | schematic | 110590 | 18930 | 19865 | 11577 |
+| comparator decision for +1 mV from either held bit | at least 0.5 | schematic | 1 | 1 | 1 | 1 |
+| comparator decision for -1 mV from either held bit | at most 0.5 | schematic | 0 | 0 | 0 | 0 |
+| comparator resolve time (ns) | at most 5 | schematic | 1.635 | 2.491 | 1.802 | 1.037 |
+| slowest electrode edge (ns) | at most 10 | schematic | 4.426 | 6.096 | 4.951 | 3.271 |
+| integrator error decay over 32 cycles against the model's | 0.75 to 1.25 | schematic, extracted core | 0.9896 | 0.9822 | 0.9457 | 1.018 |
+| charge amplifier output offset after CDS, no mismatch (mV) | -0.1 to 0.1 | schematic, extracted core | 0.001315 | -0.01328 | -0.0133 | 0.02171 |
+| loop transient CPU time, one thread (min) | at most 15 | schematic, extracted core | 24.52, unmet | 23.65, unmet | 24.26, unmet | 25.44, unmet |
+| loop transient chunks rerun | at most 0 | schematic, extracted core | 0 | 0 | 0 | 0 |
+| charge amplifier core open-loop DC gain in hold (dB) | at least 70 | extracted layout | 81.7 | 78.8 | 80.48 | 82.55 |
+
+Figures printed beside the rows in the same run:
+
+| figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| first cycle at which transistor and model bitstreams part | 101 | 45 | 10 | 47 |
+| first P sample, transistors (mV) | -0.566 | -2.145 | 2.835 | -0.348 |
+| first P sample, fitted model (mV) | -0.101 | -2.511 | 2.704 | -0.815 |
+| first I sample, transistors (mV) | 4.050 | 4.106 | 4.446 | 4.249 |
+| first I sample, fitted model (mV) | 4.034 | 4.139 | 4.423 | 4.221 |
+| vcmi at the end of phi_rst, last loop cycle (V) | 1.2473 | 1.2481 | 1.2490 | 1.2474 |
+| nonlinearity over the last 50 ms of a level (ppm) | 31.8 | 40.7 | 36.7 | 27.3 |
+| nonlinearity in P-only mode, last 50 ms (ppm) | 436 | 386 | 396 | 404 |
+| displacement ratio with +2.0 mV of CA offset | 1.144 | 1.147 | 1.296 | 1.042 |
+| displacement ratio with -2.0 mV of CA offset | 0.374 | 0.370 | 0.373 | 0.384 |
+| limit-cycle period at +2 g (cycles) | 5.95 | 5.85 | 5.94 | 5.92 |
+| worst 128-cycle window error at +2 g | 0.0154 | 0.0149 | 0.0150 | 0.0153 |
+| recovery after 5 ms at +8 g (ms) | 7.52 | 8.65 | 6.71 | 6.68 |
+| full scale from the measured feedback pulse (g) | 6.108 | 6.119 | 6.118 | 6.108 |
+| settle step, the charge amplifier output for 0.4 pF (V) | 0.933 | 0.884 | 0.885 | 0.988 |
+| model bench CPU time, fit included (min) | 2.05 | 1.85 | 1.74 | 2.22 |
+
+The loop model's values, fitted at each corner by the model bench of the same run:
+
+| fitted value | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| charge amplifier gain against vrail / Cint | 0.933 | 0.884 | 0.885 | 0.988 |
+| charge amplifier output offset (uV) | 1.3 | -13.3 | -13.3 | 21.7 |
+| bit-dependent error (uV) | 0.3 | -15.7 | 0.3 | -0.5 |
+| Kp at the default code | 1.023 | 1.058 | 1.024 | 1.035 |
+| lead a at the default code | 0.960 | 0.893 | 0.955 | 0.939 |
+| C3/C4 at the top ki code (1e-3) | 5.998 | 5.976 | 5.975 | 6.026 |
+| integrator leak a cycle (1e-6) | 8.4 | -29.2 | -40.3 | 46.7 |
+| integrator clamp (V) | 1.185 | 1.281 | 1.241 | 1.082 |
+| comparator I weight | 0.276 | 0.278 | 0.275 | 0.273 |
+| comparator hysteresis (uV) | 1.19 | 1.69 | 0.05 | 0.48 |
+| OTA input noise at 100 kHz (nV/rtHz) | 13.7 | 15.5 | 12.0 | 11.8 |
+| fit CPU time (min) | 1.72 | 1.51 | 1.38 | 1.80 |
+
+Integral corner (Hz) of every code, fitted model at tt:
+
+| Kp code (Kp) | ki 00 (C3 6 fF) | ki 01 (C3 12 fF) | ki 10 (C3 18 fF) | ki 11 (C3 24 fF) |
+|---|---|---|---|---|
+| 00 (0.5) | 63.0 | 126.1 | 189.2 | 252.2 |
+| 01 (1) | 32.2 | 64.4 | 96.6 | 128.8 |
+| 10 (2) | 16.3 | 32.6 | 48.9 | 65.2 |
+| 11 (4) | 8.2 | 16.4 | 24.6 | 32.8 |
+<!-- results: end -->
+
+The rows marked unmet are listed with their reasons in signoff/pending: the loop transient's CPU time and the
+dynamic range (a stretch row). The settle bench's step is the charge amplifier's output for a 0.4 pF imbalance,
+below 1 V because the extracted core's gain is 6.7 % low (Design failures). The fitted comparator weight, 0.27 to
+0.28, is higher than the 0.25 that the comparator's decisions and the recovery bench's decay give, so the fitted
+model's integral corners run about 10 % above the gains bench's rows.
+
+## Curves
+
+![Linearity residual with and without the integral path](figures/nonlinearity_residual.png)
+
+The residual of each level from the best straight line, in ppm of 4 g. In P-only mode the mass moves with the
+acceleration and the gap nonlinearity bends the transfer function by several hundred ppm. With the integral path
+the mass stays at centre and the residual falls to the noise of the 200 ms records.
+
+![Density against acceleration](figures/density.png)
+
+![Bitstream spectrum at +2 g](figures/spectrum.png)
+
+The in-band floor is set by the sensor's Brownian noise. The noise shaping of the third-order loop lifts the
+quantisation noise above about 1 kHz, and the limit-cycle tone sits near 84 kHz (about 6 cycles).
+
+![Charge amplifier settling](figures/settling.png)
+
+The charge amplifier's differential output after the sense step at tt, with the error against its final value.
+
+The curves are written by `make datasheet` from a finished sign-off run (build/signoff, or `SIGNOFF_RUN=`) and
+the loop model fitted in it at tt. The settling curve is the settle bench's own waveform.
+
+## Layout and schematics
+
+![Drawn core of the charge amplifier](ca_core_layout.png)
+
+The charge amplifier's core is the one drawn cell (`layout/ca_core.py`). Its two halves are mirror images about
+the vertical axis, each pair's fingers take a common-centroid order (ABBA BAAB), and its extracted netlist is
+simulated wherever a bench holds it. The
+leaves are xschem schematics (`make schematic-pictures` writes these pictures):
+
+| cell | picture |
+|---|---|
+| ca_core | ![ca_core](schematics/ca_core.png) |
+| ca_network | ![ca_network](schematics/ca_network.png) |
+| ota_fc | ![ota_fc](schematics/ota_fc.png) |
+| p_network | ![p_network](schematics/p_network.png) |
+| i_network | ![i_network](schematics/i_network.png) |
+| comparator | ![comparator](schematics/comparator.png) |
+| fb_switches | ![fb_switches](schematics/fb_switches.png) |
+| bias | ![bias](schematics/bias.png) |
+
+## Changes from the published PI design
+
+The published PI loop (5th Order Sigma Delta MEMS Accelerometer System with Enhanced Linearity, sections 3.2 and
+4.1) is a fifth-order system in a 0.35 um process: the PI controller feeds an electronic sigma-delta modulator
+whose feed-forward path carries the lead compensation, and the feedback drive is 6 to 14 V. We changed it as
+follows.
+
+- Process and drive. The macro uses the sg13_hv devices of SG13G2 at 3.3 V and a 2.5 V feedback rail. The
+  electrostatic force goes with the square of the rail, so the full scale is about 6.1 g with the bench sensor,
+  and it depends only on the rail and the sensor.
+- The lead moves into the P stage. Without the electronic modulator the loop is third order (two mechanical poles
+  and the integrator), and a pure proportional path with one cycle of delay rings at the sensor's 30 to 45 kHz
+  relay tone. The P stage computes Kp((1 + a) x[n] - a x[n-1]) with a about 1, which moves the tone to about 6
+  cycles and holds the worst 128-cycle window error near 0.015.
+- The integrator keeps the published auto-zeroed form, so its own offset never reaches the mass, but it
+  integrates the charge amplifier's sample beside the P stage rather than after it. The comparator weighs it by
+  1/4 (one input finger against four), which sets the corner of the top code at Kp = 1 near 120 Hz. Its output is
+  clamped, so after an overload the P path takes over and the integrator unwinds within a few ms (6.7 to 8.7 ms
+  after 5 ms at +8 g in the fitted model).
+- Same-cycle decision. The P stage and the integrator are valid by 1940 ns, the comparator decides at once, and the
+  bit acts in the very next feedback half-period. No phase is spent on a separate quantiser.
+- vcmi buffer. Both Cref bottom plates rise by vrail in every reset while the summing nodes are held at vcmi, so
+  15 pC flows into vcmi every cycle. A follower buffer sinks it and holds vcmi within 4.6 mV of vrail/2 at the end
+  of phi_rst (doc/vcmi_reference.rst).
+
+## Limitations
+
+- The integral path centres the capacitive bridge, not the mass. A charge amplifier offset after CDS moves the
+  mass by the offset over the sense gain. The mismatch run's input sigma of 204 uV is 2.0 mV at the output, set by
+  the two Cref capacitors (doc/offset_sources.rst), and in the fitted model that offset in one sign leaves the mass
+  as far off as the P-only loop does (displacement ratio 1.04 to 1.30) and in the other at about a third of it
+  (0.37 to 0.38). The nonlinearity rows are unaffected, but a trim of the offset or matched sensor capacitances is
+  needed where the mass position itself matters.
+- The dynamic range is bounded by the sensor's Brownian noise (14 ug/rtHz with the bench sensor), near 86 dB in
+  100 Hz. The fitted model gives 80 to 85 dB, short of the 100 dB stretch row.
+- The transistor loop is costly to simulate: 256 cycles take 24 to 25 CPU minutes a corner, so the long figures
+  (nonlinearity, displacement, dynamic range) rest on the fitted model, and the transistor loop checks the model's
+  density over 128 cycles at each corner.
+- The first P sample of the transistor loop differs from the fitted model's by up to 0.65 mV (about 0.1 nm), while
+  the integrator agrees within 1 %. The bitstream densities agree within 0.016.
+- The extracted core's charge amplifier gain is 6.7 % below the schematic's, from 12.6 fF of input-to-tap coupling
+  in the drawn core. It scales the sense gain only and leaves the full scale unchanged.
