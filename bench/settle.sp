@@ -20,12 +20,25 @@ vbitb bitbd 0 0
 rbit bitd bit 200
 rbitb bitbd bitb 200
 
-* sensor unbalanced by 0.4 pF for 1 V at the output
+* sensor unbalanced by 0.4 pF, about 1 V at the output; the control block rescales it to the measured gain
 .param csense_p=2.8p csense_n=3.2p
 .include bench/ca_fixture.inc
 
 .control
 save outp outn xca.sump xca.sumn xca.xcore.inp xca.xcore.inm
+
+* first sense: the imbalance that gives 1 V with this corner's gain
+tran 0.2n 3.4u 0 1n
+let vd_first = v(outp)-v(outn)
+meas tran vfirst find vd_first at=3199n
+let imbalance = 0.4e-12 / vfirst
+let cp = 3.0e-12 - imbalance / 2
+let cn = 3.0e-12 + imbalance / 2
+alter csenp = $&cp
+alter csenn = $&cn
+let imbalance_ff = imbalance * 1e15
+echo "imbalance_ff = $&imbalance_ff"
+
 tran 0.2n 13.8u 0 1n
 let vd = v(outp)-v(outn)
 

@@ -85,7 +85,8 @@ PRINTED = [
     ("worst 128-cycle window error at +2 g", "model", "window_error", "{:.4f}"),
     ("recovery after 5 ms at +8 g (ms)", "model", "overload_recovery_ms", "{:.2f}"),
     ("full scale from the measured feedback pulse (g)", "model", "full_scale_g", "{:.3f}"),
-    ("settle step, the charge amplifier output for 0.4 pF (V)", "settle", "step_v", "{:.3f}"),
+    ("settle step (V)", "settle", "step_v", "{:.4f}"),
+    ("sensor imbalance of the settle step (fF)", "settle", "imbalance_ff", "{:.1f}"),
     ("model bench CPU time, fit included (min)", "model", "cpu_min", "{:.2f}"),
 ]
 

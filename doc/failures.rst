@@ -396,6 +396,9 @@ Charge amplifier gain 6.7 % low with the extracted core
    corners and 0.99 at fast_cold (bcs), because the bench sensor does not scale with them; at slow_hot the
    schematic core gives 0.943 and the extracted one 0.885. Not fixed. The blocks bench reports the measured
    gain for the model fit. Routing the input nets away from the tap wires should recover most of it.
+   The settle bench's 0.4 pF imbalance gave a step of 0.88 to 0.99 V with this gain rather than the row's 1 V. It
+   now senses once at its corner and sets the imbalance that gives 1 V: at tt 428.6 fF, a step of 0.99996 V, and
+   settling in 262.6 ns against 262.2 ns with the old step (``signoff sim`` of the settle bench at tt).
 
 Held integrator output grew with the loop bench's tolerances
    An integrator held at 0.5 V with no input rose by about 20 uV a cycle at tt with ``reltol = 1e-3``,

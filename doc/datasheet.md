@@ -199,8 +199,8 @@ Integral corner (Hz) of every code, fitted model at tt:
 <!-- results: end -->
 
 The rows marked unmet are listed with their reasons in signoff/pending: the loop transient's CPU time and the
-dynamic range (a stretch row). The settle bench's step is the charge amplifier's output for a 0.4 pF imbalance,
-below 1 V because the extracted core's gain is 6.7 % low (Design failures). The fitted comparator weight, 0.27 to
+dynamic range (a stretch row). The settle bench first senses once at its corner and sets the sensor imbalance that gives a
+1 V step with the measured gain (about 430 fF at tt). The fitted comparator weight, 0.27 to
 0.28, is higher than the 0.25 that the comparator's decisions and the recovery bench's decay give, so the fitted
 model's integral corners run about 10 % above the gains bench's rows.
 
