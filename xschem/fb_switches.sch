@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {fb_switches: feedback electrode switches and their phase logic} -200 -230 0 0 0.4 0.4 {}
+T {fb_switches, feedback electrode switches and their phase logic} -200 -230 0 0 0.4 0.4 {}
 T {Drivers run on vrail and vss. The pm and cref latches are refreshed every cycle by the phases.} -200 -160 0 0 0.25 0.25 {}
-T {bit 1: ep pull-up and en pull-down enables} -200 -20 0 0 0.25 0.25 {}
+T {bit 1 enables, ep pull-up and en pull-down} -200 -20 0 0 0.25 0.25 {}
 N -120 40 920 40 {lab=vdd}
 C {lab_pin.sym} -120 40 0 0 {name=l1 sig_type=std_logic lab=vdd}
 N -120 460 920 460 {lab=vss}
@@ -70,8 +70,8 @@ C {lab_pin.sym} 3440 310 0 0 {name=l13 sig_type=std_logic lab=gn_ep}
 N 3480 190 3480 160 {lab=vrail}
 N 3480 310 3480 340 {lab=vss}
 N 3480 250 3640 250 {lab=ep}
-N 3640 250 3800 250 {lab=ep}
-C {iopin.sym} 3800 250 0 0 {name=p3 lab=ep}
+N 3640 250 3740 250 {lab=ep}
+C {iopin.sym} 3740 250 0 0 {name=p3 lab=ep}
 C {sg13g2_pr/cap_cpara.sym} 3640 280 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 3640 310 3 0 {name=l14 sig_type=std_logic lab=vss}
 T {series NMOS twice the PMOS} -60 500 0 0 0.2 0.2 {}
@@ -79,7 +79,7 @@ T {P twice N} 700 500 0 0 0.2 0.2 {}
 T {4 pF through the pad in under} 3100 140 0 0 0.2 0.2 {}
 T {10 ns, while pm falls against it} 3100 160 0 0 0.2 0.2 {}
 T {full vdd gate drive} 3200 380 0 0 0.2 0.2 {}
-T {bit 0: en pull-up and ep pull-down enables, as bit 1} -200 640 0 0 0.25 0.25 {}
+T {bit 0 enables, en pull-up and ep pull-down (as bit 1)} -200 640 0 0 0.25 0.25 {}
 N -120 700 920 700 {lab=vdd}
 C {lab_pin.sym} -120 700 0 0 {name=l15 sig_type=std_logic lab=vdd}
 N -120 1120 920 1120 {lab=vss}
@@ -143,15 +143,15 @@ C {lab_pin.sym} 3440 970 0 0 {name=l27 sig_type=std_logic lab=gn_en}
 N 3480 850 3480 820 {lab=vrail}
 N 3480 970 3480 1000 {lab=vss}
 N 3480 910 3640 910 {lab=en}
-N 3640 910 3800 910 {lab=en}
-C {iopin.sym} 3800 910 0 0 {name=p4 lab=en}
+N 3640 910 3740 910 {lab=en}
+C {iopin.sym} 3740 910 0 0 {name=p4 lab=en}
 C {sg13g2_pr/cap_cpara.sym} 3640 940 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 3640 970 3 0 {name=l28 sig_type=std_logic lab=vss}
 T {as M1 to M4} -60 1160 0 0 0.2 0.2 {}
 T {as M9, M10} 700 1160 0 0 0.2 0.2 {}
 T {as M13} 3300 810 0 0 0.2 0.2 {}
 T {as M14} 3300 1040 0 0 0.2 0.2 {}
-T {pm: latch, break-before-make gates and driver} -200 1300 0 0 0.25 0.25 {}
+T {pm latch, break-before-make gates and driver} -200 1300 0 0 0.25 0.25 {}
 N -120 1360 3240 1360 {lab=vdd}
 C {lab_pin.sym} -120 1360 0 0 {name=l29 sig_type=std_logic lab=vdd}
 N -120 1780 3520 1780 {lab=vss}
@@ -313,22 +313,22 @@ C {lab_pin.sym} 3440 1630 0 0 {name=l59 sig_type=std_logic lab=gn_pm}
 N 3480 1510 3480 1480 {lab=vrail}
 N 3480 1630 3480 1660 {lab=vss}
 N 3480 1570 3640 1570 {lab=pm}
-N 3640 1570 3800 1570 {lab=pm}
-C {opin.sym} 3800 1570 0 0 {name=p5 lab=pm}
+N 3640 1570 3740 1570 {lab=pm}
+C {opin.sym} 3740 1570 0 0 {name=p5 lab=pm}
 C {sg13g2_pr/cap_cpara.sym} 3640 1600 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 3640 1630 3 0 {name=l60 sig_type=std_logic lab=vss}
-T {latch: P twice N; set in phi_sns, cleared in phi_fb} 200 1820 0 0 0.2 0.2 {}
+T {latch with P twice N, set in phi_sns and cleared in phi_fb} 200 1820 0 0 0.2 0.2 {}
 T {pull-up only once the} 1700 1820 0 0 0.2 0.2 {}
 T {pull-down gate is low} 1700 1840 0 0 0.2 0.2 {}
-T {high threshold: senses the PMOS} 2260 1820 0 0 0.2 0.2 {}
+T {high threshold senses the PMOS} 2260 1820 0 0 0.2 0.2 {}
 T {gate near vrail - Vth} 2260 1840 0 0 0.2 0.2 {}
 T {pull-down only once the} 2600 1820 0 0 0.2 0.2 {}
 T {pull-up gate is high} 2600 1840 0 0 0.2 0.2 {}
-T {low threshold: senses the NMOS} 3040 1820 0 0 0.2 0.2 {}
+T {low threshold senses the NMOS} 3040 1820 0 0 0.2 0.2 {}
 T {gate near its own threshold} 3040 1840 0 0 0.2 0.2 {}
 T {7 pF in under 10 ns} 3240 1470 0 0 0.2 0.2 {}
 T {7 pF in under 10 ns} 3240 1700 0 0 0.2 0.2 {}
-T {cref: latch, break-before-make gates and driver, as pm} -200 1960 0 0 0.25 0.25 {}
+T {cref latch, break-before-make gates and driver (as pm)} -200 1960 0 0 0.25 0.25 {}
 N -120 2020 3240 2020 {lab=vdd}
 C {lab_pin.sym} -120 2020 0 0 {name=l61 sig_type=std_logic lab=vdd}
 N -120 2440 3520 2440 {lab=vss}
@@ -490,11 +490,11 @@ C {lab_pin.sym} 3440 2290 0 0 {name=l91 sig_type=std_logic lab=gn_cr}
 N 3480 2170 3480 2140 {lab=vrail}
 N 3480 2290 3480 2320 {lab=vss}
 N 3480 2230 3640 2230 {lab=cref}
-N 3640 2230 3800 2230 {lab=cref}
-C {opin.sym} 3800 2230 0 0 {name=p6 lab=cref}
+N 3640 2230 3740 2230 {lab=cref}
+C {opin.sym} 3740 2230 0 0 {name=p6 lab=cref}
 C {sg13g2_pr/cap_cpara.sym} 3640 2260 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 3640 2290 3 0 {name=l92 sig_type=std_logic lab=vss}
-T {latch as pm; set in phi_sns, cleared in phi_rst} 200 2480 0 0 0.2 0.2 {}
+T {latch as pm, set in phi_rst and cleared in phi_sns} 200 2480 0 0 0.2 0.2 {}
 T {as M25 to M28} 1700 2480 0 0 0.2 0.2 {}
 T {high threshold} 2260 2480 0 0 0.2 0.2 {}
 T {as M29 to M32} 2600 2480 0 0 0.2 0.2 {}
@@ -528,10 +528,11 @@ C {lab_pin.sym} 1940 430 3 0 {name=l106 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2180 400 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2180 370 1 0 {name=l107 sig_type=std_logic lab=gn_cr}
 C {lab_pin.sym} 2180 430 3 0 {name=l108 sig_type=std_logic lab=vss}
-T {latch loads: 20 fF MIM on each latch output slows its flip to about a nanosecond,} 1400 860 0 0 0.25 0.25 {}
+T {Latch loads. 20 fF MIM on each latch output slows its flip to about a nanosecond,} 1400 860 0 0 0.25 0.25 {}
 T {and 10 fF on each node between two series devices keeps it from jumping rail} 1400 890 0 0 0.25 0.25 {}
-T {to rail in a few ps; the loop transient Newton steps could not follow either} 1400 920 0 0 0.25 0.25 {}
-T {estimated wire loads: the pad routes} 3620 360 0 0 0.2 0.2 {}
+T {to rail in a few ps. The loop transient Newton steps could not follow either edge.} 1400 920 0 0 0.25 0.25 {}
+T {estimated wire loads of the pad routes} 3620 360 0 0 0.2 0.2 {}
+T {electrode drivers} 3380 0 0 0 0.25 0.25 {}
 N -120 -90 -60 -90 {lab=bit}
 C {ipin.sym} -120 -90 0 0 {name=p1 lab=bit}
 C {lab_pin.sym} -60 -90 0 1 {name=l109 sig_type=std_logic lab=bit}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {i_network: integrator capacitor network, switches and phase logic} 0 -120 0 0 0.4 0.4 {}
+T {i_network, integrator capacitor network, switches and phase logic} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 220 0 0 {name=MSPN l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 1 {name=MSPP l=0.45u w=2.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 60 160 500 160 {lab=inp}
@@ -218,7 +218,7 @@ C {iopin.sym} 3640 940 0 0 {name=p6 lab=outn}
 T {P half} 0 40 0 0 0.25 0.25 {}
 T {N half, as the P half} 0 600 0 0 0.25 0.25 {}
 T {sampling gate tracks the charge} 20 250 0 0 0.2 0.2 {}
-T {amplifier in phi_sns; P twice N} 20 270 0 0 0.2 0.2 {}
+T {amplifier in phi_sns, P twice N} 20 270 0 0 0.2 0.2 {}
 T {C3 bank of 6, 6 and 12 fF} 700 30 0 0 0.25 0.25 {}
 T {6 fF is about a 2 um square,} 760 330 0 0 0.2 0.2 {}
 T {above the MIM minimum} 760 350 0 0 0.2 0.2 {}
@@ -249,12 +249,12 @@ N 3480 620 3420 620 {lab=vss}
 C {lab_pin.sym} 3420 620 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {diode pair clamps the output} 3240 440 0 0 0.2 0.2 {}
 T {near +-1 V differential} 3240 460 0 0 0.2 0.2 {}
-T {phase logic} -200 1180 0 0 0.3 0.3 {}
+T {phase logic} -200 1130 0 0 0.3 0.3 {}
 N -40 1280 3400 1280 {lab=vdd}
 N -40 1700 3400 1700 {lab=vss}
-C {iopin.sym} -120 1280 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -120 1280 0 1 {name=p14 lab=vdd}
 N -120 1280 -40 1280 {lab=vdd}
-C {iopin.sym} -120 1700 0 0 {name=p15 lab=vss}
+C {iopin.sym} -120 1700 0 1 {name=p15 lab=vss}
 N -120 1700 -40 1700 {lab=vss}
 N -120 2000 -40 2000 {lab=phi_sns}
 C {ipin.sym} -120 2000 0 0 {name=p12 lab=phi_sns}
@@ -277,7 +277,7 @@ C {lab_pin.sym} -40 2200 0 1 {name=l68 sig_type=std_logic lab=p_only}
 N -120 2240 -40 2240 {lab=vcm}
 C {ipin.sym} -120 2240 0 0 {name=p10 lab=vcm}
 C {lab_pin.sym} -40 2240 0 1 {name=l69 sig_type=std_logic lab=vcm}
-T {sampling delay} 100 1230 0 0 0.25 0.25 {}
+T {sampling delay} 100 1190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 1430 0 0 {name=MD1P l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 1550 0 0 {name=MD1N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 140 1400 140 1280 {lab=vdd}
@@ -336,9 +336,9 @@ N 640 1390 680 1390 {lab=snsdb}
 C {lab_pin.sym} 680 1390 0 1 {name=l75 sig_type=std_logic lab=snsdb}
 T {slow pair delays the} 340 1730 0 0 0.2 0.2 {}
 T {sampling switches} 340 1750 0 0 0.2 0.2 {}
-T {auto-zero ends at the fall of phi_sns, before} 100 1260 0 0 0.2 0.2 {}
-T {the delayed sampling switches open} 100 1280 0 0 0.2 0.2 {}
-T {sense latch: x is set in phi_sns and cleared in phi_fb} 1200 1230 0 0 0.25 0.25 {}
+T {auto-zero ends at the fall of phi_sns, before} 100 1220 0 0 0.2 0.2 {}
+T {the delayed sampling switches open} 100 1240 0 0 0.2 0.2 {}
+T {sense latch, x set in phi_sns and cleared in phi_fb} 1200 1230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1340 0 0 {name=MX1PA l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1430 0 1 {name=MX1PB l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1550 0 0 {name=MX1NA l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -406,7 +406,7 @@ T {latch loads slow the flip, which the loop transient} 1200 1740 0 0 0.2 0.2 {}
 T {Newton steps could not follow} 1200 1760 0 0 0.2 0.2 {}
 T {the caps on the nodes between series devices hold them, as such a node alone} 1200 1790 0 0 0.2 0.2 {}
 T {jumps rail to rail in a few ps} 1200 1810 0 0 0.2 0.2 {}
-T {auto-zero gate: az = not (x and snsb or tr), so tr alone fixes a static transfer state} 2660 1230 0 0 0.25 0.25 {}
+T {auto-zero gate, az = not (x and snsb or tr), so tr alone fixes a static transfer state} 2660 1230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 1340 0 0 {name=MAZPA l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2960 1340 0 0 {name=MAZPB l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2960 1450 0 0 {name=MAZPC l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -450,7 +450,7 @@ N -40 1900 2200 1900 {lab=vdd}
 N -40 2320 2200 2320 {lab=vss}
 C {lab_pin.sym} -40 1900 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -40 2320 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {transfer latch: set by phi_tr, cleared by phi_fb} 560 1850 0 0 0.25 0.25 {}
+T {transfer latch, set by phi_tr and cleared by phi_fb} 560 1850 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 1960 0 0 {name=MT1PA l=0.45u w=3.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 2050 0 1 {name=MT1PB l=0.45u w=3.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 2170 0 0 {name=MT1NA l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -514,17 +514,17 @@ N 1720 2110 1760 2110 {lab=trb}
 C {lab_pin.sym} 1760 2110 0 1 {name=l111 sig_type=std_logic lab=trb}
 C {sg13g2_pr/cap_cmim.sym} 1720 2140 0 0 {name=CLTRB model=cap_cmim w=3.599e-6 l=3.599e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1720 2170 3 0 {name=l112 sig_type=std_logic lab=vss}
-T {wider than the sense latch: tr and trb} 560 2360 0 0 0.2 0.2 {}
+T {wider than the sense latch, as tr and trb} 560 2360 0 0 0.2 0.2 {}
 T {drive every transfer and reset switch} 560 2380 0 0 0.2 0.2 {}
 T {resets the C3 plates to} 300 340 0 0 0.2 0.2 {}
 T {vcm in transfer, as MSPN} 300 360 0 0 0.2 0.2 {}
 T {bank switches pass only} 990 40 0 0 0.2 0.2 {}
 T {a few fF, so 0.5 um} 990 60 0 0 0.2 0.2 {}
-T {widest switch: it sits in the OTA} 2600 30 0 0 0.2 0.2 {}
+T {widest switch, as it sits in the OTA} 2600 30 0 0 0.2 0.2 {}
 T {unity-gain loop during auto-zero} 2600 50 0 0 0.2 0.2 {}
 T {wire load estimates} 2860 240 0 0 0.2 0.2 {}
-T {MD1, MD4: P twice N at minimum length} 100 1780 0 0 0.2 0.2 {}
-T {series PMOS four times the NMOS:} 1200 1840 0 0 0.2 0.2 {}
-T {two in series, each at half the mobility} 1200 1860 0 0 0.2 0.2 {}
+T {MD1 and MD4 at minimum length, P twice N} 100 1780 0 0 0.2 0.2 {}
+T {series PMOS four times the NMOS,} 1200 1840 0 0 0.2 0.2 {}
+T {two in series at half the mobility} 1200 1860 0 0 0.2 0.2 {}
 T {stacked devices 1.2 um,} 3200 1720 0 0 0.2 0.2 {}
 T {twice the single MAZNC} 3200 1740 0 0 0.2 0.2 {}

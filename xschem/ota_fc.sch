@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ota_fc: folded-cascode OTA with switched-capacitor common-mode feedback} 760 -120 0 0 0.4 0.4 {}
+T {ota_fc, folded-cascode OTA with switched-capacitor common-mode feedback} 760 -120 0 0 0.4 0.4 {}
 T {input pair} 780 380 0 0 0.25 0.25 {}
 T {folded cascode, both halves mirrored about the bias lines} 1100 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=M1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 1200 270 0 0 {name=l18 sig_type=std_logic lab=outn}
 N 1760 300 1800 300 {lab=outn}
 C {opin.sym} 1800 300 0 0 {name=p4 lab=outn}
 C {lab_pin.sym} 1760 300 0 0 {name=l19 sig_type=std_logic lab=outn}
-T {35 uA each: 20 for the pair,} 1610 70 0 0 0.2 0.2 {}
-T {15 for the branch; MP2 as MP1} 1610 90 0 0 0.2 0.2 {}
+T {35 uA each, 20 for the pair} 1610 70 0 0 0.2 0.2 {}
+T {and 15 for the branch (MP2 as MP1)} 1610 90 0 0 0.2 0.2 {}
 T {short cascodes keep} 1610 190 0 0 0.2 0.2 {}
 T {the fold pole high} 1610 210 0 0 0.2 0.2 {}
 T {cascodes lift the sink} 1610 330 0 0 0.2 0.2 {}
@@ -176,10 +176,10 @@ T {NMOS reference} 1310 790 0 0 0.2 0.2 {}
 T {reference for} 1310 940 0 0 0.2 0.2 {}
 T {tail and sinks} 1310 960 0 0 0.2 0.2 {}
 T {holds vbn against} 1000 950 0 0 0.2 0.2 {}
-T {CMFB switch kicks} 1000 968 0 0 0.2 0.2 {}
+T {CMFB switch kicks} 1000 970 0 0 0.2 0.2 {}
 T {as MB1} 940 670 0 0 0.2 0.2 {}
 T {weak diode sets the} 770 940 0 0 0.2 0.2 {}
-T {NMOS cascode gate} 770 958 0 0 0.2 0.2 {}
+T {NMOS cascode gate} 770 960 0 0 0.2 0.2 {}
 T {weak diode sets the} 1590 710 0 0 0.2 0.2 {}
 T {PMOS cascode gate} 1590 730 0 0 0.2 0.2 {}
 T {copies vbn into} 1590 890 0 0 0.2 0.2 {}
@@ -269,11 +269,11 @@ N 2600 760 2600 1070 {lab=cms}
 C {lab_wire.sym} 2600 860 3 0 {name=l57 sig_type=std_logic lab=cms}
 C {sg13g2_pr/cap_cpara.sym} 2600 1100 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2600 1130 3 0 {name=l58 sig_type=std_logic lab=vss}
-T {sense caps, several times the sink gates; CC2 as CC1} 2360 580 0 0 0.2 0.2 {}
+T {sense caps, several times the sink gates (CC2 as CC1)} 2360 580 0 0 0.2 0.2 {}
 T {refresh caps, charged to vcm minus} 2040 1090 0 0 0.2 0.2 {}
-T {vbn in phi_rst; CS2 as CS1} 2040 1110 0 0 0.2 0.2 {}
+T {vbn in phi_rst (CS2 as CS1)} 2040 1110 0 0 0.2 0.2 {}
 T {outputs sit near vcm in phi_fb, so NMOS} 2660 1130 0 0 0.2 0.2 {}
-T {alone suffices; MW2 to MW8 as MW1} 2660 1150 0 0 0.2 0.2 {}
+T {alone suffices (MW2 to MW8 as MW1)} 2660 1150 0 0 0.2 0.2 {}
 N 1840 640 1900 640 {lab=phi_fb}
 C {ipin.sym} 1840 640 0 0 {name=p9 lab=phi_fb}
 C {lab_pin.sym} 1900 640 0 1 {name=l59 sig_type=std_logic lab=phi_fb}
