@@ -42,6 +42,7 @@ doc/schematics/%.png: xschem/%.sch
 	  --tcl 'set dark_colorscheme 0; set undo_type memory' \
 	  --svg --plotfile $(abspath $(BUILD)/svg/$*.svg) $< > $(BUILD)/svg/$*.log 2>&1
 	rsvg-convert -b white -w 1600 $(BUILD)/svg/$*.svg -o $@
+	$(PYTHON) -c 'import sys; from PIL import Image; Image.open(sys.argv[1]).convert("RGB").quantize(64).save(sys.argv[1], optimize=True)' $@
 
 # the datasheet's tables and curves from a finished sign-off run, committed, so remade on request only
 SIGNOFF_RUN ?= $(BUILD)/signoff
