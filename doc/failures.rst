@@ -478,8 +478,14 @@ Comparator weight read three ways
    is 0.99 of the nominal model's at tt where 0.276 over the fitted Kp of 1.023 would give 1.08. The early reading
    seems to weigh the pairs' drain capacitances, which differ (four fingers against one), more than the decision
    does. With 0.276 the model puts the integral corner at Kp = 0.5 and the top ki code at 252 Hz, above its
-   240 Hz bound, while the gains bench's row with the nominal 1/4 gives 227 Hz. Not fixed: the item stands in
-   ``signoff/pending`` until the fit reads the weight from the decisions themselves.
+   240 Hz bound, while the gains bench's row with the nominal 1/4 gives 227 Hz.
+
+   Two copies at tt then ruled out the reading instant. The fit's metric, read at ten instants from 0.75 to 3.5 ns
+   after phi_cmp rises (the latest with the latch at the rails), gave 0.2736 to 0.2790, every bit agreeing with it.
+   The comparator bench's search with 4 mV on the I pair, the loop's own level, gave 0.2549. The early reading is
+   therefore not what differs. The comparator alone is driven by ideal sources, while in the fit it is driven by the
+   P and I stages' own outputs, and that drive moves the weight by about 8 %. Not fixed: the item stands in
+   ``signoff/pending``.
 
 CI time and operating points
 ----------------------------
