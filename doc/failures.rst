@@ -475,8 +475,8 @@ Comparator weight read three ways
    The blocks bench fits the I pair's weight from the comparator's set and reset nodes while regeneration is still
    linear, and reads 0.276 at tt (0.273 to 0.278 at the four corners). The comparator bench, which decides with
    40 mV on the I pair, gives 0.255, and the recovery bench's decay rate, which scales with the weight over Kp,
-   is 0.99 of the nominal model's at tt where 0.276 over the fitted Kp of 1.023 would give 1.08. The early reading
-   seems to weigh the pairs' drain capacitances, which differ (four fingers against one), more than the decision
+   is 0.99 of the nominal model's at tt where 0.276 over the fitted Kp of 1.023 would give 1.08. We first took the
+   early reading to weigh the pairs' drain capacitances, which differ (four fingers against one), more than the decision
    does. With 0.276 the model puts the integral corner at Kp = 0.5 and the top ki code at 252 Hz, above its
    240 Hz bound, while the gains bench's row with the nominal 1/4 gives 227 Hz.
 
@@ -484,7 +484,8 @@ Comparator weight read three ways
    after phi_cmp rises (the latest with the latch at the rails), gave 0.2736 to 0.2790, every bit agreeing with it.
    The comparator bench's search with 4 mV on the I pair, the loop's own level, gave 0.2549. The early reading is
    therefore not what differs. The comparator alone is driven by ideal sources, while in the fit it is driven by the
-   P and I stages' own outputs, and that drive moves the weight by about 8 %. Not fixed: the item stands in
+   P and I stages' own outputs, so the 8 % must come from that drive or from the fit deck's other conditions. It
+   has not been traced. Not fixed: the item stands in
    ``signoff/pending``.
 
 CI time and operating points
