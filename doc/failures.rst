@@ -562,3 +562,16 @@ Block benches on ngspice's transient fallback
    in 1.6 to 2.3 CPU minutes. At fs_hot and ff_cold_wcs its ramp stopped once, 2.8 to 3.1 us into the supply ramp
    with the 20 ns step limit, and ran through with the next.
 
+
+Schematics
+----------
+
+Redrawn leaves lost the names of their internal nets
+   The leaves were redrawn with wires, and their netlists were compared with the old ones device by device. The
+   comparison let an unlabelled net take xschem's own name (net1, net2 and so on) as long as it joined the same
+   pins. Eighty internal nets lost their names that way in six cells, among them pm_off and cref_off in
+   fb_switches, csp and csb1 in ota_fc and the lead capacitor nodes of p_network. The benches set those nodes by
+   .ic and read some of them, so the whole run of commit 0b2e2c9 failed within 11 minutes: ngspice refused the
+   decks that named a missing node, and the loop, model and recovery benches stopped on it. Every such net now
+   carries its old name on a label at one of its pins, and each leaf's netlist is the old one line for line but
+   for the order of its pin comment.

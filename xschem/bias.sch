@@ -345,3 +345,8 @@ C {lab_pin.sym} 2570 870 0 1 {name=l49 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2570 970 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {iopin.sym} -300 -280 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -300 -250 0 1 {name=p9 lab=vss}
+C {lab_pin.sym} 280 -30 0 1 {name=lnode1 lab=s_ca}
+C {lab_pin.sym} 560 -30 0 1 {name=lnode2 lab=s_p}
+C {lab_pin.sym} 840 -30 0 1 {name=lnode3 lab=s_i}
+C {lab_pin.sym} 1120 -30 0 1 {name=lnode4 lab=s_b}
+C {lab_pin.sym} 1940 -100 0 0 {name=lnode5 lab=g}

@@ -191,3 +191,5 @@ C {lab_pin.sym} 840 280 0 0 {name=l38 sig_type=std_logic lab=outp}
 C {iopin.sym} 900 320 0 0 {name=p12 lab=outn}
 N 840 320 900 320 {}
 C {lab_pin.sym} 840 320 0 0 {name=l39 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -280 360 0 1 {name=lnode1 lab=mid}
+C {lab_pin.sym} -280 460 0 1 {name=lnode2 lab=conb}

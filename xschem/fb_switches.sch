@@ -557,3 +557,15 @@ C {lab_pin.sym} 1440 -90 0 1 {name=l115 sig_type=std_logic lab=vdd}
 N 1630 -90 1690 -90 {lab=vss}
 C {iopin.sym} 1630 -90 0 1 {name=p12 lab=vss}
 C {lab_pin.sym} 1690 -90 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 280 0 1 {name=lnode1 lab=sp_ep}
+C {lab_pin.sym} 1140 2110 0 0 {name=lnode2 lab=sl_cr2}
+C {lab_pin.sym} 1780 2260 0 1 {name=lnode3 lab=sp_cr}
+C {lab_pin.sym} 2720 2110 0 1 {name=lnode4 lab=sn_cr}
+C {lab_pin.sym} 180 940 0 1 {name=lnode5 lab=sp_en}
+C {lab_pin.sym} 420 1450 0 1 {name=lnode6 lab=sl_pm1}
+C {lab_pin.sym} 460 1510 0 1 {name=lnode7 lab=pm_off}
+C {lab_pin.sym} 1140 1450 0 0 {name=lnode8 lab=sl_pm2}
+C {lab_pin.sym} 1780 1600 0 1 {name=lnode9 lab=sp_pm}
+C {lab_pin.sym} 2720 1450 0 1 {name=lnode10 lab=sn_pm}
+C {lab_pin.sym} 420 2110 0 1 {name=lnode11 lab=sl_cr1}
+C {lab_pin.sym} 460 2170 0 1 {name=lnode12 lab=cref_off}

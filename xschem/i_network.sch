@@ -528,3 +528,13 @@ T {series PMOS four times the NMOS,} 1200 1840 0 0 0.2 0.2 {}
 T {two in series at half the mobility} 1200 1860 0 0 0.2 0.2 {}
 T {stacked devices 1.2 um,} 3200 1720 0 0 0.2 0.2 {}
 T {twice the single MAZNC} 3200 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 210 0 0 {name=lnode1 lab=t1p}
+C {lab_pin.sym} 1500 1990 0 0 {name=lnode2 lab=t2_m}
+C {lab_pin.sym} 1200 210 0 0 {name=lnode3 lab=t2p}
+C {lab_pin.sym} 980 770 0 0 {name=lnode4 lab=t1n}
+C {lab_pin.sym} 1200 770 0 0 {name=lnode5 lab=t2n}
+C {lab_pin.sym} 1420 1370 0 1 {name=lnode6 lab=x1_m}
+C {lab_pin.sym} 2140 1370 0 0 {name=lnode7 lab=x2_m}
+C {lab_pin.sym} 2780 1370 0 1 {name=lnode8 lab=az_m}
+C {lab_pin.sym} 2980 1590 0 1 {name=lnode9 lab=az_n}
+C {lab_pin.sym} 780 1990 0 1 {name=lnode10 lab=t1_m}

@@ -289,3 +289,7 @@ C {lab_pin.sym} 3280 640 0 0 {name=l62 sig_type=std_logic lab=cms}
 N 3280 680 3340 680 {lab=cmg}
 C {iopin.sym} 3340 680 0 0 {name=p6 lab=cmg}
 C {lab_pin.sym} 3280 680 0 0 {name=l63 sig_type=std_logic lab=cmg}
+C {lab_pin.sym} 2300 710 0 1 {name=lnode1 lab=csp}
+C {lab_pin.sym} 2300 850 0 0 {name=lnode2 lab=csb1}
+C {lab_pin.sym} 2900 710 0 0 {name=lnode3 lab=csn}
+C {lab_pin.sym} 2900 850 0 0 {name=lnode4 lab=csb2}
