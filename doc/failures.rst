@@ -573,5 +573,12 @@ Redrawn leaves lost the names of their internal nets
    fb_switches, csp and csb1 in ota_fc and the lead capacitor nodes of p_network. The benches set those nodes by
    .ic and read some of them, so the whole run of commit 0b2e2c9 failed within 11 minutes: ngspice refused the
    decks that named a missing node, and the loop, model and recovery benches stopped on it. Every such net now
-   carries its old name on a label at one of its pins, and each leaf's netlist is the old one line for line but
-   for the order of its pin comment.
+   carries its old name on a label at one of its pins.
+
+   The next whole run (commit 7c1d57f) failed loop_reruns at slow_hot, where one chunk of the loop transient
+   stopped 24 us in with the 20 ns step limit and ran again. At tt the loop bench gave a density of 0.6719 where
+   the run before the redraw gave 0.6641, and its bitstream parted from the model's at cycle 12 rather than 101.
+   Every other row held. The netlists held the same lines in another order, because xschem writes the instances
+   in the order of the file, and ngspice's matrix follows that order. Its rounding differs, and 256 cycles of a
+   relay loop carry the difference into the bits. The instances now stand in each file in the old netlist's order, and every leaf's
+   netlist is the old one byte for byte but for the path comment.

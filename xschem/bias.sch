@@ -4,6 +4,57 @@ K {}
 V {}
 S {}
 E {}
+C {ipin.sym} -300 -170 0 0 {name=p1 lab=iref}
+C {iopin.sym} 3000 300 0 0 {name=p2 lab=ib_ca}
+C {iopin.sym} 3000 330 0 0 {name=p3 lab=ib_p}
+C {iopin.sym} 3000 360 0 0 {name=p4 lab=ib_i}
+C {opin.sym} 3000 560 0 0 {name=p5 lab=vcm}
+C {opin.sym} 3000 -130 0 0 {name=p6 lab=vcmi}
+C {iopin.sym} -500 240 0 0 {name=p7 lab=vrail}
+C {iopin.sym} -300 -280 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -300 -250 0 1 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M1 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -100 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M3 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 -100 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 0 {name=M5 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -100 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 0 0 0 {name=M7 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 200 300 0 1 {name=R1 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 380 0 1 {name=R2 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 460 0 1 {name=R3 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 540 0 1 {name=R4 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 620 0 1 {name=R5 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 700 0 1 {name=R6 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 780 0 1 {name=R7 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 860 0 1 {name=R8 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 940 0 1 {name=R9 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 1020 0 1 {name=R10 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1560 600 0 0 {name=C1 model=cap_cmim w=50u l=50u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 600 0 0 {name=C2 model=cap_cmim w=50u l=50u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 860 920 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1050 920 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1240 920 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1430 920 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1620 920 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2380 920 0 0 {name=C8 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2570 920 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M9 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=M10 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -260 0 0 {name=M11 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -260 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -200 0 0 {name=M13 l=2u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -130 0 0 {name=M14 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -130 0 1 {name=M15 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 0 0 1 {name=M16 l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 0 0 0 {name=M17 l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -60 0 0 {name=M18 l=0.45u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2180 -30 0 1 {name=C10 model=cap_cmim w=50u l=50u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 690 0 1 {name=C11 model=cap_cmim w=50u l=50u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1810 920 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2000 920 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2190 920 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
 T {bias} -500 -560 0 0 0.5 0.5 {}
 T {Cascoded NMOS mirrors copy iref to the OTA bias currents. A resistor ladder on vrail sets vcm, and a trimmed PMOS follower drives vcmi.} -500 -500 0 0 0.25 0.25 {}
 T {cascoded mirrors} -300 -420 0 0 0.3 0.3 {}
@@ -244,107 +295,56 @@ N 2380 870 2380 890 {lab=vcm}
 N 2380 950 2380 970 {lab=vss}
 N 2570 870 2570 890 {lab=vcmi}
 N 2570 950 2570 970 {lab=vss}
-C {ipin.sym} -300 -170 0 0 {name=p1 lab=iref}
 C {lab_pin.sym} -120 80 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -100 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 10 -140 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M1 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M3 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 -100 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 290 -140 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -220 0 1 {name=l4 sig_type=std_logic lab=ib_ca}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 0 {name=M5 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 -100 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 -140 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 -220 0 1 {name=l6 sig_type=std_logic lab=ib_p}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 0 0 0 {name=M7 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 850 -140 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 -220 0 1 {name=l8 sig_type=std_logic lab=ib_i}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M9 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=M10 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1130 -140 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 140 -50 0 0 {name=l10 sig_type=std_logic lab=nb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -260 0 0 {name=M11 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -340 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 80 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -260 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -200 0 0 {name=M13 l=2u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1300 -210 0 0 {name=l13 sig_type=std_logic lab=pb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -130 0 0 {name=M14 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -130 0 1 {name=M15 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1880 -190 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1640 -130 0 0 {name=l15 sig_type=std_logic lab=half}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 0 0 1 {name=M16 l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 0 0 0 {name=M17 l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -60 0 0 {name=l16 sig_type=std_logic lab=da}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -60 0 0 {name=M18 l=0.45u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2180 -30 0 1 {name=C10 model=cap_cmim w=50u l=50u m=4 spiceprefix=X}
-C {opin.sym} 3000 -130 0 0 {name=p6 lab=vcmi}
-C {iopin.sym} -500 240 0 0 {name=p7 lab=vrail}
-C {sg13g2_pr/rhigh.sym} 200 300 0 1 {name=R1 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 340 0 1 {name=l17 sig_type=std_logic lab=upper3}
-C {sg13g2_pr/rhigh.sym} 200 380 0 1 {name=R2 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 420 0 1 {name=l18 sig_type=std_logic lab=upper2}
-C {sg13g2_pr/rhigh.sym} 200 460 0 1 {name=R3 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 500 0 1 {name=l19 sig_type=std_logic lab=upper1}
-C {sg13g2_pr/rhigh.sym} 200 540 0 1 {name=R4 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 580 0 1 {name=l20 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/rhigh.sym} 200 620 0 1 {name=R5 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 660 0 1 {name=l21 sig_type=std_logic lab=half}
-C {sg13g2_pr/rhigh.sym} 200 700 0 1 {name=R6 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 740 0 1 {name=l22 sig_type=std_logic lab=lower4}
-C {sg13g2_pr/rhigh.sym} 200 780 0 1 {name=R7 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 820 0 1 {name=l23 sig_type=std_logic lab=lower3}
-C {sg13g2_pr/rhigh.sym} 200 860 0 1 {name=R8 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 900 0 1 {name=l24 sig_type=std_logic lab=lower2}
-C {sg13g2_pr/rhigh.sym} 200 940 0 1 {name=R9 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 980 0 1 {name=l25 sig_type=std_logic lab=lower1}
-C {sg13g2_pr/rhigh.sym} 200 1020 0 1 {name=R10 w=1u l=8.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 320 690 0 1 {name=C11 model=cap_cmim w=50u l=50u m=4 spiceprefix=X}
 C {lab_pin.sym} 320 1080 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1140 600 0 0 {name=C2 model=cap_cmim w=50u l=50u m=8 spiceprefix=X}
 C {lab_pin.sym} 1140 540 0 1 {name=l27 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1140 660 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 600 0 0 {name=C1 model=cap_cmim w=50u l=50u m=8 spiceprefix=X}
 C {lab_pin.sym} 1560 540 0 1 {name=l29 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1560 660 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {opin.sym} 3000 560 0 0 {name=p5 lab=vcm}
-C {iopin.sym} 3000 300 0 0 {name=p2 lab=ib_ca}
-C {iopin.sym} 3000 330 0 0 {name=p3 lab=ib_p}
-C {iopin.sym} 3000 360 0 0 {name=p4 lab=ib_i}
-C {sg13g2_pr/cap_cpara.sym} 860 920 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 860 870 0 1 {name=l31 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 860 970 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 920 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1050 870 0 1 {name=l33 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1050 970 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 920 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1240 870 0 1 {name=l35 sig_type=std_logic lab=ib_ca}
 C {lab_pin.sym} 1240 970 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1430 920 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1430 870 0 1 {name=l37 sig_type=std_logic lab=ib_p}
 C {lab_pin.sym} 1430 970 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1620 920 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l39 sig_type=std_logic lab=ib_i}
 C {lab_pin.sym} 1620 970 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1810 920 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1810 870 0 1 {name=l41 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1810 970 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 920 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 1 {name=l43 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2000 970 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2190 920 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2190 870 0 1 {name=l45 sig_type=std_logic lab=da}
 C {lab_pin.sym} 2190 970 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2380 920 0 0 {name=C8 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 2380 870 0 1 {name=l47 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2380 970 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2570 920 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 2570 870 0 1 {name=l49 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2570 970 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {iopin.sym} -300 -280 0 1 {name=p8 lab=vdd}
-C {iopin.sym} -300 -250 0 1 {name=p9 lab=vss}
 C {lab_pin.sym} 280 -30 0 1 {name=lnode1 lab=s_ca}
 C {lab_pin.sym} 560 -30 0 1 {name=lnode2 lab=s_p}
 C {lab_pin.sym} 840 -30 0 1 {name=lnode3 lab=s_i}

@@ -4,6 +4,56 @@ K {}
 V {}
 S {}
 E {}
+C {iopin.sym} -1760 -240 0 1 {name=p1 lab=sump}
+C {iopin.sym} -1760 20 0 1 {name=p2 lab=sumn}
+C {opin.sym} 1100 -220 0 0 {name=p3 lab=outp}
+C {opin.sym} 1100 -190 0 0 {name=p4 lab=outn}
+C {ipin.sym} -1760 160 0 0 {name=p5 lab=tapp}
+C {ipin.sym} -1760 190 0 0 {name=p6 lab=tapn}
+C {ipin.sym} -1760 220 0 0 {name=p7 lab=vcm}
+C {iopin.sym} -1760 250 0 1 {name=p8 lab=ib}
+C {ipin.sym} -1760 280 0 0 {name=p9 lab=phi_fb}
+C {ipin.sym} -1760 310 0 0 {name=p10 lab=phi_rst}
+C {iopin.sym} -1760 340 0 1 {name=p11 lab=vdd}
+C {iopin.sym} -1760 370 0 1 {name=p12 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -160 0 0 {name=M1 l=0.8u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 -160 0 1 {name=M2 l=0.8u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -40 0 0 {name=M0 l=2u w=72u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -380 -400 0 0 {name=M3 l=2u w=104u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -400 0 1 {name=M4 l=2u w=104u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -380 -280 0 0 {name=M5 l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 1 {name=M6 l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 -160 0 0 {name=M7 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -160 0 1 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 -40 0 0 {name=M9 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -40 0 1 {name=M10 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1280 260 0 0 {name=MB1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 260 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 420 0 0 {name=MB3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1360 260 0 1 {name=MB4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1360 420 0 1 {name=MB5 l=7u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -860 420 0 0 {name=MB6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -820 260 0 1 {name=MB7 l=2.2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 -330 0 0 {name=MR1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -880 -330 2 1 {name=MR2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 -70 0 0 {name=MR3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -880 -70 2 1 {name=MR4 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -320 0 0 {name=MI1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -420 0 0 {name=MI2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1320 -330 0 0 {name=C1 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1320 -70 0 0 {name=C2 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -320 200 0 0 {name=C3 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 200 0 1 {name=C4 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 390 0 0 {name=C5 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 390 0 1 {name=C6 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 510 2 1 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 510 2 1 {name=MS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 290 0 1 {name=MS3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 290 0 0 {name=MS4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 510 2 0 {name=MS5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 510 2 0 {name=MS6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 290 0 0 {name=MS7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 290 0 1 {name=MS8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {ca_core} -1760 -680 0 0 0.5 0.5 {}
 T {Core of the charge amplifier: a fully differential folded-cascode OTA with correlated double sampling at the inputs and switched-capacitor common-mode feedback.} -1760 -620 0 0 0.25 0.25 {}
 T {folded-cascode OTA} -420 -540 0 0 0.3 0.3 {}
@@ -288,92 +338,58 @@ N 540 510 560 510 {lab=phi_rst}
 N 780 510 800 510 {lab=phi_fb}
 C {lab_pin.sym} -420 -460 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 40 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -380 -400 0 0 {name=M3 l=2u w=104u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -380 -280 0 0 {name=M5 l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -350 -240 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} -380 -160 0 0 {name=M7 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -350 -120 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -380 -40 0 0 {name=M9 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 -400 0 0 {name=l5 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -420 -280 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -420 -160 0 0 {name=l7 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} -420 -40 0 0 {name=l8 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -360 -100 0 0 {name=l9 sig_type=std_logic lab=botn}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -160 0 0 {name=M1 l=0.8u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -110 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -240 -340 0 0 {name=l11 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} -180 -160 0 0 {name=l12 sig_type=std_logic lab=inp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -400 0 1 {name=M4 l=2u w=104u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 1 {name=M6 l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 350 -240 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -160 0 1 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 -120 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -40 0 1 {name=M10 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -400 0 1 {name=l15 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 420 -280 0 1 {name=l16 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 420 -160 0 1 {name=l17 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 420 -40 0 1 {name=l18 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 360 -100 0 1 {name=l19 sig_type=std_logic lab=botp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 -160 0 1 {name=M2 l=0.8u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 110 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 240 -340 0 1 {name=l21 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 180 -160 0 1 {name=l22 sig_type=std_logic lab=inm}
 C {lab_pin.sym} -360 -220 0 0 {name=l23 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 360 -220 0 1 {name=l24 sig_type=std_logic lab=outp}
 C {lab_wire.sym} 60 -100 0 0 {name=l25 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -40 0 0 {name=M0 l=2u w=72u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 -40 0 0 {name=l26 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} -1320 -330 0 0 {name=C1 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
-C {iopin.sym} -1760 -240 0 1 {name=p1 lab=sump}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1100 -330 0 0 {name=MR1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1070 -290 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -880 -330 2 1 {name=MR2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -850 -290 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -780 -400 0 1 {name=l29 sig_type=std_logic lab=inm}
 C {lab_pin.sym} -860 -260 0 1 {name=l30 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} -1140 -330 0 0 {name=l31 sig_type=std_logic lab=phi_rst}
 C {lab_pin.sym} -920 -330 0 0 {name=l32 sig_type=std_logic lab=rstb}
-C {sg13g2_pr/cap_cmim.sym} -1320 -70 0 0 {name=C2 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
-C {iopin.sym} -1760 20 0 1 {name=p2 lab=sumn}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1100 -70 0 0 {name=MR3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1070 -30 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -880 -70 2 1 {name=MR4 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -850 -30 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -780 -140 0 1 {name=l35 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -860 0 0 1 {name=l36 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} -1140 -70 0 0 {name=l37 sig_type=std_logic lab=phi_rst}
 C {lab_pin.sym} -920 -70 0 0 {name=l38 sig_type=std_logic lab=rstb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -420 0 0 {name=MI2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 -320 0 0 {name=MI1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -480 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 -260 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 -370 0 0 {name=l41 sig_type=std_logic lab=phi_rst}
 C {lab_pin.sym} 960 -370 0 1 {name=l42 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} -1480 200 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1480 500 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1360 260 0 1 {name=MB4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1360 420 0 1 {name=MB5 l=7u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1280 260 0 0 {name=MB1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1100 260 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1100 420 0 0 {name=MB3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -820 260 0 1 {name=MB7 l=2.2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -860 420 0 0 {name=MB6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} -1180 310 0 0 {name=l45 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -1380 340 0 0 {name=l46 sig_type=std_logic lab=vbnc}
 C {lab_wire.sym} -980 340 0 0 {name=l47 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -840 340 0 1 {name=l48 sig_type=std_logic lab=vbpc}
 C {lab_wire.sym} 180 260 0 0 {name=l49 sig_type=std_logic lab=vcmfb}
-C {sg13g2_pr/cap_cmim.sym} -320 200 0 0 {name=C3 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
 C {lab_pin.sym} -320 250 0 0 {name=l50 sig_type=std_logic lab=tapp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 290 0 1 {name=MS3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 90 330 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -160 290 0 0 {name=MS4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 330 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 240 0 0 {name=l53 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} -300 390 0 0 {name=C5 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 510 2 1 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 110 470 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -160 510 2 1 {name=MS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 470 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 560 0 0 {name=l56 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} -140 560 0 0 {name=l57 sig_type=std_logic lab=vcm}
@@ -383,17 +399,11 @@ C {lab_pin.sym} 160 290 0 1 {name=l60 sig_type=std_logic lab=phi_rst}
 C {lab_pin.sym} -200 290 0 0 {name=l61 sig_type=std_logic lab=phi_fb}
 C {lab_pin.sym} 40 510 0 0 {name=l62 sig_type=std_logic lab=phi_rst}
 C {lab_pin.sym} -200 510 0 0 {name=l63 sig_type=std_logic lab=phi_fb}
-C {sg13g2_pr/cap_cmim.sym} 920 200 0 1 {name=C4 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 920 250 0 1 {name=l64 sig_type=std_logic lab=tapn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 290 0 0 {name=MS7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 510 330 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 290 0 1 {name=MS8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 330 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 240 0 1 {name=l67 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} 900 390 0 1 {name=C6 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 510 2 0 {name=MS5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 490 470 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 510 2 0 {name=MS6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 470 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 560 0 1 {name=l70 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 740 560 0 1 {name=l71 sig_type=std_logic lab=vcm}
@@ -403,13 +413,3 @@ C {lab_pin.sym} 440 290 0 0 {name=l74 sig_type=std_logic lab=phi_rst}
 C {lab_pin.sym} 800 290 0 1 {name=l75 sig_type=std_logic lab=phi_fb}
 C {lab_pin.sym} 560 510 0 1 {name=l76 sig_type=std_logic lab=phi_rst}
 C {lab_pin.sym} 800 510 0 1 {name=l77 sig_type=std_logic lab=phi_fb}
-C {opin.sym} 1100 -220 0 0 {name=p3 lab=outp}
-C {opin.sym} 1100 -190 0 0 {name=p4 lab=outn}
-C {ipin.sym} -1760 160 0 0 {name=p5 lab=tapp}
-C {ipin.sym} -1760 190 0 0 {name=p6 lab=tapn}
-C {ipin.sym} -1760 220 0 0 {name=p7 lab=vcm}
-C {iopin.sym} -1760 250 0 1 {name=p8 lab=ib}
-C {ipin.sym} -1760 280 0 0 {name=p9 lab=phi_fb}
-C {ipin.sym} -1760 310 0 0 {name=p10 lab=phi_rst}
-C {iopin.sym} -1760 340 0 1 {name=p11 lab=vdd}
-C {iopin.sym} -1760 370 0 1 {name=p12 lab=vss}

@@ -4,6 +4,62 @@ K {}
 V {}
 S {}
 E {}
+C {ipin.sym} -960 -520 0 0 {name=p1 lab=pp}
+C {ipin.sym} -960 -490 0 0 {name=p2 lab=pn}
+C {ipin.sym} -860 -140 0 0 {name=p3 lab=ip}
+C {ipin.sym} -960 -460 0 0 {name=p4 lab=in}
+C {opin.sym} 1680 510 0 0 {name=p5 lab=bit}
+C {opin.sym} 1680 540 0 0 {name=p6 lab=bitb}
+C {opin.sym} 1680 310 0 0 {name=p7 lab=bs}
+C {ipin.sym} -960 -430 0 0 {name=p8 lab=phi_cmp}
+C {iopin.sym} -960 -400 0 1 {name=p9 lab=vdd}
+C {iopin.sym} -960 -370 0 1 {name=p10 lab=vddd}
+C {iopin.sym} -960 -340 0 1 {name=p11 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M1 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -260 -140 0 0 {name=M2 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 -140 0 1 {name=M3 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 -140 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -140 0 1 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 -260 0 1 {name=M6 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 -260 0 0 {name=M7 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -220 -380 0 1 {name=M8 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -380 0 0 {name=M9 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -480 -380 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -380 0 1 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -260 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -260 0 1 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -460 260 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -460 360 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -460 700 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -460 800 0 0 {name=M17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -280 260 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -280 360 0 0 {name=M19 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -280 700 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -280 800 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -160 260 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 260 0 1 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 360 0 1 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 460 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 260 0 1 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 360 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 460 0 1 {name=M29 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=M30 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 360 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 -380 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 -380 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 -220 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 -220 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 80 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 80 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 80 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1540 340 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1170 -380 0 0 {name=C9 model=cap_cmim w=5.720e-6 l=5.720e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1570 -380 0 0 {name=C10 model=cap_cmim w=5.720e-6 l=5.720e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1170 -220 0 0 {name=C11 model=cap_cmim w=4.419e-6 l=4.419e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1570 -220 0 0 {name=C12 model=cap_cmim w=4.419e-6 l=4.419e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -60 0 0 {name=C13 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -60 0 0 {name=C14 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
 T {comparator} -980 -680 0 0 0.5 0.5 {}
 T {Same-cycle decision on the P and I outputs. bit is the set side of the NAND latch: bit = 1 when (pp - pn) + (ip - in)/4 > 0.} -980 -620 0 0 0.25 0.25 {}
 T {decision latch} -760 -520 0 0 0.3 0.3 {}
@@ -290,117 +346,61 @@ N 1200 30 1200 50 {lab=bit}
 N 1200 110 1200 130 {lab=vss}
 N 1400 30 1400 50 {lab=bitb}
 N 1400 110 1400 130 {lab=vss}
-C {ipin.sym} -960 -520 0 0 {name=p1 lab=pp}
-C {ipin.sym} -960 -490 0 0 {name=p2 lab=pn}
-C {ipin.sym} -960 -460 0 0 {name=p4 lab=in}
-C {ipin.sym} -960 -430 0 0 {name=p8 lab=phi_cmp}
-C {iopin.sym} -960 -400 0 1 {name=p9 lab=vdd}
-C {iopin.sym} -960 -370 0 1 {name=p10 lab=vddd}
-C {iopin.sym} -960 -340 0 1 {name=p11 lab=vss}
-C {ipin.sym} -860 -140 0 0 {name=p3 lab=ip}
 C {lab_pin.sym} -760 -440 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -220 -380 0 1 {name=M8 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -220 -260 0 1 {name=M6 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -250 -220 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -480 -380 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 -380 0 0 {name=l3 sig_type=std_logic lab=phi_cmp}
 C {lab_pin.sym} -460 -320 0 0 {name=l4 sig_type=std_logic lab=set_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} -700 -260 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -740 -260 0 0 {name=l5 sig_type=std_logic lab=phi_cmp}
 C {lab_pin.sym} -680 -190 0 0 {name=l6 sig_type=std_logic lab=drain_p}
-C {sg13g2_pr/sg13_hv_nmos.sym} -260 -140 0 0 {name=M2 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 -100 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -300 -140 0 0 {name=l8 sig_type=std_logic lab=pp}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 -140 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -470 -100 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -380 0 0 {name=M9 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 -260 0 0 {name=M7 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 250 -220 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -380 0 1 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -380 0 1 {name=l11 sig_type=std_logic lab=phi_cmp}
 C {lab_pin.sym} 460 -320 0 1 {name=l12 sig_type=std_logic lab=reset_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -260 0 1 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -260 0 1 {name=l13 sig_type=std_logic lab=phi_cmp}
 C {lab_pin.sym} 680 -190 0 1 {name=l14 sig_type=std_logic lab=drain_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 -140 0 1 {name=M3 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 -100 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -140 0 1 {name=l16 sig_type=std_logic lab=pn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -140 0 1 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -100 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 -140 0 1 {name=l18 sig_type=std_logic lab=in}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M1 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 0 0 0 {name=l19 sig_type=std_logic lab=phi_cmp}
 C {lab_pin.sym} -100 80 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 80 -60 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -540 200 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -540 520 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -460 260 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -460 360 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} -340 310 0 0 {name=l24 sig_type=std_logic lab=set}
-C {sg13g2_pr/sg13_hv_pmos.sym} -280 260 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -280 360 0 0 {name=M19 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} -220 310 0 0 {name=l25 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} -500 310 0 0 {name=l26 sig_type=std_logic lab=set_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} -160 260 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 260 0 1 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 360 0 1 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 150 400 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 460 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 260 0 1 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 360 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 450 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 460 0 1 {name=M29 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 40 310 0 0 {name=l29 sig_type=std_logic lab=bit}
 C {lab_wire.sym} 560 310 0 1 {name=l30 sig_type=std_logic lab=bitb}
 C {lab_pin.sym} 160 410 0 1 {name=l31 sig_type=std_logic lab=stack_p}
 C {lab_pin.sym} 440 410 0 0 {name=l32 sig_type=std_logic lab=stack_n}
 C {lab_pin.sym} -540 640 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -540 860 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -460 700 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -460 800 0 0 {name=M17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} -340 750 0 0 {name=l35 sig_type=std_logic lab=reset}
-C {sg13g2_pr/sg13_hv_pmos.sym} -280 700 0 0 {name=M20 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -280 800 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} -190 750 0 0 {name=l36 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} -500 750 0 0 {name=l37 sig_type=std_logic lab=reset_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=M30 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 360 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 310 0 0 {name=l38 sig_type=std_logic lab=bitb}
 C {lab_pin.sym} 1420 200 0 1 {name=l39 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1420 440 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 340 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {opin.sym} 1680 310 0 0 {name=p7 lab=bs}
-C {opin.sym} 1680 510 0 0 {name=p5 lab=bit}
-C {opin.sym} 1680 540 0 0 {name=p6 lab=bitb}
-C {sg13g2_pr/cap_cpara.sym} 1000 -380 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1170 -380 0 0 {name=C9 model=cap_cmim w=5.720e-6 l=5.720e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -430 0 0 {name=l41 sig_type=std_logic lab=set_n}
 C {lab_pin.sym} 1000 -330 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -380 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1570 -380 0 0 {name=C10 model=cap_cmim w=5.720e-6 l=5.720e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -430 0 0 {name=l43 sig_type=std_logic lab=reset_n}
 C {lab_pin.sym} 1400 -330 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -220 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1170 -220 0 0 {name=C11 model=cap_cmim w=4.419e-6 l=4.419e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -270 0 0 {name=l45 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 1000 -170 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -220 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1570 -220 0 0 {name=C12 model=cap_cmim w=4.419e-6 l=4.419e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -270 0 0 {name=l47 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 1400 -170 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 -60 0 0 {name=C13 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -110 0 0 {name=l49 sig_type=std_logic lab=stack_p}
 C {lab_pin.sym} 1000 -10 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 -60 0 0 {name=C14 model=cap_cmim w=2.529e-6 l=2.529e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -110 0 0 {name=l51 sig_type=std_logic lab=stack_n}
 C {lab_pin.sym} 1400 -10 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 80 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 0 {name=l53 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1000 130 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 80 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1200 30 0 0 {name=l55 sig_type=std_logic lab=bit}
 C {lab_pin.sym} 1200 130 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 80 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1400 30 0 0 {name=l57 sig_type=std_logic lab=bitb}
 C {lab_pin.sym} 1400 130 0 0 {name=l58 sig_type=std_logic lab=vss}
