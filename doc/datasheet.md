@@ -104,7 +104,7 @@ that a corner does not hold is left empty. The corners are tt (3.3 V, 27 C), slo
 (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
 <!-- results: written by doc/datasheet.py (make datasheet) from the run named below; edit that script -->
-Run: trial.
+Run: commit 7316ae1, .ci/run of 2026-12-21.
 
 | row | limit | view | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ Run: trial.
 | bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | schematic, extracted core | 0.6641 | 0.6641 | 0.6719 | 0.6641 |
 | density against the fitted model, same cycles, noise off | at most 0.02 | schematic, extracted core | 0 | 0.007812 | 0.01562 | 0 |
 | mean power of every supply over the loop transient (mW) | at most 3 | schematic, extracted core | 2.287 |  |  |  |
-| charge amplifier settling to 0.1 % (ns) | at most 400 | schematic, extracted core | 262.2 | 335.7 | 267.5 | 212.8 |
+| charge amplifier settling to 0.1 % (ns) | at most 400 | schematic, extracted core | 262.6 | 335.8 | 268.2 | 212.7 |
 | phase margin, charge amplifier differential (deg) | at least 55 | schematic, extracted core | 70.45 | 67.95 | 69.15 | 71.08 |
 | phase margin, charge amplifier common mode (deg) | at least 55 | schematic, extracted core | 89.76 | 89.79 | 89.76 | 89.73 |
 | phase margin, P stage (deg) | at least 55 | schematic, extracted core | 90.83 | 95.49 | 92.39 | 88.75 |
@@ -146,7 +146,7 @@ Run: trial.
 | slowest electrode edge (ns) | at most 10 | schematic | 4.426 | 6.096 | 4.951 | 3.271 |
 | integrator error decay over 32 cycles against the model's | 0.75 to 1.25 | schematic, extracted core | 0.9896 | 0.9822 | 0.9457 | 1.018 |
 | charge amplifier output offset after CDS, no mismatch (mV) | -0.1 to 0.1 | schematic, extracted core | 0.001315 | -0.01328 | -0.0133 | 0.02171 |
-| loop transient CPU time, one thread (min) | at most 15 | schematic, extracted core | 24.52, unmet | 23.65, unmet | 24.26, unmet | 25.44, unmet |
+| loop transient CPU time, one thread (min) | at most 15 | schematic, extracted core | 24.93, unmet | 23.48, unmet | 24.21, unmet | 25.51, unmet |
 | loop transient chunks rerun | at most 0 | schematic, extracted core | 0 | 0 | 0 | 0 |
 | charge amplifier core open-loop DC gain in hold (dB) | at least 70 | extracted layout | 81.7 | 78.8 | 80.48 | 82.55 |
 
@@ -168,8 +168,9 @@ Figures printed beside the rows in the same run:
 | worst 128-cycle window error at +2 g | 0.0154 | 0.0149 | 0.0150 | 0.0153 |
 | recovery after 5 ms at +8 g (ms) | 7.52 | 8.65 | 6.71 | 6.68 |
 | full scale from the measured feedback pulse (g) | 6.108 | 6.119 | 6.118 | 6.108 |
-| settle step, the charge amplifier output for 0.4 pF (V) | 0.933 | 0.884 | 0.885 | 0.988 |
-| model bench CPU time, fit included (min) | 2.05 | 1.85 | 1.74 | 2.22 |
+| settle step (V) | 1.0000 | 0.9999 | 1.0000 | 0.9999 |
+| sensor imbalance of the settle step (fF) | 428.6 | 452.4 | 452.1 | 405.0 |
+| model bench CPU time, fit included (min) | 2.39 | 2.19 | 2.01 | 2.44 |
 
 The loop model's values, fitted at each corner by the model bench of the same run:
 
@@ -186,7 +187,7 @@ The loop model's values, fitted at each corner by the model bench of the same ru
 | comparator I weight | 0.276 | 0.278 | 0.275 | 0.273 |
 | comparator hysteresis (uV) | 1.19 | 1.69 | 0.05 | 0.48 |
 | OTA input noise at 100 kHz (nV/rtHz) | 13.7 | 15.5 | 12.0 | 11.8 |
-| fit CPU time (min) | 1.72 | 1.51 | 1.38 | 1.80 |
+| fit CPU time (min) | 1.98 | 1.76 | 1.55 | 2.04 |
 
 Integral corner (Hz) of every code, fitted model at tt:
 
@@ -281,7 +282,7 @@ follows.
   needed where the mass position itself matters.
 - The dynamic range is bounded by the sensor's Brownian noise (14 ug/rtHz with the bench sensor), near 86 dB in
   100 Hz. The fitted model gives 80 to 85 dB, short of the 100 dB stretch row.
-- The transistor loop is costly to simulate: 256 cycles take 24 to 25 CPU minutes a corner, so the long figures
+- The transistor loop is costly to simulate: 256 cycles take 23 to 26 CPU minutes a corner, so the long figures
   (nonlinearity, displacement, dynamic range) rest on the fitted model, and the transistor loop checks the model's
   density over 128 cycles at each corner.
 - The first P sample of the transistor loop differs from the fitted model's by up to 0.65 mV (about 0.1 nm), while
