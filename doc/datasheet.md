@@ -200,10 +200,11 @@ Integral corner (Hz) of every code, fitted model at tt:
 <!-- results: end -->
 
 The rows marked unmet are listed with their reasons in signoff/pending: the loop transient's CPU time and the
-dynamic range (a stretch row). The settle bench first senses once at its corner and sets the sensor imbalance that gives a
-1 V step with the measured gain (about 430 fF at tt). The fitted comparator weight, 0.27 to
-0.28, is higher than the 0.25 that the comparator's decisions and the recovery bench's decay give, so the fitted
-model's integral corners run about 10 % above the gains bench's rows.
+dynamic range (a stretch row). The settle bench first senses once at its corner and sets the sensor imbalance
+that gives a 1 V step with the measured gain (about 430 fF at tt). The fitted comparator weight, 0.27 to 0.28, is
+higher than the 0.255 that the comparator bench finds from its decisions with ideal sources, so the fitted model's
+integral corners run about 10 % above the gains bench's rows, which take the nominal 1/4. The difference has not
+been traced (Design failures).
 
 ## Curves
 
@@ -224,8 +225,10 @@ quantisation noise above about 1 kHz, and the limit-cycle tone sits near 84 kHz 
 
 The charge amplifier's differential output after the sense step at tt, with the error against its final value.
 
-The curves are written by `make datasheet` from a finished sign-off run (build/signoff, or `SIGNOFF_RUN=`) and
-the loop model fitted in it at tt. The settling curve is the settle bench's own waveform.
+The curves come from the same run as the tables above and are written with them by `make datasheet` (from
+build/signoff, or the run folder given as `SIGNOFF_RUN=`). The residual, the density line and the spectrum run the
+loop model fitted in that run at tt; the transistor points of the density plot are the loop bench's, and the
+settling curve is the settle bench's own waveform, both on the schematic leaves with the extracted core.
 
 ## Layout and schematics
 
