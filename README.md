@@ -86,8 +86,8 @@ side.
 ## Tools and set-up
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, OpenVAF, Verilator, Icarus Verilog,
-OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off: it runs every bench at every corner and holds each figure
-to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and the `signoff` command. `signoff` is the project's
+sign-off: it runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which CI prints.
 
 On a fresh machine these two commands do all the set-up. The first builds the leaf netlists, the bench sensor
@@ -100,12 +100,14 @@ make signoff
 make test
 ```
 
-`.ci/run` does both from a clean tree and prints its wall and CPU time. While designing, one bench at one corner is run with
-`signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `make crossed` runs the short block benches at the
-crossed corners of `bench/crossed.toml`, outside CI, `python3 bench/crossed_table.py` prints their figures, and
-`doc/crossed_corners.rst` records what they gave. `make flow` runs the decimator's flow into build/flow. `make datasheet` rewrites the datasheet's tables and
-curves from a finished sign-off run (build/signoff, which `.ci/run` names in build/signoff/run.txt). `python3 -m model` prints the loop model's settled
-state at +2 g and its limit-cycle figures.
+`.ci/run` does both from a clean tree and prints its wall and CPU time. While designing, one bench at one corner is
+run with `signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `make crossed` runs the short block benches
+at the crossed corners of `bench/crossed.toml`, outside CI, `python3 bench/crossed_table.py` prints their figures,
+and `doc/crossed_corners.rst` records what they gave. `make flow` runs the decimator's flow into build/flow. `make
+datasheet` rewrites the datasheet's tables and curves from a finished sign-off run (build/signoff, which `.ci/run`
+names in build/signoff/run.txt), and `make schematic-pictures` redraws the leaf pictures through xschem's SVG and
+rsvg-convert (Debian's librsvg2-bin). `python3 -m model` prints the loop model's settled state at +2 g and its
+limit-cycle figures.
 
 ## Files
 
