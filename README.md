@@ -103,8 +103,8 @@ make test
 `.ci/run` does both from a clean tree and prints its wall and CPU time. While designing, one bench at one corner is
 run with `signoff sim signoff/donforcebalance.toml BENCH --corner tt`. `make crossed` runs the short block benches
 at the crossed corners of `bench/crossed.toml`, outside CI, `python3 bench/crossed_table.py` prints their figures,
-and `doc/crossed_corners.rst` records what they gave. `make flow` runs the decimator's flow into build/flow. `make
-datasheet` rewrites the datasheet's tables and curves from a finished sign-off run (build/signoff, which `.ci/run`
+and `doc/crossed_corners.rst` records what they gave. `make flow` runs the decimator's flow into build/flow.
+`make datasheet` rewrites the datasheet's tables and curves from a finished sign-off run (build/signoff, which `.ci/run`
 names in build/signoff/run.txt), and `make schematic-pictures` redraws the leaf pictures through xschem's SVG and
 rsvg-convert (Debian's librsvg2-bin). `python3 -m model` prints the loop model's settled state at +2 g and its
 limit-cycle figures.
