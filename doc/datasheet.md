@@ -19,6 +19,10 @@ decimator by 128 in synthesisable SystemVerilog turns the bitstream into 22-bit 
 | power at tt | 2.29 mW (limit 3.0 mW) |
 | temperature | -40 to 85 C |
 
+Every figure in this datasheet comes from the sign-off run named under Results, on the view that its row names
+there (schematic leaves with the extracted core, or the loop model fitted at each corner), unless it says
+otherwise. The power is the loop bench's at tt and the nonlinearity the fitted model's.
+
 ## Block diagram
 
 ```
@@ -288,7 +292,8 @@ follows.
 - The transistor loop is costly to simulate: 256 cycles take 23 to 26 CPU minutes a corner, so the long figures
   (nonlinearity, displacement, dynamic range) rest on the fitted model, and the transistor loop checks the model's
   density over 128 cycles at each corner.
-- The first P sample of the transistor loop differs from the fitted model's by up to 0.65 mV (about 0.1 nm), while
+- The first P sample of the transistor loop differs from the fitted model's by up to 0.47 mV (about 0.08 nm), while
   the integrator agrees within 1 %. The bitstream densities agree within 0.016.
-- The extracted core's charge amplifier gain is 6.7 % below the schematic's, from 12.6 fF of input-to-tap coupling
+- The extracted core's charge amplifier gain is 6.7 % below the schematic core's at tt (the fixture of the
+  model fit, run with each core, Design failures), from 12.6 fF of input-to-tap coupling
   in the drawn core. It scales the sense gain only and leaves the full scale unchanged.
