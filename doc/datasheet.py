@@ -192,10 +192,12 @@ def results_table(run, values, corners, specs):
             raise SystemExit(f"datasheet: the run has no value of {name}")
         cells = {corner: "" for corner in corners}
         for where, value in found:
-            corner = next((corner for corner in corners if where.startswith(corner)), corners[0])
+            corner = next((corner for corner in corners if where.startswith(corner)), None)
             low, high = spec.get("min"), spec.get("max")
             unmet = (low is not None and value < low) or (high is not None and value > high)
-            cells[corner] = number(value) + (", unmet" if unmet else "")
+            text = number(value) + (", unmet" if unmet else "")
+            # a figure of no corner (the core's area) goes in the first column with what it is
+            cells[corner or corners[0]] = text if corner else f"{text} ({where})"
         lines.append(f"| {LABELS[name]} | {limit_text(spec)} | {view(run, configuration, spec, corners)} | "
                      + " | ".join(cells[corner] for corner in corners) + " |")
     return lines
@@ -260,8 +262,10 @@ def curves(run, corners, values):
     import matplotlib.pyplot as plt
 
     typical = corners[0]
+    setting = next(corner for corner in tomllib.loads((ROOT / "signoff" / "donforcebalance.limits.toml").read_text())
+                   ["corner"] if corner["name"] == typical)
     bench = model_bench()
-    fitted = fit.fitted_loop(fitted_values(run, typical), 2.5, 27.0)
+    fitted = fit.fitted_loop(fitted_values(run, typical), setting["params"]["vrail"], float(setting["temp"]))
     bits = bench.level_runs(fitted)
     levels = bench.LEVELS
     count = levels.size

@@ -130,7 +130,7 @@ Run: commit 7316ae1, .ci/run of 2026-12-21.
 | dynamic range in 100 Hz (dB) | at least 100 (stretch) | fitted model | 84.73, unmet | 82.43, unmet | 82, unmet | 79.9, unmet |
 | charge amplifier input offset after CDS, mean of 10 mismatch samples (uV) | reported (stretch) | schematic, extracted core | 0.1296 |  |  |  |
 | charge amplifier input offset after CDS, sigma of 10 mismatch samples (uV) | reported (stretch) | schematic, extracted core | 203.6 |  |  |  |
-| charge amplifier core, bounding box (um2) | reported (stretch) | drawn layout | 29723 |  |  |  |
+| charge amplifier core, bounding box (um2) | reported (stretch) | drawn layout | 29723 (the bounding box of ca_core) |  |  |  |
 | decimator words that differ from the reference | at most 0 | RTL | 0 |  |  |  |
 | decimator unknown output bits after reset | at most 0 | RTL | 0 |  |  |  |
 | decimator routing violations | at most 0 | routed layout | 0 |  |  |  |
