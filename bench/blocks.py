@@ -12,12 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 import corner  # noqa: E402
-import loop as loopbench  # noqa: E402
+import macro  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
 from model import measure as readout  # noqa: E402
 
-PERIOD = loopbench.PERIOD
-LEAD = loopbench.LEAD
+PERIOD = macro.PERIOD
+LEAD = macro.LEAD
 VCM = 1.5
 SAMPLE = 1699e-9  # CA output just before phi_sns falls
 DECISION = 1939e-9  # P and I outputs just before phi_cmp rises
@@ -273,9 +273,9 @@ def run(folder, deck):
     point from the transient fallback stops the bench."""
     log = deck.with_suffix(".log")
     try:
-        finished, text, cpu = loopbench.run_ngspice(folder, deck, required=False)
-    except SystemExit:
-        raise BlockError(f"{deck.stem}: ngspice run refused, see {log}") from None
+        finished, text, cpu = macro.run_ngspice(folder, deck, required=False)
+    except macro.MacroError as error:
+        raise BlockError(f"{deck.stem}: {error}") from None
     if not finished or re.search(r"failed!|^\s*Error", text, re.M):
         raise BlockError(f"{deck.stem}: ngspice failed, see {log}")
     if "Transient op started" in text:
@@ -311,7 +311,7 @@ def state(bit=False, integrator=0.0, held=0.0):
 
 def common_sources(settings, with_cmp_load=True):
     vdd = settings["vdd"]
-    lines = [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {loopbench.VDDD}", f"vrl vrl 0 {settings['vrail']}",
+    lines = [f"vdd vdd 0 {vdd}", f"vddd vddd 0 {macro.VDDD}", f"vrl vrl 0 {settings['vrail']}",
              f"vcmi vcmi 0 {settings['vrail'] / 2}", f"vcm vcm 0 {VCM}",
              f"xclk phi_fb phi_rst phi_sns phi_tr phi_cmp bench_clocks vhi={vdd} tshift={LEAD * 1e9:g}"]
     if with_cmp_load:
@@ -321,7 +321,7 @@ def common_sources(settings, with_cmp_load=True):
 
 
 def transient(cycles, traces, name):
-    return [f"tran {PERIOD:.6g} {cycle_start(cycles):.9g} 0 {loopbench.STEP_LIMITS[0]:.6g}",
+    return [f"tran {PERIOD:.6g} {cycle_start(cycles):.9g} 0 {macro.STEP_LIMITS[0]:.6g}",
             f"write {name}.raw {' '.join(traces)}"]
 
 
@@ -331,15 +331,15 @@ def bias_points(folder, settings):
     """Each OTA's vbn at the operating point of the sense deck, for the CMFB caps of every run."""
     name = "sense_bias"
     echoes = []
-    for index, amplifier in enumerate(loopbench.AMPLIFIERS):
+    for index, amplifier in enumerate(macro.AMPLIFIERS):
         echoes += [f"let vbn{index} = v(xdut.{amplifier}.vbn)[0]", f'echo "vbn {amplifier} $&vbn{index}"']
-    guess = {amplifier: 1.0 for amplifier in loopbench.AMPLIFIERS}
+    guess = {amplifier: 1.0 for amplifier in macro.AMPLIFIERS}
     deck = write(folder, name, "sense", settings, sense_body(settings, 0, (1,)),
                  sense_conditions(settings, 1, guess), ["tran 1n 2n", *echoes])
     text, cpu = run(folder, deck)
     found = dict(re.findall(r"^vbn (\S+) (\S+)$", text, re.M))
     try:
-        bias = {amplifier: float(found[amplifier]) for amplifier in loopbench.AMPLIFIERS}
+        bias = {amplifier: float(found[amplifier]) for amplifier in macro.AMPLIFIERS}
     except (KeyError, ValueError):
         raise BlockError(f"{name}: no vbn for every OTA, see {deck.with_suffix('.log')}") from None
     return bias, cpu
@@ -363,7 +363,7 @@ def sense_body(settings, sign, bits):
 def sense_conditions(settings, first_bit, bias):
     vcmi = settings["vrail"] / 2
     # the electrodes float at vcmi from the end of phi_sns
-    return loopbench.block_conditions(state(bit=first_bit), settings["vdd"], bias) + [
+    return macro.block_conditions(state(bit=first_bit), settings["vdd"], bias) + [
         f".ic v(xdut.ep)={vcmi:.6g} v(xdut.en)={vcmi:.6g}"]
 
 
@@ -418,7 +418,7 @@ def proportional_run(folder, settings, bias):
     body = common_sources(settings) + code_pins("kp", codes, vdd) + [
         f"vin_p in_p 0 {stage_input(inputs, 1)}", f"vin_n in_n 0 {stage_input(inputs, -1)}",
         "xdut in_p in_n vdd vcm phi_fb phi_rst phi_sns phi_tr kp1 kp0 blocks_proportional"]
-    conditions = select(loopbench.block_conditions(state(), vdd, bias), lambda node: node.startswith("v(xdut.xp."))
+    conditions = select(macro.block_conditions(state(), vdd, bias), lambda node: node.startswith("v(xdut.xp."))
     cycles = len(PROPORTIONAL)
     traces = ["v(xdut.p_p)", "v(xdut.p_n)"]
     deck = write(folder, name, "proportional", settings, body, conditions, transient(cycles, traces, name),
@@ -452,7 +452,7 @@ def stages_run(folder, settings, bias):
         "p_only blocks_stages",
     ]
     # the deck holds no charge amplifier; the P stage starts with nothing held, the latch at 1
-    conditions = select(loopbench.block_conditions(state(bit=True), vdd, bias),
+    conditions = select(macro.block_conditions(state(bit=True), vdd, bias),
                         lambda node: not node.startswith(("v(xdut.xca.", "v(xdut.ca_")))
     cycles = len(STAGES)
     deck = write(folder, name, "stages", settings, body, conditions, transient(cycles, STAGE_TRACES, name))
@@ -491,7 +491,7 @@ def integrators(folder, settings, bias, name, instances, cycles, loop_tolerances
                  f"v{instance}_n {instance}_n 0 {stage_input([sample] * cycles, -1)}",
                  f"{instance} {instance}_p {instance}_n vdd vcm phi_fb phi_rst phi_sns phi_tr ki1 ki0 p_only "
                  "blocks_integrator"]
-        lines = select(loopbench.block_conditions(state(integrator=level), vdd, bias),
+        lines = select(macro.block_conditions(state(integrator=level), vdd, bias),
                        lambda node: node.startswith("v(xdut.xi."))
         conditions += [line.replace("v(xdut.", f"v({instance}.") for line in lines]
         traces += [f"v({instance}.i_p)", f"v({instance}.i_n)"]

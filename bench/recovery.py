@@ -13,14 +13,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 import corner  # noqa: E402
-import loop as loopbench  # noqa: E402
+import macro  # noqa: E402
 from model import loop as loopmodel  # noqa: E402
 from model import measure  # noqa: E402
 
-ACCEL_G = 2.0
 OFFSET = 0.04  # differential, V
 CYCLES = 32
 TRANSFER = 1950e-9  # the integrator output is valid from 1940 ns until the next phi_fb
+
+
+def fail(message):
+    print(f"recovery bench: {message}", file=sys.stderr)
+    sys.exit(1)
 
 
 def offset_state(settled, offset):
@@ -30,17 +34,17 @@ def offset_state(settled, offset):
 
 
 def model_integrator(nominal, state, cycles):
-    _, trace = loopmodel.Simulator(nominal).run(ACCEL_G, cycles, state, record=("integrator",))
+    _, trace = loopmodel.Simulator(nominal).run(macro.ACCEL_G, cycles, state, record=("integrator",))
     return trace["integrator"][:, 0]
 
 
 def transistor_integrator(settings, bias, state, name, cycles, chunk):
     folder = settings["folder"] / name
     folder.mkdir(exist_ok=True)
-    conditions = loopbench.initial_conditions(state, settings["vdd"], bias)
-    chunks, _, reruns = loopbench.simulate(folder, settings, conditions, cycles, chunk)
-    waves = loopbench.joined_waveforms(chunks, chunk)
-    instants = TRANSFER + loopbench.PERIOD * np.arange(cycles)
+    conditions = macro.initial_conditions(state, settings["vdd"], bias)
+    chunks, _, reruns = macro.simulate(folder, settings, conditions, cycles, chunk)
+    waves = macro.joined_waveforms(chunks, chunk)
+    instants = TRANSFER + macro.PERIOD * np.arange(cycles)
     integrator = measure.sample(waves["time"], waves["v(xdut.i_p)"] - waves["v(xdut.i_n)"], instants)
     return integrator, reruns
 
@@ -57,11 +61,11 @@ def fallback_logs(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--chunk", type=int, default=loopbench.CHUNK)
+    parser.add_argument("--chunk", type=int, default=macro.CHUNK)
     arguments = parser.parse_args()
     settings = corner.settings("recovery bench")
     nominal = loopmodel.Loop(vrail=settings["vrail"])
-    settled = loopmodel.settle(nominal, ACCEL_G, loopbench.SETTLE_CYCLES)
+    settled = loopmodel.settle(nominal, macro.ACCEL_G, macro.SETTLE_CYCLES)
     model_error = (model_integrator(nominal, offset_state(settled, OFFSET), arguments.cycles)
                    - model_integrator(nominal, offset_state(settled, -OFFSET), arguments.cycles)) / 2
 
@@ -71,7 +75,7 @@ def main():
     # difference cancels that drift, which one run measured against the model's trajectory would read as
     # part of the decay.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bias = loopbench.bias_points(settings["folder"], settings)
+    bias = macro.bias_points(settings["folder"], settings)
     above, reruns_above = transistor_integrator(settings, bias, offset_state(settled, OFFSET), "above",
                                                 arguments.cycles, arguments.chunk)
     below, reruns_below = transistor_integrator(settings, bias, offset_state(settled, -OFFSET), "below",
@@ -80,9 +84,9 @@ def main():
     try:
         fallback = fallback_logs(settings["folder"])
     except FileNotFoundError as missing:
-        loopbench.fail(str(missing))
+        fail(str(missing))
     if fallback:
-        loopbench.fail(f"an operating point needed ngspice's transient fallback, see {fallback[0]}")
+        fail(f"an operating point needed ngspice's transient fallback, see {fallback[0]}")
     error = (above - below) / 2
     reruns = reruns_above + reruns_below
 
@@ -104,4 +108,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except macro.MacroError as error:
+        fail(str(error))
