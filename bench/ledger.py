@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 CPU = re.compile(r"^cpu_min\s*=\s*([-+.0-9eE]+)\s*$", re.M)
+BUDGET_MIN = 175  # so that a 2-core machine ends CI inside its two hours
 
 
 def minutes(folder):
@@ -54,7 +55,8 @@ def main():
         by_bench[bench] = by_bench.get(bench, 0.0) + value
     print("by bench: " + ", ".join(f"{bench} {value:.1f}" for bench, value in sorted(by_bench.items(),
                                                                                     key=lambda item: -item[1])))
-    print(f"ledger total: {sum(row[3] for row in rows):.1f} min")
+    total = sum(row[3] for row in rows)
+    print(f"ledger total: {total:.1f} min (budget {BUDGET_MIN}, {'within' if total <= BUDGET_MIN else 'over'})")
 
 
 if __name__ == "__main__":

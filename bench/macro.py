@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
+from model import loop as loopmodel  # noqa: E402
 from model import measure  # noqa: E402
 
 ACCEL_G = 2.0

@@ -316,7 +316,8 @@ def curves(run, corners, values):
     axis.axvline(bench.BAND_HZ, color="grey", linestyle="--", linewidth=1)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS/Hz")
-    axis.set_title(f"Bitstream spectrum at +2 g, fitted model at {typical}, {cycles} cycles, Hann")
+    axis.set_title(f"Bitstream spectrum at +2 g, fitted model at {typical}\n{cycles} cycles, Hann window",
+                   fontsize="medium")
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     save(figure, "spectrum.png")
