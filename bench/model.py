@@ -137,6 +137,7 @@ def figures(values, vrail, temperature_c):
             corner_hz = loopmodel.with_codes(fitted, kp_code, ki_code).integral_corner_hz()
             result[f"corner_kp{kp_code}_ki{ki_code}_hz"] = corner_hz
     result["bit_error_mv"] = fitted.ca_bit_error * 1e3
+    result["ca_output_offset_mv"] = values["ca_offset_v"] * 1e3
     result["full_scale_g"] = loopmodel.pulse_full_scale_g(fitted)
     result["noise_force_pn"] = fitted.noise.force * 1e12
     result["noise_sample_uv"] = fitted.noise.sample * 1e6
