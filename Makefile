@@ -12,9 +12,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := signoff/donforcebalance.toml signoff/ca_core.toml
 
-.PHONY: all deps netlists schematic-pictures datasheet sensor layout picture signoff ledger test crossed offset-sources flow clean
+.PHONY: all deps netlists schematic-pictures datasheet sensor layout picture signoff ledger test crossed offset-sources flow clean extracted
 
-all: netlists sensor layout
+all: netlists sensor layout extracted
 
 deps: $(BUILD)/deps.stamp
 
@@ -61,6 +61,13 @@ layout: $(BUILD)/gds/ca_core.gds
 $(BUILD)/gds/ca_core.gds: layout/ca_core.py
 	@mkdir -p $(BUILD)/gds
 	$(KLAYOUT_PYTHON) layout/ca_core.py $@
+
+# Magic gives one device a finger, so the benches simulate its netlist with the parallel fingers merged
+extracted: $(BUILD)/extracted/ca_core_merged.spice
+
+$(BUILD)/extracted/ca_core_merged.spice: $(BUILD)/gds/ca_core.gds $(BUILD)/xschem/ca_core.spice layout/merge_fingers.py
+	signoff extract signoff/ca_core.toml ca_core -D merged_view= --out $(BUILD)/extracted/magic
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/ca_core.spice $@
 
 # the picture is committed, so it is remade on request only
 picture: $(BUILD)/gds/ca_core.gds
