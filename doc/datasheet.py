@@ -130,7 +130,8 @@ def view(run, configuration, spec, corners):
     cells = [folder / "cells.spice" for folder in folders if (folder / "cells.spice").is_file()]
     if not cells:
         raise SystemExit(f"datasheet: the run keeps no cells of the {bench} bench")
-    extracted = ["extracted by Magic" in path.read_text(errors="replace") for path in cells]
+    extracted = [re.search(r"^\* \S+, extracted by (Magic|the project)$", path.read_text(errors="replace"), re.M)
+                 is not None for path in cells]
     if all(extracted):
         return "schematic, extracted core"
     if not any(extracted):

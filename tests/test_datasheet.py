@@ -33,3 +33,18 @@ def test_limit_text():
     assert datasheet.limit_text({"min": 0.637, "max": 0.6966}) == "0.637 to 0.6966"
     assert datasheet.limit_text({"max": 150, "stretch": True}) == "at most 150 (stretch)"
     assert datasheet.limit_text({}) == "reported"
+
+
+@pytest.mark.parametrize("header, expected", [
+    ("* ca_core, extracted by Magic", "schematic, extracted core"),
+    ("* ca_core, extracted by the project", "schematic, extracted core"),
+    ("* ca_core", "schematic"),
+])
+def test_view_names_the_core(tmp_path, header, expected):
+    datasheet = load()
+    for corner in ("tt", "slow_hot"):
+        folder = tmp_path / "donforcebalance" / "spec" / "settle" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(f"* The cells of bench settle\n{header}\n.subckt ca_core a b\n.ends\n")
+    spec = {"figure": "settle.settling_ns"}
+    assert datasheet.view(tmp_path, "donforcebalance", spec, ["tt", "slow_hot"]) == expected
