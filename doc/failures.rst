@@ -321,6 +321,25 @@ Integrator error grew at fast_cold in the recovery bench
    1.037 at tt and 1.075 at fast_cold, with 0.15 mV and 0.36 mV of shared drift over the 64 cycles. In the loop
    bench of the same circuits (64 cycles) the mass sits 0.04 to 0.14 nm off centre at every corner.
 
+Extracted view of the core
+--------------------------
+
+These came up while the parallel fingers of Magic's netlist of ca_core were merged by ``layout/merge_fingers.py``.
+
+Merged fingers 30 % weak with ng left at 1
+   Sixteen input fingers (w = 10 um, l = 0.8 um) merged into one device of w = 160 um with ng = 1 carried 17.6 uA
+   where the sixteen fingers carry 25.7 uA (tt, 0.7 V from gate to source, 1.2 V across, one device alone in
+   ngspice). The kit's PSP model takes w/ng as the width of one finger, so a single 160 um finger is another
+   device. The merged device now keeps ng at the number of its fingers and gives the fingers' drain current and
+   gm to seven digits.
+
+signoff extract wrote no netlist for the merge
+   Once the extracted key of ca_core named the merged netlist, ``signoff extract`` checked that file instead of
+   writing Magic's, so a clean build stopped for want of the file that it was to make. The key now takes its
+   path from the merged_view entry of the configuration's [vars], and make empties that entry for the one
+   extraction that feeds the merge.
+
+
 vcmi reference and start-up bench
 ---------------------------------
 
