@@ -90,8 +90,8 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and the `signoff` command.
 sign-off: it runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which CI prints.
 
-On a fresh machine these two commands do all the set-up. The first builds the leaf netlists, the bench sensor
-and the GDS of the drawn core and runs the whole sign-off of both configurations, `signoff/donforcebalance.toml`
+On a fresh machine these two commands do all the set-up. The first builds the leaf netlists, the bench sensor,
+the GDS of the drawn core and its merged extracted netlist, and runs the whole sign-off of both configurations, `signoff/donforcebalance.toml`
 (the macro, kind models) and `signoff/ca_core.toml` (the drawn core, kind analog, with DRC and LVS). Most of its
 time is the loop transient. The second passes the tests.
 
@@ -109,12 +109,51 @@ names in build/signoff/run.txt), and `make schematic-pictures` redraws the leaf 
 rsvg-convert (Debian's librsvg2-bin). `python3 -m model` prints the loop model's settled state at +2 g and its
 limit-cycle figures.
 
+### Extracted core
+
+Magic extracts the drawn core with one device a finger, 128 MOS devices where the schematic has 32, and the
+loop transient spends most of its time evaluating devices. `make all` therefore extracts the core with
+`signoff extract` and merges its parallel fingers with `layout/merge_fingers.py` into
+build/extracted/ca_core_merged.spice, which the `extracted` key of both configurations hands to the sign-off.
+Fingers are merged when they share the model, the length, the gate, the bulk and the drain-source pair in either
+order. The merged device takes the summed width with ng set to the number of fingers, so that the PSP model still
+sees the drawn finger width, and the summed junction areas and perimeters, each on its own terminal. Every
+capacitance and every net of Magic's netlist is kept. The sign-off still runs LVS on the GDS, matches the merged
+netlist to the schematic and compares its capacitance with Magic's.
+
+| netlist | MOS devices | cap_cmim | wiring capacitors |
+|---|---|---|---|
+| Magic's (build/extracted/ca_core.spice) | 128 | 6 | 279 |
+| merged (build/extracted/ca_core_merged.spice) | 33 | 6 | 279 |
+
+The 33rd device is the pair of shorted dummies beside the input pair, all four terminals on vss.
+
+The two views were compared with `signoff sim`, one bench at a time, the gain bench from `signoff/ca_core.toml` and
+the others from the macro's configuration with and without the `extracted` key. The loop ran 32 cycles in both
+views at the same time, so its CPU seconds compare.
+
+| figure | Magic's netlist | merged |
+|---|---|---|
+| core DC gain in hold at tt, slow_hot, slow_cold, fast_cold (dB) | 81.71, 78.80, 80.48, 82.56 | 81.70, 78.88, 80.48, 82.54 |
+| charge amplifier settling to 0.1 % at tt (ns) | 262.6 | 262.1 |
+| phase margin of the charge amplifier at tt, differential and common mode (deg) | 70.45, 89.76 | 70.19, 89.76 |
+| charge amplifier input noise at 100 kHz, slow_hot (nV/rtHz) | 15.51 | 15.66 |
+| loop transient of 32 cycles at tt, CPU (s) | 349.1 | 287.7 |
+| time points a cycle in that run | 448 | 447 |
+| the loop bench's model fit in that run, CPU (min) | 4.55 | 3.86 |
+
+The noise reads 1 % higher, close to the 0.8 % more thermal noise that the PSP model gives one device of 16
+fingers than 16 devices of one finger (a lone input device at slow_hot). In the 32-cycle loop the P and I samples of
+the two views agree within 3 uV until cycle 12, where that difference in the P sample turned a marginal decision
+and the bits parted. That is the same sensitivity that a change in the order of the netlist's lines
+showed (Design failures, Schematics), so a bit-level comparison between the views is not meaningful.
+
 ## Files
 
 | folder | contents |
 |---|---|
 | xschem/ | the eight leaf cells as xschem schematics and symbols; `make schematic-pictures` writes their pictures into doc/schematics/ |
-| layout/ | the KLayout script of the drawn core and its picture (doc/ca_core_layout.png, `make picture`) |
+| layout/ | the KLayout script of the drawn core, its picture (doc/ca_core_layout.png, `make picture`) and the script that merges the parallel fingers of its extracted netlist |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
 | bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, model, recovery, start-up, stability, decimator, flow), the block runs of the model fit (blocks.py, with its fixtures in bench/blocks/), the CPU ledger and the crossed-corner table printer |
 | model/ | the loop model and its fit, the sinc3 reference and the measurement code |
@@ -123,5 +162,5 @@ limit-cycle figures.
 | flow/ | the decimator's ORFS configuration, SDC and run script |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the datasheet with its curves (doc/figures/) and their generator (`make datasheet`), the loop model, the design review, design failures, the vcmi reference, the offset sources, the crossed corners, the decimator |
-| tests/ | pytest tests of the measurement code, the model, the sinc3 reference, the decimator and flow benches' readers, the start-up bench's netlist reading and the stability bench's decks, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement code, the model, the sinc3 reference, the decimator and flow benches' readers, the start-up bench's netlist reading, the stability bench's decks and the finger merge, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
