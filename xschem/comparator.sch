@@ -18,8 +18,8 @@ C {iopin.sym} -960 -340 0 1 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M1 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -260 -140 0 0 {name=M2 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -140 0 1 {name=M3 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 -140 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -140 0 1 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 -140 0 0 {name=M4 l=0.45u w=1.82u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -140 0 1 {name=M5 l=0.45u w=1.82u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 -260 0 1 {name=M6 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 -260 0 0 {name=M7 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -220 -380 0 1 {name=M8 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -76,9 +76,9 @@ to keep the latch
 load low} -450 -312 0 0 0.25 0.25 {}
 T {precharge of the pair
 drains against memory} -670 -356 0 0 0.25 0.25 {}
-T {I pair, one 2 um
-finger: weight 1/4
-at equal density} -470 -250 0 0 0.25 0.25 {}
+T {I pair, one 1.82 um
+finger: weight 1/4 as
+the stages drive it} -470 -250 0 0 0.25 0.25 {}
 T {as M8} 190 -436 0 1 0.25 0.25 {}
 T {as M6} 190 -300 0 1 0.25 0.25 {}
 T {as M2} 190 -226 0 1 0.25 0.25 {}
