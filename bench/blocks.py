@@ -46,15 +46,20 @@ PROPORTIONAL = (
     (1, 10e-3), (1, -10e-3), (1, 0.0), (0, -20e-3), (0, 20e-3), (0, 0.0),
 )
 
-# P stage, integrator and comparator at the loop's kp code, one cycle a row: P input (V), ki code, integrator
-# input (V). The integrator steps through every ki code with +-0.4 V, between -3 mV and 4.2 mV, and the P
-# input puts the comparator 0.3 mV to either side of its threshold after either held bit, from the nominal
-# Kp = 1.02, lead 0.96 and weight 0.276. The first row only sets the held bit of the second.
-STAGES = (
-    (0.0, 3, 0.4), (-0.429e-3, 2, 0.4), (-0.773e-3, 1, -0.4), (-0.859e-3, 0, -0.4), (-0.271e-3, 3, -0.4),
-    (0.265e-3, 2, -0.4), (0.393e-3, 1, -0.4), (0.673e-3, 0, 0.4), (0.180e-3, 3, 0.4),
+# P stage, integrator and comparator at the loop's kp code, two copies side by side with the integrator started
+# at +25 mV and -25 mV, so that the comparator's weight is read across 50 mV of I output and the decisions
+# bracket the flip at both ends. One row a cycle: ki code (shared), integrator input (V) and the side of the
+# flip that the P input aims at, in MARGIN steps (+ towards bit 1). The first row only sets the held bit of the
+# second; the other four take each held bit on each side once. The P inputs come from the nominal Kp, lead and
+# weight, and MARGIN covers their spread over the corners.
+STAGE_LEVELS = (25e-3, -25e-3)
+STAGE_CODES = (3, 2, 1, 0, 3)
+STAGE_ROWS = (
+    ((0.4, 4), (-0.4, -1), (0.4, -1), (-0.4, 1), (0.4, 1)),
+    ((-0.4, -4), (0.4, 1), (-0.4, 1), (0.4, -1), (-0.4, -1)),
 )
-COMPARATOR_ROWS = range(1, 9)
+MARGIN = 0.5e-3
+NOMINAL = {"kp": 1.03, "lead": 0.95, "weight": 0.25, "i_gain_unit": 1.5e-3}
 
 # integrator leak and clamp: held output and input (V) of each instance
 HOLDS = {"xhold_p": (0.5, 0.0), "xhold_n": (-0.5, 0.0)}
@@ -404,10 +409,6 @@ def sense_runs(folder, settings, bias):
     return figures, cpu
 
 
-STAGE_TRACES = ["v(xdut.p_p)", "v(xdut.p_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(xdut.bit)",
-                "v(xdut.xcmp.set_n)", "v(xdut.xcmp.reset_n)"]
-
-
 def proportional_run(folder, settings, bias):
     """The P stage alone through its kp codes. This run keeps the sign-off's tolerances: at the loop's, the
     output at Kp = 4 drifted by 2 mV in phi_tr and its fitted Kp came out 3.5 % low from 10 mV and 34 % low
@@ -437,40 +438,92 @@ STAGE_TRACES = ["v(xdut.p_p)", "v(xdut.p_n)", "v(xdut.i_p)", "v(xdut.i_n)", "v(x
                 "v(xdut.xcmp.set_n)", "v(xdut.xcmp.reset_n)"]
 
 
+def stage_targets(level, codes, rows):
+    """P inputs, integrator inputs and the P stage's held sample for one copy of the stages run. Each P input aims
+    at its row's side of the flip from the nominal Kp, lead and weight and the integrator level expected at the
+    decision; the held sample starts where the P input settles, so that the lead moves the P output little."""
+    integral = level
+    held = -NOMINAL["weight"] * level / NOMINAL["kp"]
+    previous = held
+    p_inputs, i_inputs = [], []
+    for code, (i_input, side) in zip(codes, rows):
+        integral += NOMINAL["i_gain_unit"] * (code + 1) * i_input
+        target = -NOMINAL["weight"] * integral + side * MARGIN
+        p_input = (target / NOMINAL["kp"] + NOMINAL["lead"] * previous) / (1 + NOMINAL["lead"])
+        p_inputs.append(p_input)
+        i_inputs.append(i_input)
+        previous = p_input
+    return np.array(p_inputs), np.array(i_inputs), held
+
+
+def bracketed(groups, bits):
+    """Check that the decisions of every group (one integrator level) take both values, so that the flip lies
+    between its rows."""
+    groups, bits = _checked(groups, bits)
+    for group in np.unique(groups):
+        decided = bits[groups == group]
+        if np.all(decided == decided[0]):
+            raise BlockError(f"every decision at integrator level {group:.6g} V is {int(decided[0])}: the rows do "
+                             "not bracket the comparator's flip")
+
+
 def stages_run(folder, settings, bias):
-    """P stage, integrator and comparator as in the macro, each stage from its own source: the integrator's
-    step at each ki code and the comparator's weight, threshold and hysteresis."""
+    """P stage, integrator and comparator as in the macro, each stage from its own source, two copies from the
+    integrator at either level: the integrator's step at each ki code and the comparator's weight, threshold and
+    hysteresis."""
     name = "stages"
     vdd = settings["vdd"]
-    p_inputs, ki_codes, i_inputs = (np.array(column) for column in zip(*STAGES))
     kp = LOOP_CODES["kp"]
-    body = common_sources(settings, with_cmp_load=False) + code_pins("ki", ki_codes, vdd) + [
-        f"vkp1 kp1 0 {vdd * (kp // 2)}", f"vkp0 kp0 0 {vdd * (kp % 2)}", "vponly p_only 0 0",
-        f"vpin_p pin_p 0 {stage_input(p_inputs, 1)}", f"vpin_n pin_n 0 {stage_input(p_inputs, -1)}",
-        f"viin_p iin_p 0 {stage_input(i_inputs, 1)}", f"viin_n iin_n 0 {stage_input(i_inputs, -1)}",
-        "xdut pin_p pin_n iin_p iin_n vdd vddd vrl vcm phi_fb phi_rst phi_sns phi_tr phi_cmp kp1 kp0 ki1 ki0 "
-        "p_only blocks_stages",
-    ]
-    # the deck holds no charge amplifier; the P stage starts with nothing held, the latch at 1
-    conditions = select(loopbench.block_conditions(state(bit=True), vdd, bias),
-                        lambda node: not node.startswith(("v(xdut.xca.", "v(xdut.ca_")))
-    cycles = len(STAGES)
-    deck = write(folder, name, "stages", settings, body, conditions, transient(cycles, STAGE_TRACES, name))
+    codes = np.array(STAGE_CODES)
+    cycles = len(STAGE_CODES)
+    body = common_sources(settings, with_cmp_load=False) + code_pins("ki", codes, vdd) + [
+        f"vkp1 kp1 0 {vdd * (kp // 2)}", f"vkp0 kp0 0 {vdd * (kp % 2)}", "vponly p_only 0 0"]
+    rows = np.arange(1, cycles)
+    conditions, traces, i_inputs = [], [], []
+    for index, (level, targets) in enumerate(zip(STAGE_LEVELS, STAGE_ROWS)):
+        instance = f"xdut{index}"
+        p_inputs, inputs, held = stage_targets(level, STAGE_CODES, targets)
+        i_inputs += list(inputs[rows])
+        body += [f"vpin_p{index} pin_p{index} 0 {stage_input(p_inputs, 1)}",
+                 f"vpin_n{index} pin_n{index} 0 {stage_input(p_inputs, -1)}",
+                 f"viin_p{index} iin_p{index} 0 {stage_input(inputs, 1)}",
+                 f"viin_n{index} iin_n{index} 0 {stage_input(inputs, -1)}",
+                 f"{instance} pin_p{index} pin_n{index} iin_p{index} iin_n{index} vdd vddd vrl vcm phi_fb phi_rst "
+                 "phi_sns phi_tr phi_cmp kp1 kp0 ki1 ki0 p_only blocks_stages"]
+        # no charge amplifier here; the latch starts at 1
+        lines = select(loopbench.block_conditions(state(bit=True, integrator=level, held=held), vdd, bias),
+                       lambda node: not node.startswith(("v(xdut.xca.", "v(xdut.ca_")))
+        conditions += [line.replace("v(xdut.", f"v({instance}.") for line in lines]
+        traces += [trace.replace("xdut.", f"{instance}.") for trace in STAGE_TRACES]
+    deck = write(folder, name, "stages", settings, body, conditions, transient(cycles, traces, name))
     _, cpu = run(folder, deck)
-    waves = waveforms(folder, name, STAGE_TRACES)
+    waves = waveforms(folder, name, traces)
     starts = cycle_start(np.arange(cycles))
-    proportional = differential(waves, "v(xdut.p_p)", "v(xdut.p_n)", starts + DECISION)
-    integral = differential(waves, "v(xdut.i_p)", "v(xdut.i_n)", starts + DECISION)
-    bits = (at(waves, "v(xdut.bit)", starts + PERIOD - 5e-9) > vdd / 2).astype(float)
-    rows = np.array(COMPARATOR_ROWS)
-    # set_n falls for bit 1
-    metrics = [-differential(waves, "v(xdut.xcmp.set_n)", "v(xdut.xcmp.reset_n)", starts[rows] + instant)
-               for instant in REGENERATION]
+
+    columns = {key: [] for key in ("proportional", "integral", "held", "bits", "level", "steps", "codes")}
+    metrics = [[] for _ in REGENERATION]
+    for index, level in enumerate(STAGE_LEVELS):
+        node = f"v(xdut{index}."
+        proportional = differential(waves, node + "p_p)", node + "p_n)", starts + DECISION)
+        integral = differential(waves, node + "i_p)", node + "i_n)", starts + DECISION)
+        bits = (at(waves, node + "bit)", starts + PERIOD - 5e-9) > vdd / 2).astype(float)
+        columns["proportional"] += list(proportional[rows])
+        columns["integral"] += list(integral[rows])
+        columns["held"] += list(bits[rows - 1])
+        columns["bits"] += list(bits[rows])
+        columns["level"] += [level] * rows.size
+        columns["steps"] += list(np.diff(integral))
+        columns["codes"] += list(codes[rows])
+        # set_n falls for bit 1
+        for reading, instant in enumerate(REGENERATION):
+            metrics[reading] += list(-differential(waves, node + "xcmp.set_n)", node + "xcmp.reset_n)",
+                                                   starts[rows] + instant))
     reading = linear_reading(metrics, LINEAR_METRIC)
 
-    i_gains, _ = fit_integrator(ki_codes[1:], i_inputs[1:], np.diff(integral))
-    weight, threshold, hysteresis = fit_comparator(metrics[reading], proportional[rows], integral[rows],
-                                                   bits[rows - 1], bits[rows])
+    i_gains, _ = fit_integrator(columns["codes"], i_inputs, columns["steps"])
+    bracketed(columns["level"], columns["bits"])
+    weight, threshold, hysteresis = fit_comparator(metrics[reading], columns["proportional"], columns["integral"],
+                                                   columns["held"], columns["bits"])
     figures = {f"i_gain_{code}": value for code, value in i_gains.items()}
     figures.update({"cmp_weight": weight, "cmp_offset_v": threshold, "cmp_hysteresis_v": hysteresis,
                     "cmp_read_s": REGENERATION[reading]})

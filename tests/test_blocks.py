@@ -244,3 +244,43 @@ def test_failed_run_stops_the_bench(tmp_path, case):
     shutil.copy(ROOT / "tests/cases" / case, deck)
     with pytest.raises(blocks.BlockError):
         blocks.run(tmp_path, deck)
+
+
+# stages run placement and its decisions
+
+def test_stage_targets_put_the_comparator_on_each_side():
+    nominal = blocks.NOMINAL
+    for level, rows in zip(blocks.STAGE_LEVELS, blocks.STAGE_ROWS):
+        p_inputs, i_inputs, held = blocks.stage_targets(level, blocks.STAGE_CODES, rows)
+        previous = np.concatenate([[held], p_inputs[:-1]])
+        p_out = nominal["kp"] * ((1 + nominal["lead"]) * p_inputs - nominal["lead"] * previous)
+        steps = nominal["i_gain_unit"] * (np.array(blocks.STAGE_CODES) + 1) * i_inputs
+        decided = p_out + nominal["weight"] * (level + np.cumsum(steps))
+        sides = np.array([side for _, side in rows])
+        assert decided == pytest.approx(sides * blocks.MARGIN, abs=1e-12)
+        assert held == pytest.approx(-0.25 * level / 1.03, rel=1e-9)
+
+
+def test_stage_targets_mirror_with_the_level():
+    up = blocks.stage_targets(25e-3, blocks.STAGE_CODES, blocks.STAGE_ROWS[0])
+    mirrored_rows = [(-i_input, -side) for i_input, side in blocks.STAGE_ROWS[0]]
+    down = blocks.stage_targets(-25e-3, blocks.STAGE_CODES, mirrored_rows)
+    assert down[0] == pytest.approx(-up[0], rel=1e-9)
+    assert down[2] == pytest.approx(-up[2], rel=1e-9)
+
+
+def test_bracketed_decisions_pass():
+    blocks.bracketed([0.025] * 4 + [-0.025] * 4, [0, 0, 1, 1, 1, 1, 0, 0])
+
+
+@pytest.mark.parametrize("bits", [[0, 0, 1, 1, 1, 1, 1, 1], [0, 0, 0, 0, 1, 0, 0, 0]])
+def test_one_sided_decisions_fail(bits):
+    with pytest.raises(blocks.BlockError):
+        blocks.bracketed([0.025] * 4 + [-0.025] * 4, bits)
+
+
+def test_bracketed_garbled_input_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.bracketed([0.025] * 4 + [float("nan")] * 4, [0, 0, 1, 1, 1, 1, 0, 0])
+    with pytest.raises(blocks.BlockError):
+        blocks.bracketed([0.025] * 4, [0, 1, 1])
