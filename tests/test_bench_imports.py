@@ -5,7 +5,7 @@ import sys
 import pytest
 from conftest import ROOT
 
-COMMAND_BENCHES = ["loop", "model", "recovery", "startup", "stability", "blocks"]
+COMMAND_BENCHES = ["loop", "model", "recovery", "startup", "stability", "blocks", "cmp_weight"]
 
 
 @pytest.mark.parametrize("bench", COMMAND_BENCHES)
