@@ -136,6 +136,15 @@ def figures(values, vrail, temperature_c):
         for ki_code, c3 in enumerate(fitted.c3_codes):
             corner_hz = loopmodel.with_codes(fitted, kp_code, ki_code).integral_corner_hz()
             result[f"corner_kp{kp_code}_ki{ki_code}_hz"] = corner_hz
+
+    # w C3 / C4 against the design's 1/4 x 6 fF / 4 pF a unit
+    design = loopmodel.Loop(vrail=vrail)
+    products = [fitted.weight * c3 / (design.weight * nominal)
+                for c3, nominal in zip(fitted.c3_codes, design.c3_codes)]
+    for ki_code, product in enumerate(products):
+        result[f"integral_product_ki{ki_code}"] = product
+    result["integral_product_min"] = min(products)
+    result["integral_product_max"] = max(products)
     result["bit_error_mv"] = fitted.ca_bit_error * 1e3
     result["full_scale_g"] = loopmodel.pulse_full_scale_g(fitted)
     result["noise_force_pn"] = fitted.noise.force * 1e12

@@ -51,6 +51,8 @@ LABELS = {
     "ca_output_offset": "charge amplifier output offset after CDS, no mismatch (mV)",
     "integral_corner_highest": "integral corner at Kp = 0.5, top ki code (Hz)",
     "integral_corner_default": "integral corner at Kp = 1, top ki code (Hz)",
+    "integral_product_low": "comparator weight times C3/C4 over its design value, lowest of the ki codes",
+    "integral_product_high": "the same, highest of the ki codes",
     "integrator_dc_gain": "integrator DC gain",
     "comparator_plus_1mv": "comparator decision for +1 mV from either held bit",
     "comparator_minus_1mv": "comparator decision for -1 mV from either held bit",
