@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The comparator's weight by its decisions, with the real P and I stages driving it."""
+"""The comparator's weight by its decisions, with the real P and I stages driving it. It takes about 20 CPU
+minutes a corner, so it is no sign-off bench: run it with the environment of a signoff run of the model bench."""
 
 import argparse
 import json
@@ -16,9 +17,9 @@ import corner  # noqa: E402
 import loop as loopbench  # noqa: E402
 
 LEVELS = (-40e-3, -10e-3, 10e-3, 40e-3)
-GUESS = 0.265
-SPAN = 1.6e-3
-ROUNDS = 7
+GUESS = 0.25
+SPAN = 1e-3
+ROUNDS = 6
 CYCLES = 2
 
 
@@ -76,6 +77,8 @@ def bisect(folder, settings, bias, levels, guess, span, rounds):
     below = [None] * len(rows)
     above = [None] * len(rows)
     cpu = 0.0
+    # the search follows the first cycle, whose held bit is the one set by .ic; the second cycle's decision, from
+    # the first one's bit, is kept as a check
     for step in range(rounds):
         middle = (low + high) / 2
         found, seconds = deck_rows(folder, settings, bias, f"weight_{step}",

@@ -484,9 +484,26 @@ Comparator weight read three ways
    after phi_cmp rises (the latest with the latch at the rails), gave 0.2736 to 0.2790, every bit agreeing with it.
    The comparator bench's search with 4 mV on the I pair, the loop's own level, gave 0.2549. The early reading is
    therefore not what differs. The comparator alone is driven by ideal sources, while in the fit it is driven by the
-   P and I stages' own outputs, so the 8 % must come from that drive or from the fit deck's other conditions. It
-   has not been traced. Not fixed: the item stands in
-   ``signoff/pending``.
+   P and I stages' own outputs, so the 8 % must come from that drive or from the fit deck's other conditions.
+
+   Decisions then settled which reading is right. ``bench/cmp_weight.py`` runs eight copies of the stages fixture
+   side by side, with the integrator held at -40, -10, +10 and +40 mV by ``.ic`` and each held bit, and bisects
+   the P input over six runs. At tt the bit flips at P = 11.02 mV for I = -40 mV and 2.73 mV for -10 mV (and
+   mirrored), a weight of 0.2754 by decisions against 0.2760 from the fit's metric. The fit was right, and the
+   comparator bench is the one that differs, because of the common mode that its sources hold. When phi_cmp rises
+   the tail pulls the pairs' sources down, and the gates follow through their capacitance. The stage outputs give
+   way: in the stages run at tt the P outputs' common mode fell 63 mV in the first nanosecond of phi_cmp and the I
+   outputs' 16 mV, since the P pair has four times the gate area. The P pair thus decides with less overdrive than
+   the I pair. The comparator bench's sources hold their common mode through 1 kOhm. Its search with the P pair's
+   common mode set 45 mV below the I pair's gave 0.2739, against 0.2549 with both at 1.5 V and 0.2578 with the
+   source capacitors cut from 0.5 pF to 20 fF (copies of the comparator bench at tt).
+
+   Fix: the I pair is 1.82 um instead of 2 um, scaled from 0.2754 to the 0.2502 that puts w C3 / C4 on its design
+   value with the measured C3/C4 at tt. The decisions then give 0.2493 at tt and the fit 0.2508. The blocks bench now
+   reads the weight across 50 mV of I output (two copies of the stages run with the integrator started at +25 mV and
+   -25 mV), so that the decisions bracket the flip at both ends and the metric only interpolates between them.
+   Earlier the I output spanned 7 mV, where the bits could not tell 0.255 from 0.276. The integral-corner rows take
+   the fitted model's figures, and the model bench prints w C3 / C4 over its design value for each ki code.
 
 CI time and operating points
 ----------------------------

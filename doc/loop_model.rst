@@ -50,8 +50,9 @@ Fitted values
      - P stage alone, 12 cycles, the kp code stepped down with +-10 mV inputs
      - sign-off's (Kp = 4 drifts at the loop's)
    * - C3/C4 of each code, w, Vth, H
-     - P stage, integrator, comparator and feedback switches, 9 cycles, the comparator read while its regeneration
-       is still linear
+     - P stage, integrator, comparator and feedback switches, two copies side by side for 5 cycles, with the
+       integrator started at +25 mV and -25 mV; the comparator is read while its regeneration is still linear,
+       and its decisions must fall on both sides of the flip at each level
      - loop bench's
    * - L, Vclamp
      - integrators held at +-0.5 V with no input (8 cycles), and driven past the clamp (3 cycles)
