@@ -207,6 +207,14 @@ def square_integral(time, wave, start, stop):
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
 
 
+# the states of the phase logic, which every fixture holds as the macro does
+PHASE_LOGIC = ("v(xdut.xph.", "v(xdut.tr)", "v(xdut.trb)", "v(xdut.q)", "v(xdut.qb)")
+
+
+def phase_logic(node):
+    return node.startswith(PHASE_LOGIC[0]) or node in PHASE_LOGIC[1:]
+
+
 def select(conditions, keep):
     """The items of .ic lines for which keep(node) holds, node as written (v(xdut.xp.cmc))."""
     kept = []
@@ -418,7 +426,8 @@ def proportional_run(folder, settings, bias):
     body = common_sources(settings) + code_pins("kp", codes, vdd) + [
         f"vin_p in_p 0 {stage_input(inputs, 1)}", f"vin_n in_n 0 {stage_input(inputs, -1)}",
         "xdut in_p in_n vdd vcm phi_fb phi_rst phi_sns phi_tr kp1 kp0 blocks_proportional"]
-    conditions = select(loopbench.block_conditions(state(), vdd, bias), lambda node: node.startswith("v(xdut.xp."))
+    conditions = select(loopbench.block_conditions(state(), vdd, bias),
+                        lambda node: node.startswith("v(xdut.xp.") or phase_logic(node))
     cycles = len(PROPORTIONAL)
     traces = ["v(xdut.p_p)", "v(xdut.p_n)"]
     deck = write(folder, name, "proportional", settings, body, conditions, transient(cycles, traces, name),
@@ -492,7 +501,7 @@ def integrators(folder, settings, bias, name, instances, cycles, loop_tolerances
                  f"{instance} {instance}_p {instance}_n vdd vcm phi_fb phi_rst phi_sns phi_tr ki1 ki0 p_only "
                  "blocks_integrator"]
         lines = select(loopbench.block_conditions(state(integrator=level), vdd, bias),
-                       lambda node: node.startswith("v(xdut.xi."))
+                       lambda node: node.startswith("v(xdut.xi.") or phase_logic(node))
         conditions += [line.replace("v(xdut.", f"v({instance}.") for line in lines]
         traces += [f"v({instance}.i_p)", f"v({instance}.i_n)"]
     deck = write(folder, name, "integrator", settings, body, conditions, transient(cycles, traces, name),

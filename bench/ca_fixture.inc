@@ -27,18 +27,18 @@ iibp ibp 0 10u
 ribp ibp 0 10meg
 iibi ibi 0 10u
 ribi ibi 0 10meg
-xp outp outn pp pn khi khi vcm ibp phi_fb phi_rst phi_sns phi_tr vdd 0 p_stage
-xi outp outn ip in khi khi 0 vcm ibi phi_fb phi_rst phi_sns phi_tr vdd 0 i_stage
+xph phi_fb phi_rst phi_sns phi_tr snsd snsdb az tr trb q qb vdd 0 phase_logic
+xp outp outn pp pn khi khi vcm ibp phi_fb phi_rst snsd snsdb az tr trb q qb vdd 0 p_stage
+xi outp outn ip in khi khi 0 vcm ibi phi_fb phi_rst snsd snsdb az tr trb vdd 0 i_stage
 
 * Every latch and floating capacitor starts as the cycle leaves it before phi_fb, where the run starts with every
 * phase low: the sense and transfer latches cleared, the P toggle with q low, the sampled plates and C4 at vcm.
-.ic v(xp.cmc)=1.05 v(xp.xnet.az)={vdd} v(xp.xnet.q)=0 v(xp.xnet.qb)={vdd} v(xp.xnet.m)=0 v(xp.xnet.mb)={vdd}
-.ic v(xi.cmc)=1.05 v(xi.xnet.az)={vdd}
-.ic v(xp.xnet.aap)=1.5 v(xp.xnet.aan)=1.5 v(xp.xnet.abp)=1.5 v(xp.xnet.abn)=1.5
+.ic v(az)={vdd} v(q)=0 v(qb)={vdd} v(xph.m)=0 v(xph.mb)={vdd}
+.ic v(xph.x)=0 v(xph.xb)={vdd} v(tr)=0 v(trb)={vdd}
+.ic v(xp.cmc)=1.05 v(xi.cmc)=1.05
+.ic v(xp.xpos.aa)=1.5 v(xp.xneg.aa)=1.5 v(xp.xpos.ab)=1.5 v(xp.xneg.ab)=1.5
 .ic v(xi.xnet.ap)=1.5 v(xi.xnet.an)=1.5 v(xi.xnet.bp)=1.5 v(xi.xnet.bn)=1.5
 .ic v(xp.sump)=1.5 v(xp.sumn)=1.5 v(xi.sump)=1.5 v(xi.sumn)=1.5
-.ic v(xp.xnet.x)=0 v(xp.xnet.xb)={vdd} v(xp.xnet.tr)=0 v(xp.xnet.trb)={vdd}
-.ic v(xi.xnet.x)=0 v(xi.xnet.xb)={vdd} v(xi.xnet.tr)=0 v(xi.xnet.trb)={vdd}
 .ic v(xp.xamp.csp)=1.5 v(xp.xamp.csn)=1.5 v(xp.xamp.csb1)=1.05 v(xp.xamp.csb2)=1.05
 .ic v(xi.xamp.csp)=1.5 v(xi.xamp.csn)=1.5 v(xi.xamp.csb1)=1.05 v(xi.xamp.csb2)=1.05
 

@@ -24,12 +24,15 @@ bx x 0 v = '(floor((time - 1.21u)/2u) > {kstep} - 0.5 ? {xstep} : 0)
 bcp cap 0 v = '1.5 + v(x)/2'
 bcn can 0 v = '1.5 - v(x)/2'
 
+* one phase logic for both stages, as in the macro
+xph phi_fb phi_rst phi_sns phi_tr snsd snsdb az tr trb q qb vdd vss phase_logic
+
 * proportional stage
 iibp ibp 0 10u
 ribp ibp 0 10meg
 rpp cap pinp 1k
 rpn can pinn 1k
-xpdut pinp pinn poutp poutn k1 k0 vcm ibp phi_fb phi_rst phi_sns phi_tr vdd vss p_stage
+xpdut pinp pinn poutp poutn k1 k0 vcm ibp phi_fb phi_rst snsd snsdb az tr trb q qb vdd vss p_stage
 cpp poutp 0 20f
 cpn poutn 0 20f
 
@@ -38,16 +41,17 @@ iibi ibi 0 10u
 ribi ibi 0 10meg
 rip cap iinp 1k
 rin can iinn 1k
-xidut iinp iinn ioutp ioutn k1 k0 p_only vcm ibi phi_fb phi_rst phi_sns phi_tr vdd vss i_stage
+xidut iinp iinn ioutp ioutn k1 k0 p_only vcm ibi phi_fb phi_rst snsd snsdb az tr trb vdd vss i_stage
 cip ioutp 0 20f
 cin ioutn 0 20f
 
 * every latch and floating capacitor as the cycle leaves it before phi_fb
-.ic v(xpdut.cmc)=1.05 v(xpdut.xnet.x)=0 v(xpdut.xnet.xb)={vdd} v(xpdut.xnet.tr)=0 v(xpdut.xnet.trb)={vdd}
-.ic v(xpdut.xnet.q)=0 v(xpdut.xnet.qb)={vdd} v(xpdut.xnet.m)=0 v(xpdut.xnet.mb)={vdd}
-.ic v(xpdut.xnet.aap)=1.5 v(xpdut.xnet.aan)=1.5 v(xpdut.xnet.abp)=1.5 v(xpdut.xnet.abn)=1.5
+.ic v(xph.x)=0 v(xph.xb)={vdd} v(tr)=0 v(trb)={vdd}
+.ic v(q)=0 v(qb)={vdd} v(xph.m)=0 v(xph.mb)={vdd}
+.ic v(xpdut.cmc)=1.05
+.ic v(xpdut.xpos.aa)=1.5 v(xpdut.xneg.aa)=1.5 v(xpdut.xpos.ab)=1.5 v(xpdut.xneg.ab)=1.5
 .ic v(xpdut.sump)=1.5 v(xpdut.sumn)=1.5
-.ic v(xidut.cmc)=1.05 v(xidut.xnet.x)=0 v(xidut.xnet.xb)={vdd} v(xidut.xnet.tr)=0 v(xidut.xnet.trb)={vdd}
+.ic v(xidut.cmc)=1.05
 .ic v(xidut.xnet.bp)=1.5 v(xidut.xnet.bn)=1.5 v(xidut.sump)=1.5 v(xidut.sumn)=1.5
 .ic v(xidut.xnet.ap)=1.5 v(xidut.xnet.an)=1.5
 .ic v(xpdut.xamp.csp)=1.5 v(xpdut.xamp.csn)=1.5 v(xpdut.xamp.csb1)=1.05 v(xpdut.xamp.csb2)=1.05

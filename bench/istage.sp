@@ -23,12 +23,14 @@ bcn can 0 v = '1.5 - v(x)/2'
 rcp cap inp 1k
 rcn can inn 1k
 
-xdut inp inn outp outn ki1 ki0 p_only vcm ib phi_fb phi_rst phi_sns phi_tr vdd vss i_stage
+xph phi_fb phi_rst phi_sns phi_tr snsd snsdb az tr trb q qb vdd vss phase_logic
+xdut inp inn outp outn ki1 ki0 p_only vcm ib phi_fb phi_rst snsd snsdb az tr trb vdd vss i_stage
 cloadp outp 0 20f
 cloadn outn 0 20f
 
 * C4 starts with vc4 across the pair; every latch and the other floating capacitors as the cycle leaves them
-.ic v(xdut.cmc)=1.05 v(xdut.xnet.x)=0 v(xdut.xnet.xb)={vdd} v(xdut.xnet.tr)=0 v(xdut.xnet.trb)={vdd}
+.ic v(xph.x)=0 v(xph.xb)={vdd} v(tr)=0 v(trb)={vdd} v(q)=0 v(qb)={vdd} v(xph.m)=0 v(xph.mb)={vdd}
+.ic v(xdut.cmc)=1.05
 .ic v(xdut.xnet.bp)={1.5 + vc4/2} v(xdut.xnet.bn)={1.5 - vc4/2} v(xdut.sump)=1.5 v(xdut.sumn)=1.5
 .ic v(xdut.xnet.ap)=1.5 v(xdut.xnet.an)=1.5
 * C3 sections that a low ki code leaves on open switches; without these the operating point failed at sf_hot

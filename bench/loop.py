@@ -79,12 +79,13 @@ def block_conditions(state, vdd, bias):
             f".ic v(xdut.{stage}.cmc)={vbn:.6g} v(xdut.{amplifier}.csp)={vcm} v(xdut.{amplifier}.csn)={vcm}",
             f".ic v(xdut.{amplifier}.csb1)={vbn:.6g} v(xdut.{amplifier}.csb2)={vbn:.6g}",
             f".ic v(xdut.{stage}.sump)={vcm} v(xdut.{stage}.sumn)={vcm}",
-            f".ic v(xdut.{stage}.xnet.x)=0 v(xdut.{stage}.xnet.xb)={vdd} v(xdut.{stage}.xnet.tr)=0 v(xdut.{stage}.xnet.trb)={vdd}",
         ]
     lines += [
+        # phase logic: sense and transfer latches cleared
+        f".ic v(xdut.xph.x)=0 v(xdut.xph.xb)={vdd} v(xdut.tr)=0 v(xdut.trb)={vdd}",
         # lead: the toggle flips in phi_rst, so with q = 0 now, cap A transfers last cycle's sample
-        f".ic v(xdut.xp.xnet.q)=0 v(xdut.xp.xnet.qb)={vdd} v(xdut.xp.xnet.m)=0 v(xdut.xp.xnet.mb)={vdd}",
-        f".ic v(xdut.xp.xnet.aap)={vcm - held / 2:.6g} v(xdut.xp.xnet.aan)={vcm + held / 2:.6g}",
+        f".ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xph.m)=0 v(xdut.xph.mb)={vdd}",
+        f".ic v(xdut.xp.xpos.aa)={vcm - held / 2:.6g} v(xdut.xp.xneg.aa)={vcm + held / 2:.6g}",
         # integrator: C4 holds the settled output
         f".ic v(xdut.xi.xnet.bp)={vcm + integrator / 2:.6g} v(xdut.xi.xnet.bn)={vcm - integrator / 2:.6g}",
         # comparator latch and the pm and cref latches

@@ -17,21 +17,19 @@ import corner
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# the stage's network, its gain pins, and the phase pins of the network held static in each phase
+# the stage's network instances, with {phases} where the phase logic's outputs go
 NETWORKS = {
-    "p": ("p_network", "gain1 gain0", {"az": "hi 0 0 0", "tr": "0 0 0 hi"}),  # phi_fb phi_rst phi_sns phi_tr
-    "i": ("i_network", "gain1 gain0 0", {"az": "hi 0 0", "tr": "0 0 hi"}),  # p_only low; phi_fb phi_sns phi_tr
+    "p": ["xpos inp inn gain1 gain0 vcm {phases} q qb sp op vdd vss p_half",
+          "xneg inn inp gain1 gain0 vcm {phases} q qb sn on vdd vss p_half"],
+    "i": ["xnet inp inn gain1 gain0 0 vcm {phases} sp sn op on vdd vss i_network"],  # p_only low
 }
+# The phase logic's outputs (snsd snsdb az tr trb) as it holds them in each phase: the sampling switches are
+# open in both, auto-zero holds az and transfer tr.
+PHASES = {"az": "0 hi hi 0 hi", "tr": "0 hi 0 hi 0"}
 # the OTA's own phase pins (phi_fb, phi_rst): auto-zero holds phi_fb
 OTA_PHASES = {"az": "hi 0", "tr": "0 0"}
-# Latches that a static phase leaves undecided start as the cycle leaves them: in auto-zero x and tr are
-# cleared; in transfer tr is set and x is still set from phi_sns; the toggle's master follows its slave.
-LATCHES = {"az": {"x": 0, "xb": 1, "tr": 0, "trb": 1}, "tr": {"x": 1, "xb": 0, "tr": 1, "trb": 0}}
-MASTER = {"m": 1, "mb": 0}
-# The toggle's slave (q, qb) picks which lead capacitor the P network holds, so a source holds it as its latch
-# does in the cycle: from a start guess alone the operating point found it in its metastable middle (q at
-# 0.85 V at ff, 3.0 V, 85 C), with both lead capacitors half switched in.
-SLAVE = {"q": 0, "qb": 1}
+# the lead toggle's slave as the cycle leaves it, lead capacitor A sampling
+TOGGLE = {"q": 0, "qb": 1}
 CODES = (3, 2, 1, 0)
 
 
@@ -47,11 +45,7 @@ def stage_deck(stage, phase, mode):
     and closes the common-mode one through an ideal CMFB (bsv); mode cm breaks the common-mode loop at the
     CMFB gate and closes the differential one through the capacitors.
     """
-    cell, gains, phase_pins = NETWORKS[stage]
-    phases = phase_pins[phase]
-    nodesets = dict(LATCHES[phase], **(MASTER if stage == "p" else {}))
-    nodeset = " ".join(f"v(xnet.{node})={{{level}*vdd}}" for node, level in nodesets.items())
-    held = [f"vhold_{node} xnet.{node} 0 {{{level}*vdd}}" for node, level in SLAVE.items()] if stage == "p" else []
+    networks = [line.format(phases=PHASES[phase]) for line in NETWORKS[stage]]
     if mode == "dm":
         loop = ["* the differential loop is broken at the OTA input, the CMFB closed by bsv",
                 "cip injp gp 1", "cin injn gn 1", "vcs cms cmg 0", "lsv sv cmg 1g"]
@@ -64,6 +58,7 @@ def stage_deck(stage, phase, mode):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vhi hi 0 {{vdd}}
+{chr(10).join(f"v{node} {node} 0 {{{level}*vdd}}" for node, level in TOGGLE.items()) if stage == "p" else ""}
 vcm vcm 0 1.5
 bcp cap 0 v = '1.5'
 rcp cap inp 1k
@@ -78,7 +73,7 @@ iib ib 0 10u
 rib ib 0 10meg
 
 xamp gp gn op on cms cmg vcm ib {OTA_PHASES[phase]} vdd vss ota_fc
-xnet inp inn sp sn op on {gains} vcm {phases} vdd vss {cell}
+{chr(10).join(networks)}
 clp op 0 20f
 cln on 0 20f
 lgp on gp 1g
@@ -87,8 +82,6 @@ lsp op sp 1g
 lsn on sn 1g
 bsv sv 0 v = 'max(0.2, min(2.5, 1.0 + 50*((v(op) + v(on))/2 - 1.5)))'
 {chr(10).join(loop)}
-.nodeset {nodeset}
-{chr(10).join(held)}
 * A gain section that the code switches off leaves its capacitor plates on open switches alone; with 1 pS to
 * ground, as in the other decks, the operating point failed at codes 1 and 0 at ff, 3.0 V, 85 C. 1 nS gives
 * them a level; it moved the P transfer loop's phase margins there by under 0.1 degree.

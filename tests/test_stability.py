@@ -27,22 +27,26 @@ LOOPS = [(stage, phase, mode) for stage in stability.NETWORKS for phase in ("az"
 def test_every_instance_has_its_cells_ports(stage, phase, mode):
     deck = stability.stage_deck(stage, phase, mode)
     instances = [line.split() for line in deck.splitlines() if line.startswith("x")]
-    assert [words[0] for words in instances] == ["xamp", "xnet"]
+    assert [words[0] for words in instances] == (["xamp", "xpos", "xneg"] if stage == "p" else ["xamp", "xnet"])
     for words in instances:
         assert len(words) - 2 == len(ports(words[-1])), " ".join(words)
 
 
 @pytest.mark.parametrize("stage, phase, mode", LOOPS)
-def test_latch_states_follow_the_phase(stage, phase, mode):
+def test_phase_pins_follow_the_phase(stage, phase, mode):
     deck = stability.stage_deck(stage, phase, mode)
-    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
-    # in transfer phi_tr has set tr; in auto-zero phi_fb has cleared it
-    assert ("v(xnet.tr)={1*vdd}" in nodeset) == (phase == "tr")
-    assert ("v(xnet.trb)={0*vdd}" in nodeset) == (phase == "tr")
-    # only the P network holds the lead toggle, whose slave a source holds and whose master starts from it
-    assert ("vhold_q xnet.q 0 {0*vdd}" in deck) == (stage == "p")
-    assert ("vhold_qb xnet.qb 0 {1*vdd}" in deck) == (stage == "p")
-    assert ("v(xnet.m)={1*vdd}" in nodeset) == (stage == "p")
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[-1] in ("p_half", "i_network"):
+            pins = dict(zip(ports(words[-1]), words[1:-1]))
+            # in transfer tr is set and az released; in auto-zero the reverse; sampling open in both
+            assert (pins["tr"], pins["trb"], pins["az"]) == (("hi", "0", "0") if phase == "tr" else ("0", "hi", "hi"))
+            assert (pins["snsd"], pins["snsdb"]) == ("0", "hi")
+            if stage == "p":
+                assert (pins["q"], pins["qb"]) == ("q", "qb")
+    # only the P network holds the lead toggle, which sources hold with lead capacitor A sampling
+    assert ("vq q 0 {0*vdd}" in deck) == (stage == "p")
+    assert ("vqb qb 0 {1*vdd}" in deck) == (stage == "p")
 
 
 def test_dm_and_cm_break_different_loops():

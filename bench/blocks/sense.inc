@@ -23,6 +23,7 @@ iib_i ib_i 0 10u
 rib_i ib_i 0 10meg
 
 xca ep en cref ca_p ca_n vcmi vcm ib_ca phi_fb phi_rst phi_sns vdd 0 charge_amp
-xp ca_p ca_n p_p p_n kp1 kp0 vcm ib_p phi_fb phi_rst phi_sns phi_tr vdd 0 p_stage
-xi ca_p ca_n i_p i_n ki1 ki0 p_only vcm ib_i phi_fb phi_rst phi_sns phi_tr vdd 0 i_stage
+xph phi_fb phi_rst phi_sns phi_tr snsd snsdb az tr trb q qb vdd 0 phase_logic
+xp ca_p ca_n p_p p_n kp1 kp0 vcm ib_p phi_fb phi_rst snsd snsdb az tr trb q qb vdd 0 p_stage
+xi ca_p ca_n i_p i_n ki1 ki0 p_only vcm ib_i phi_fb phi_rst snsd snsdb az tr trb vdd 0 i_stage
 .ends blocks_sense

@@ -15,8 +15,9 @@ rib_p ib_p 0 10meg
 iib_i ib_i 0 10u
 rib_i ib_i 0 10meg
 
-xp pa_p pa_n p_p p_n kp1 kp0 vcm ib_p phi_fb phi_rst phi_sns phi_tr vdd 0 p_stage
-xi ia_p ia_n i_p i_n ki1 ki0 p_only vcm ib_i phi_fb phi_rst phi_sns phi_tr vdd 0 i_stage
+xph phi_fb phi_rst phi_sns phi_tr snsd snsdb az tr trb q qb vdd 0 phase_logic
+xp pa_p pa_n p_p p_n kp1 kp0 vcm ib_p phi_fb phi_rst snsd snsdb az tr trb q qb vdd 0 p_stage
+xi ia_p ia_n i_p i_n ki1 ki0 p_only vcm ib_i phi_fb phi_rst snsd snsdb az tr trb vdd 0 i_stage
 xcmp p_p p_n i_p i_n bit bitb bs phi_cmp vdd vddd 0 comparator
 cbs bs 0 5f
 

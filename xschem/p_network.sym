@@ -1,57 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-B 4 -100 -20 100 180 {}
-T {@symname} -60 -45 0 0 0.25 0.25 {}
-T {@name} -60 185 0 0 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=inp dir=in}
-L 4 -120 0 -100 0 {}
-T {inp} -95 -6 0 0 0.15 0.15 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=inn dir=in}
-L 4 -120 20 -100 20 {}
-T {inn} -95 14 0 0 0.15 0.15 {}
-B 5 117.5 -2.5 122.5 2.5 {name=sump dir=inout}
-L 4 100 0 120 0 {}
-T {sump} 95 -6 0 1 0.15 0.15 {}
-B 5 117.5 17.5 122.5 22.5 {name=sumn dir=inout}
-L 4 100 20 120 20 {}
-T {sumn} 95 14 0 1 0.15 0.15 {}
-B 5 117.5 37.5 122.5 42.5 {name=outp dir=inout}
-L 4 100 40 120 40 {}
-T {outp} 95 34 0 1 0.15 0.15 {}
-B 5 117.5 57.5 122.5 62.5 {name=outn dir=inout}
-L 4 100 60 120 60 {}
-T {outn} 95 54 0 1 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=kp1 dir=in}
-L 4 -120 40 -100 40 {}
-T {kp1} -95 34 0 0 0.15 0.15 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=kp0 dir=in}
-L 4 -120 60 -100 60 {}
-T {kp0} -95 54 0 0 0.15 0.15 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=vcm dir=in}
-L 4 -120 80 -100 80 {}
-T {vcm} -95 74 0 0 0.15 0.15 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=phi_fb dir=in}
-L 4 -120 100 -100 100 {}
-T {phi_fb} -95 94 0 0 0.15 0.15 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=phi_rst dir=in}
-L 4 -120 120 -100 120 {}
-T {phi_rst} -95 114 0 0 0.15 0.15 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=phi_sns dir=in}
-L 4 -120 140 -100 140 {}
-T {phi_sns} -95 134 0 0 0.15 0.15 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=phi_tr dir=in}
-L 4 -120 160 -100 160 {}
-T {phi_tr} -95 154 0 0 0.15 0.15 {}
-B 5 117.5 77.5 122.5 82.5 {name=vdd dir=inout}
-L 4 100 80 120 80 {}
-T {vdd} 95 74 0 1 0.15 0.15 {}
-B 5 117.5 97.5 122.5 102.5 {name=vss dir=inout}
-L 4 100 100 120 100 {}
-T {vss} 95 94 0 1 0.15 0.15 {}

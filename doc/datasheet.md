@@ -39,10 +39,12 @@ otherwise. The power is the loop bench's at tt and the nonlinearity the fitted m
 
 The charge amplifier (ca_network and the drawn core ca_core) integrates the sensor's differential charge on
 Cint = 1 pF against two 3.0 pF reference capacitors, with correlated double sampling of the OTA offset. Its output
-is about 6.25 mV per nm of displacement. The P stage (ota_fc and p_network) is an offset-compensated
-switched-capacitor amplifier whose gain Kp is set by its C1 bank, and its lead capacitors subtract a times the
-previous sample. The integrator (ota_fc and i_network) adds C3/C4 of the same sample every cycle, is clamped at
-about 1.2 V, and is held in reset in P-only mode. The comparator weighs the P pair against the I pair four to one
+is about 6.25 mV per nm of displacement. The P stage (ota_fc and two p_half cells, one a side) is an
+offset-compensated switched-capacitor amplifier with Kp = (CM - CA) / C2: kp0 doubles the sampling capacitor CM
+and the lead capacitors CA, and kp1 cuts C2 to a quarter. Its lead capacitors subtract a times the previous
+sample. The integrator (ota_fc and i_network) adds C3/C4 of the same sample every cycle, is clamped at about
+1.2 V, and is held in reset in P-only mode. One phase_logic cell makes the delayed sampling, auto-zero and transfer
+phases and the lead toggle for both stages. The comparator weighs the P pair against the I pair four to one
 and latches the bit in an SR latch, and fb_switches drives ep, en, pm and the Cref bottom plates from it. The bias
 cell mirrors the 10 uA reference, makes vcm and buffers vcmi = vrail/2, which must sink the 15 pC of Cref reset
 charge of every cycle.
@@ -248,7 +250,8 @@ leaves are xschem schematics (`make schematic-pictures` writes these pictures):
 | ca_core | ![ca_core](schematics/ca_core.png) |
 | ca_network | ![ca_network](schematics/ca_network.png) |
 | ota_fc | ![ota_fc](schematics/ota_fc.png) |
-| p_network | ![p_network](schematics/p_network.png) |
+| phase_logic | ![phase_logic](schematics/phase_logic.png) |
+| p_half | ![p_half](schematics/p_half.png) |
 | i_network | ![i_network](schematics/i_network.png) |
 | comparator | ![comparator](schematics/comparator.png) |
 | fb_switches | ![fb_switches](schematics/fb_switches.png) |
