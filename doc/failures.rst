@@ -428,6 +428,13 @@ Lead coefficient below 0.9 at the hot and fast corners
    capacitor loses the most, which fits a held sample that decays through the off switches over its 2 us hold.
    Not changed. The blocks bench reports the lead of every kp code.
 
+   The gain bank with two switches a side made this worse at Kp = 2 and 4. Those codes now cut C2 to a quarter
+   instead of quadrupling the sampling and lead capacitors, so they hold the lead on the capacitors of Kp = 0.5
+   and 1, and the loss, about 10 fF of the lead capacitance at every size, takes the same share. At tt the fit
+   gives a lead of 0.928 at Kp = 2 and 0.962 at Kp = 4, against 0.979 and 0.989 with the old bank, while Kp = 0.5
+   and 1 keep 0.924 and 0.960. We kept the bank, since the default code is unchanged and the lead can only stay
+   the same at every code if kp1 switches the input capacitors, which needs the decoder back.
+
 Loop model and its bench
 ------------------------
 

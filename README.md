@@ -113,7 +113,7 @@ limit-cycle figures.
 
 | folder | contents |
 |---|---|
-| xschem/ | the eight leaf cells as xschem schematics and symbols; `make schematic-pictures` writes their pictures into doc/schematics/ |
+| xschem/ | the nine leaf cells as xschem schematics and symbols; `make schematic-pictures` writes their pictures into doc/schematics/ |
 | layout/ | the KLayout script of the drawn core and its picture (doc/ca_core_layout.png, `make picture`) |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
 | bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, model, recovery, start-up, stability, decimator, flow), the block runs of the model fit (blocks.py, with its fixtures in bench/blocks/), the CPU ledger and the crossed-corner table printer |
