@@ -59,7 +59,7 @@ STAGE_ROWS = (
     ((-0.4, -4), (0.4, 1), (-0.4, 1), (0.4, -1), (-0.4, -1)),
 )
 MARGIN = 0.5e-3
-NOMINAL = {"kp": 1.03, "lead": 0.95, "weight": 0.25, "i_gain_unit": 1.5e-3}
+NOMINAL = {"kp": 1.03, "lead": 1.45, "weight": 0.25, "i_gain_unit": 1.5e-3}
 
 # integrator leak and clamp: held output and input (V) of each instance
 HOLDS = {"xhold_p": (0.5, 0.0), "xhold_n": (-0.5, 0.0)}
@@ -204,8 +204,11 @@ def clamp_level(positive, negative):
 def square_integral(time, wave, start, stop):
     """Integral of wave squared from start to stop, trapezoidal on the simulator's points."""
     time, wave = _checked(time, wave)
-    if start < time[0] or stop > time[-1] or stop <= start:
+    # the run's last point may land a rounding error short of its stop time
+    slack = 1e-15
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
         raise BlockError(f"{start:.6g} to {stop:.6g} s is not inside the simulated time")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     points = np.concatenate([[start], time[inside], [stop]])
     values = np.interp(points, time, wave) ** 2

@@ -80,21 +80,23 @@ echo "bs_high_v = $&bs_high"
 echo "bs_low_v = $&bs_low"
 echo "ff_captures = $&ff_captures"
 
-* I-pair weight: the P input that balances +40 mV and then -40 mV on the I pair
+* I-pair weight: the P input that balances +40 mV and then -40 mV on the I pair, to 29 uV in eleven halvings
+* of 60 mV; only the latched bit is read, so the runs take a 5 ns step limit (the weight moved by 0.1 % against
+* fourteen halvings at 1 ns, slow_hot)
 * Search state is kept in variables because each tran starts a new plot.
 foreach sign 1 -1
   set lo = -30m
   set hi = 30m
   let di_value = $sign*40m
   set di_value = $&di_value
-  repeat 14
+  repeat 11
     let mid = ($lo + $hi)/2
     set mid = $&mid
     alterparam dp1 = $mid
     alterparam dp2 = $mid
     alterparam di = $di_value
     reset
-    tran 1n 1990n
+    tran 5n 1990n
     meas tran bit_search find v(bit) at=1985n
     if bit_search gt $half
       set hi = $mid

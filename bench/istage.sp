@@ -4,6 +4,8 @@ Integrator testbench: step per ki code, clamp, P-only mode, droop
 
 .param xstep=0.5 k1=0 k0=0 pon=0 vc4=0
 .options reltol=1e-5 vntol=1e-8 rshunt=1e12
+* Every figure is read where the output is flat, so the step is left at 5 ns: against 1 ns the DC gain moved
+* by 0.2 % and the steps and clamps not at all (slow_hot)
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -45,7 +47,7 @@ foreach code 0 1 2 3
   alterparam k1 = $&k1v
   alterparam k0 = $&k0v
   reset
-  tran 1n 10u
+  tran 5n 10u
   let vd = v(outp) - v(outn)
   meas tran va find vd at=3.95u
   meas tran vb find vd at=9.95u
@@ -58,14 +60,14 @@ end
 * clamp, both signs
 alterparam vc4 = 1.6
 reset
-tran 1n 6u
+tran 5n 6u
 let vd = v(outp) - v(outn)
 meas tran vcp find vd at=5.95u
 echo "i_clamp_pos_v = $&vcp"
 alterparam vc4 = -1.6
 alterparam xstep = -0.5
 reset
-tran 1n 6u
+tran 5n 6u
 let vd = v(outp) - v(outn)
 meas tran vcn find vd at=5.95u
 echo "i_clamp_neg_v = $&vcn"
@@ -75,7 +77,7 @@ alterparam pon = 1
 alterparam vc4 = 0.5
 alterparam xstep = 0.5
 reset
-tran 1n 6u
+tran 5n 6u
 let vd = v(outp) - v(outn)
 meas tran vpo find vd at=5.95u
 let vpomv = 1000*vpo
@@ -86,7 +88,7 @@ alterparam pon = 0
 alterparam vc4 = 0.5
 alterparam xstep = 0
 reset
-tran 1n 12u
+tran 5n 12u
 let vd = v(outp) - v(outn)
 meas tran vd0 find vd at=1.95u
 meas tran vd5 find vd at=11.95u

@@ -28,7 +28,7 @@ rbitb bitbd bitb 200
 save outp outn xca.sump xca.sumn xca.xcore.inp xca.xcore.inm
 
 * first sense: the imbalance that gives 1 V with this corner's gain
-tran 0.2n 3.4u 0 1n
+tran 0.2n 3.4u 0 4n
 let vd_first = v(outp)-v(outn)
 meas tran vfirst find vd_first at=3199n
 let imbalance = 0.4e-12 / vfirst
@@ -39,7 +39,7 @@ alter csenn = $&cn
 let imbalance_ff = imbalance * 1e15
 echo "imbalance_ff = $&imbalance_ff"
 
-tran 0.2n 13.8u 0 1n
+tran 0.2n 13.8u 0 4n
 let vd = v(outp)-v(outn)
 
 * fourth cycle of 3.5 us: step at 11720 ns, final value at the end of the long sense phase
@@ -49,9 +49,11 @@ meas tran vsample find vd at=12199n
 meas tran vcm_sum0 find v(xca.sump) at=11715n
 meas tran vcm_sum1 find v(xca.sumn) at=11715n
 let window = (time gt tstep) * (time lt 13699e-9)
-let outside = window * (abs(vd - vfinal) gt 1e-3*abs(vfinal))
-let tlast = vecmax(outside * time)
-let settling_ns = (tlast - tstep) * 1e9
+* the last crossing of the 0.1 % band, interpolated between time points, so that a 4 ns step limit serves
+* (at slow_hot it gave 142.4 ns against 143.0 ns from the last point outside the band at a 1 ns limit)
+let error_rel = abs(vd - vfinal) / abs(vfinal)
+meas tran tsettled when error_rel=1e-3 cross=LAST from=11720n to=13699n
+let settling_ns = (tsettled - tstep) * 1e9
 let sample_error_pct = 100*(vsample - vfinal)/vfinal
 let cm_sum = (v(xca.sump)+v(xca.sumn))/2 - (vcm_sum0+vcm_sum1)/2
 let vin_cm_excursion_mv = vecmax(window * abs(cm_sum)) * 1e3

@@ -40,15 +40,17 @@ Faults found in the plan
        edge and put a bit-dependent charge on the held summing nodes.
      - blocker
      - phi_sns ends at 1700 ns where P and I sample; pm and the electrode drivers move only on phi_fb, 300 ns later.
-     - Now: the coupling bench (charge amplifier, P and I stages and feedback switches, balanced sensor) prints
-       the bit-dependent error at the P sample; the project's row bit_error holds it within 1 mV at every corner.
+     - Now: the model bench's sense runs (charge amplifier with the real feedback switches, balanced sensor, the
+       bit toggling) give the bit-dependent error at the P sample; the project's row bit_error holds it within
+       1 mV at every corner. Until the leaner macro a separate coupling bench printed it, and the two agreed
+       within 0.016 mV at the four corners side by side (one ``signoff sim`` of both benches on commit af45664).
    * - 4
      - Off switches couple the electrode edges into the held CA output with the sign of the bit, and the integrator
        then nulls a biased value.
      - major
      - The CA output is sampled before any feedback edge, and vcmi = vrail/2 makes the reset steps of ep and en
        equal and opposite.
-     - Now: the coupling bench, as for finding 3.
+     - Now: the model bench's sense runs, as for finding 3.
    * - 5
      - The CA feedback factor is 0.10, not 0.13, once the sensor's fixed capacitance and the CDS capacitor are
        counted, so the planned 30 MHz OTA misses 0.1 % in 400 ns.
@@ -68,8 +70,9 @@ Faults found in the plan
      - major
      - The integrator is weighted w = 1/4 at the comparator, C4 = 4 pF, and C3 = 6 to 24 fF is sized at the lowest
        Kp so the corner never exceeds 240 Hz. The integrator keeps the auto-zeroed form on the CA sample.
-     - Now: the gains bench prints the corner of every kp and ki code from the measured stage gains at each
-       corner, and the row integral_corner_highest holds Kp = 0.5 with the top code under 240 Hz.
+     - Now: the model bench prints the corner of every kp and ki code from the fitted Kp, C3/C4 and comparator
+       weight at each corner, and the row integral_corner_highest holds Kp = 0.5 with the top code under 240 Hz
+       (finding 29).
    * - 8
      - Past +6 g the integrator rails and, back at 0 g, holds the mass about 230 nm off centre for 4 ms.
      - major
@@ -163,8 +166,9 @@ runs with other settings.
      - blocker
      - The CA output offset after CDS, with no mismatch, is budgeted at 0.1 mV at every corner (finding 24 narrowed
        it from 0.3 mV).
-     - Now: the coupling bench (real feedback switches, balanced sensor) and the row ca_output_offset; the model
-       bench prints the fitted offset and holds the displacement ratio.
+     - Now: the model bench's sense runs (real feedback switches, balanced sensor) and the row ca_output_offset,
+       which agreed with the former coupling bench within 0.00002 mV at the four corners side by side (the same
+       run); the model bench holds the displacement ratio with that offset.
    * - 18
      - Once ca_core is extracted its devices are renumbered and may be split a finger each, so the startup bench's
        probe of the CA tail by name fails, and the loop grows by about 90 devices.

@@ -97,7 +97,7 @@ def nominal_values(vrail=2.5):
     ideal = loop.Pulse.ideal(vrail)
     timing = loop.Timing()
     rest = timing.period - timing.feedback_end
-    values = {"ca_gain": 1.0, "ca_offset_v": 0.0, "ca_bit_error_v": 0.0, "lead": 1.0, "p_offset_v": 0.0,
+    values = {"ca_gain": 1.0, "ca_offset_v": 0.0, "ca_bit_error_v": 0.0, "lead": 1.5, "p_offset_v": 0.0,
               "i_leak": 0.0, "i_clamp_v": 1.0, "cmp_weight": 0.25, "cmp_offset_v": 0.0, "cmp_hysteresis_v": 0.0,
               "ca_vn_100k": 15e-9, "ca_sense_crossover_hz": 5e6}
     values.update({name: gain for name, gain in zip(KP_NAMES, loop.KP_CODES)})

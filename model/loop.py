@@ -97,7 +97,7 @@ class Loop:
     ca_offset: float = 0.0  # at the CA output, V; one value or one per run
     ca_bit_error: float = 0.0  # sample after a bit-1 feedback less that after bit 0, V
     kp: float = 1.0
-    lead: float = 1.0
+    lead: float = 1.5  # CA / (CM - CA) in p_half
     p_offset: float = 0.0  # at the P output, V
     c3: float = 24e-15
     c4: float = 4e-12

@@ -20,13 +20,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -2440 970 0 0 {name=MRB2 l=0.45u w=1.0u ng=1 m=1 
 C {sg13g2_pr/cap_cmim.sym} -2100 60 2 0 {name=CM0 model=cap_cmim w=12.857e-6 l=12.857e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -1900 60 2 0 {name=CM1 model=cap_cmim w=12.857e-6 l=12.857e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1920 170 0 0 {name=MEM1 l=0.45u w=2.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -2100 560 2 0 {name=CA0 model=cap_cmim w=9.076e-6 l=9.076e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1900 560 2 0 {name=CA1 model=cap_cmim w=9.076e-6 l=9.076e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2100 560 2 0 {name=CA0 model=cap_cmim w=9.947e-6 l=9.947e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1900 560 2 0 {name=CA1 model=cap_cmim w=9.947e-6 l=9.947e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1920 670 0 0 {name=MEA1 l=0.45u w=2.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -2100 1060 2 0 {name=CB0 model=cap_cmim w=9.076e-6 l=9.076e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1900 1060 2 0 {name=CB1 model=cap_cmim w=9.076e-6 l=9.076e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2100 1060 2 0 {name=CB0 model=cap_cmim w=9.947e-6 l=9.947e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1900 1060 2 0 {name=CB1 model=cap_cmim w=9.947e-6 l=9.947e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1920 1170 0 0 {name=MEB1 l=0.45u w=2.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1200 130 0 0 {name=C2A model=cap_cmim w=6.402e-6 l=6.402e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1200 130 0 0 {name=C2A model=cap_cmim w=5.720e-6 l=5.720e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1120 370 0 0 {name=MZB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -800 370 0 1 {name=MTBN l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -560 370 0 0 {name=MTBP l=0.45u w=2.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -218,12 +218,12 @@ T {static enable on the summing node, which stays near vcm} -2120 300 0 0 0.2 0.
 T {lead caps sample the other input, which inverts their sign} -3560 230 0 0 0.2 0.2 {}
 T {q selects lead cap A or B, the other one is reset} -3060 380 0 0 0.2 0.2 {}
 T {lead cap A} -2200 440 0 0 0.2 0.2 {}
-T {lead ratio: CA0, CA1, CB0 and CB1 are half a main unit (9.076 um square, 125 fF),} -1360 620 0 0 0.25 0.25 {}
-T {so a = CA / (CM - CA) = 1 at every code (about 0.96 measured).} -1360 650 0 0 0.25 0.25 {}
-T {These four sizes set the lead and may be retuned for the limit cycle.} -1360 680 0 0 0.25 0.25 {}
+T {lead ratio: CA0, CA1, CB0 and CB1 are 150 fF (9.947 um square), 3/5 of a main unit,} -1360 620 0 0 0.25 0.25 {}
+T {so a = CA / (CM - CA) = 1.5 at every code, inside the lead band where the limit cycle's} -1360 650 0 0 0.25 0.25 {}
+T {128-cycle window error is least (1.25 to 2 in the fitted model; about 0.07 is lost to leakage).} -1360 680 0 0 0.25 0.25 {}
 T {lead cap B} -2200 940 0 0 0.2 0.2 {}
 T {C2 holds the OTA offset in auto-zero} -1280 20 0 0 0.2 0.2 {}
-T {C2A 62.5 fF, C2B 187.5 fF while kp1 is low} -1280 -10 0 0 0.2 0.2 {}
+T {C2A 50 fF, C2B 150 fF while kp1 is low: C2 = 200 fF sets Kp = (CM - CA) / C2 = 0.5} -1280 -10 0 0 0.2 0.2 {}
 T {transfer to the output in phi_tr} -800 500 0 0 0.2 0.2 {}
 T {wide, so the switch pole stays above} -460 20 0 0 0.2 0.2 {}
 T {the unity-gain crossover} -460 40 0 0 0.2 0.2 {}
@@ -291,7 +291,7 @@ N -1040 130 -1060 130 {}
 C {lab_pin.sym} -1060 130 0 0 {name=lc1 sig_type=std_logic lab=kp1}
 N -1000 130 -940 130 {}
 C {lab_pin.sym} -940 130 0 1 {name=lc2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} -1000 250 0 0 {name=C2B model=cap_cmim w=11.127e-6 l=11.127e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1000 250 0 0 {name=C2B model=cap_cmim w=9.947e-6 l=9.947e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1000 160 0 1 {name=lc3 lab=tc}
 N -1000 160 -1000 220 {}
 N -1000 280 -1000 340 {}
