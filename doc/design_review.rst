@@ -25,9 +25,9 @@ Faults found in the plan
        missed the mean density by 0.04 to 0.057. A pure P path at one cycle of delay still tones at 11 to 17 cycles.
      - blocker
      - Decide in the same cycle (sample at 1700 ns, force from 2000 ns) and give the P stage a one-sample lead,
-       Kp((1 + a)x[n] - a x[n-1]) with a = 1.
+       Kp((1 + a)x[n] - a x[n-1]) with a = 1, later 1.5 (the worst window error fell from 0.015 to 0.008).
      - Now: ``python3 -m model`` prints the tone period and worst window error of the first model; loop bench rows
-       density_typical, density and agreement. Later: the model bench prints them at each corner.
+       density_typical, density and agreement; the model bench prints both at each corner.
    * - 2
      - The loop bench set only x and v. An integrator started at the wrong charge moves the mass by tens of nm and
        the density by up to 0.36, and that error outlasts the 256-cycle run.

@@ -215,6 +215,30 @@ Loop transient over its CPU budget
    rerun. The bench keeps these edges. That is about a fifth off, not the factor of three that the budget needs, so the row
    stays open.
 
+   A fifth attempt made the macro leaner: ca_core's parallel fingers merged in its extracted view (33 devices
+   from Magic's 128), one phase_logic leaf for the P and I stages, and the P network as two p_half leaves with a
+   two-switch gain bank, 316 PSP devices in all against about 490 (the bench's load flip-flop adds 34). Side by side
+   on the same machine, a four-cycle deck cut from the loop bench's first chunk at tt took 35.1 CPU s against 43.9
+   for the macro with only the fingers merged, the same 1786 and 1799 time points and 6597 and 6733 Newton
+   iterations: the time follows the device count. A profile of that deck (``perf``) puts about 60 % of the time in
+   the PSP model's evaluation, so the time is devices times Newton iterations, with nothing else to gain. The
+   whole loop at tt then took 27.4 CPU minutes beside up to eight other simulations (``signoff sim`` of the loop
+   bench on commit 03250cc), against 15. The same deck took 30.1 to 42.5 CPU s as the machine's load changed.
+
+   The edges were tried again on that macro, each in four-cycle decks side by side and then in 256-cycle runs
+   where it looked worth it. Every edge one straight 1.5 ns piece, phi_cmp's too, with a 40 ns step limit took
+   275 points a cycle instead of 445, but at slow_cold two of six chunks stopped 0.5 ns into phi_cmp rising and
+   1.7 ns into its fall, the fit's sense run stopped at fast_cold 0.45 ns into phi_sns rising, and at tt and
+   slow_hot the fit's stages run lost the comparator's linear metric. phi_cmp in six pieces and the others
+   straight cut the Newton iterations by 9 %, and two 0.75 ns pieces instead of three by 7 %, the flip-flop
+   lumped as its D pin's 2 fF by 2.5 %, ``vntol = 1e-4`` by 3 % and ``itl4 = 50`` by nothing. Edges as smooth
+   tanh ramps from B sources, with no breakpoints, let the step jump into an edge and stopped in the first cycle;
+   with breakpoints 2.5 and 1.5 ns before every edge they stopped in the fourth, after 3.7 to 12 Newton iterations
+   a point. ``reltol = 2e-3`` took 14 % fewer iterations, which the agreement row's 0.016 at slow_cold leaves no
+   room for. None of these is taken: together they would bring 27 minutes to about 22, and the straight edges
+   need more stops chased. The row stays open after these attempts: 15 minutes on this machine would need about
+   half the device evaluations a cycle that the leaner macro takes.
+
 Loop transient stopped for good at tt with the extracted core
    In the whole sign-off run of commit c080492 (extracted core, vcmi buffer) the tt loop transient stopped
    0.9 ns into phi_cmp rising in the first cycle of its third chunk, and again from the same state with each of
@@ -453,6 +477,19 @@ Lead coefficient below 0.9 at the hot and fast corners
    gives a lead of 0.928 at Kp = 2 and 0.962 at Kp = 4, against 0.979 and 0.989 with the old bank, while Kp = 0.5
    and 1 keep 0.924 and 0.960. We kept the bank, since the default code is unchanged and the lead can only stay
    the same at every code if kp1 switches the input capacitors, which needs the decoder back.
+
+Limit-cycle window error at 0.015 with a lead near 1
+   With a lead of 0.96 (1 by design) the fitted model's worst 128-cycle window error of the limit cycle at +2 g was
+   0.0149 to 0.0154 at the four corners (whole run of commit 7316ae1), against the plan's 0.015. The model fitted at
+   tt (model bench of commit 03250cc), run again in Python with only the lead changed, gave 0.0154 at 0.96, 0.0160
+   from 1.1 to 1.2, 0.0082 from 1.25 to 1.3, 0.0081 from 1.35 to 1.5 and 0.0082 at 1.6, with the tone period at
+   5.95 cycles throughout: the worst window follows how the tone's pattern falls against 128 cycles, not its
+   period. At a lead of 1.45 the nonlinearity went from 15.5 to 16.3 ppm, the displacement ratio from 0.0372 to
+   0.0375 and the recovery after +8 g from 6.46 to 6.50 ms. Fix: the lead capacitors are 150 fF instead of
+   125 fF and C2 is 200 fF instead of 250 fF, so a = 1.5 by design with Kp unchanged, inside the band with room
+   for the leakage, which takes about 0.07 at tt and more at the hot corners. The fit then read a lead of 1.435 at
+   tt and a window error of 0.0082 (``signoff sim`` of the model bench at tt). The CA's load grows by 50 fF a side
+   where kp0 is high (Kp = 1 and 4); the settle bench, at Kp = 4, gave 142.4 ns at slow_hot with it.
 
 Loop model and its bench
 ------------------------
