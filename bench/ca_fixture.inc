@@ -35,8 +35,10 @@ xi outp outn ip in khi khi 0 vcm ibi phi_fb phi_rst snsd snsdb az tr trb vdd 0 i
 * phase low: the sense and transfer latches cleared, the P toggle with q low, the sampled plates and C4 at vcm.
 .ic v(az)={vdd} v(q)=0 v(qb)={vdd} v(xph.m)=0 v(xph.mb)={vdd}
 .ic v(xph.x)=0 v(xph.xb)={vdd} v(tr)=0 v(trb)={vdd}
-* the phase logic's delay chain as phi_sns low leaves it: without it the operating point failed at fast_cold
+* the phase logic's delay chain as phi_sns low leaves it and the toggle's NMOS stacks discharged: without the
+* chain the operating point failed at fast_cold
 .ic v(xph.snsb)={vdd} v(xph.sd2)=0 v(snsdb)={vdd} v(snsd)=0
+.ic v(xph.tw1)=0 v(xph.tw2)=0 v(xph.tw3)=0 v(xph.tw4)=0
 .ic v(xp.cmc)=1.05 v(xi.cmc)=1.05
 .ic v(xp.xpos.aa)=1.5 v(xp.xneg.aa)=1.5 v(xp.xpos.ab)=1.5 v(xp.xneg.ab)=1.5
 .ic v(xi.xnet.ap)=1.5 v(xi.xnet.an)=1.5 v(xi.xnet.bp)=1.5 v(xi.xnet.bn)=1.5

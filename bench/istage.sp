@@ -32,9 +32,10 @@ cloadn outn 0 20f
 
 * C4 starts with vc4 across the pair; every latch and the other floating capacitors as the cycle leaves them
 .ic v(xph.x)=0 v(xph.xb)={vdd} v(tr)=0 v(trb)={vdd} v(q)=0 v(qb)={vdd} v(xph.m)=0 v(xph.mb)={vdd}
-* the phase logic's delay chain and az as phi_sns low leaves them: without them the operating point came from
-* ngspice's transient fallback at fast_cold
+* the phase logic's delay chain and az as phi_sns low leaves them, and the toggle's NMOS stacks discharged:
+* without the stacks every operating point here came from ngspice's transient fallback at slow_hot
 .ic v(xph.snsb)={vdd} v(xph.sd2)=0 v(snsdb)={vdd} v(snsd)=0 v(az)={vdd}
+.ic v(xph.tw1)=0 v(xph.tw2)=0 v(xph.tw3)=0 v(xph.tw4)=0
 .ic v(xdut.cmc)=1.05
 .ic v(xdut.xnet.bp)={1.5 + vc4/2} v(xdut.xnet.bn)={1.5 - vc4/2} v(xdut.sump)=1.5 v(xdut.sumn)=1.5
 .ic v(xdut.xnet.ap)=1.5 v(xdut.xnet.an)=1.5

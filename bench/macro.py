@@ -72,9 +72,11 @@ def block_conditions(state, vdd, bias):
     lines += [
         # phase logic: sense and transfer latches cleared
         f".ic v(xdut.xph.x)=0 v(xdut.xph.xb)={vdd} v(xdut.tr)=0 v(xdut.trb)={vdd}",
-        # and its gates as phi_sns low leaves them: without these the P stage's fixture found no operating point
-        # at fast_cold through the long-channel delay chain
+        # and its gates as phi_sns low leaves them, the toggle's NMOS stacks discharged: without these the P
+        # stage's fixture found no operating point at fast_cold through the long-channel delay chain, and the
+        # istage deck none at slow_hot through the stacks
         f".ic v(xdut.xph.snsb)={vdd} v(xdut.xph.sd2)=0 v(xdut.snsdb)={vdd} v(xdut.snsd)=0 v(xdut.az)={vdd}",
+        ".ic v(xdut.xph.tw1)=0 v(xdut.xph.tw2)=0 v(xdut.xph.tw3)=0 v(xdut.xph.tw4)=0",
         # lead: the toggle flips in phi_rst, so with q = 0 now, cap A transfers last cycle's sample
         f".ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xph.m)=0 v(xdut.xph.mb)={vdd}",
         f".ic v(xdut.xp.xpos.aa)={vcm - held / 2:.6g} v(xdut.xp.xneg.aa)={vcm + held / 2:.6g}",

@@ -247,3 +247,59 @@ accelerations, and runs of the first model.
      - major
      - The fitted model carries each Kp, the lead, the P offset and the held sample's state.
      - Now: the loop bench prints the first P and I samples beside the fitted model's.
+
+Cases from the review of the plan beyond the specification
+----------------------------------------------------------
+
+These came from reading the plan for the leaner macro, power-down, self-test and the drawn OTA and comparator
+against the built leaves, the kit's capacitor corners and the last sign-off runs, with hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - A self-test capacitor on one summing node alone, with st low, turns the cap corners' Cref error (2.7 or
+       3.3 pF against the sensor's 3.0 pF) into about 1.2 mV at the CA output, against the 0.1 mV row.
+     - blocker
+     - Two equal self-test capacitors, one on each summing node, both bottom plates at vss while st is low.
+     - Later: the CA output offset row at every corner with them in, when power-down and self-test are built.
+   * - 28
+     - After a long power-down at 85 C the floating C4 wakes anywhere up to the clamp, about 1.2 g of mass offset
+       that takes 3 to 23 ms to clear, which a re-acquisition run from rest cannot see.
+     - major
+     - pd closes the integrator's reset short as p_only does, and p_only stays high for the wake-up time.
+     - Later: the re-acquisition figure and the start-up bench's standby and wake-up run.
+   * - 29
+     - The comparator weight of 1/4 within 3 % contradicted the fit's 0.273 to 0.278, and with that weight the
+       integral corner at Kp = 0.5 and the top ki code reached 252 Hz at tt against 240 Hz.
+     - major
+     - The budget is w C3 / C4 within 3 % of its design value at every corner, with the weight that sets the
+       decisions. Measured by decisions from the real P and I stages (``bench/cmp_weight.py``) it was 0.2754 at tt
+       against the fit's 0.2760, so the fit was right; the comparator bench's ideal sources hold the common mode
+       that the real stages give up in phi_cmp (Design failures). The I pair went from 2 um to 1.82 um: 0.2493 by
+       decisions and 0.2508 by the fit at tt.
+     - Now: the model bench's rows integral_product_low and integral_product_high, and integral_corner_highest
+       and integral_corner_default from the fitted weight, at every corner (RUN29).
+   * - 30
+     - The CPU budgets did not close: the loop at 15 minutes needed about 300 PSP devices against about 420
+       after the named levers, and CI at 30 minutes needs its ledger near 175 CPU minutes.
+     - major
+     - Every leaf has a device count (README) and the macro went from about 490 to 316 PSP devices; the coupling
+       rows take the model fit's figures after a side-by-side run; the gains bench's rows moved to the model bench;
+       the settle, istage and comparator decks take coarser step limits where their figures did not move. The
+       crossed integrator wires stay on the recovery bench, the shortest that holds the macro's own wiring, since
+       the fit's fixtures hold the stages and the comparator but not the macro's top level.
+     - Now: the ledger that CI prints and the loop_cpu row (RUN30). Not met: the loop transient still takes about
+       23 to 24 CPU minutes a corner here, and loop_cpu and CI's time stay in ``signoff/pending``.
+   * - 31
+     - 12 fF of self-test capacitance gives -0.136 g against the plan's -0.15 g, and the MIM corner moves it by
+       10 %, so fast_cold would read 19 % low against a 15 % window.
+     - major
+     - C_st = 13.2 fF, and a window of 10 % for the MIM corner plus 5 % for the loop.
+     - Later: the self-test row at every corner, when self-test is built.

@@ -319,6 +319,24 @@ Stability and offset benches lost their operating points: one deck for every amp
    fallback: with the 1 GH loop-breaking inductors unsettled, that fallback had left an OTA's output and gate,
    which an inductor joins, 1.3 V apart.
 
+Operating points failed at fast_cold through the shared phase logic
+   In the whole run of commit 413efee, the first with one phase_logic leaf for both stages, the model fit's P stage
+   fixture found no operating point at fast_cold (gmin and source stepping failed, and ngspice's transient
+   fallback too), so the loop and model benches gave no figures there; the settle bench lost its operating point
+   at fast_cold as well, and the istage bench took one from the transient fallback at slow_hot. The phases are all
+   low where the runs start, so the leaf's outputs are fixed, but from a zero start Newton did not find them through
+   the delay chain of 2 um inverters that makes snsd. With ``.ic`` on that chain and on az, as phi_sns low leaves
+   them (snsb and snsdb high, sd2 and snsd low, az high), the fixture's operating point converged directly (a copy
+   of its deck at fast_cold), and the model, settle and istage benches ran at fast_cold, and istage at slow_hot,
+   with no fallback (``signoff sim``). The loop, the fixtures, the charge amplifier fixture and the istage deck
+   now set them.
+
+   The fit's stages run then stopped at fast_cold: the comparator's metric at the first breakpoint of phi_cmp read
+   9.5 mV on one row, past the 5 mV taken as its linear range. Its P outputs sat up to 2.6 mV away from what the P
+   stage's own run predicts on the cycles where the integrator's input is 0.4 V (0.3 mV at tt), so a row landed
+   2 mV from the flip. The metric was still 4 to 6 times the decision input on every row, so the range is now
+   10 mV; at the other corners the reading stays at 1 ns into the edge.
+
 Loop bench ran out of memory reading its own state
    Four loop benches at once were killed by the kernel's out-of-memory handler: spicelib's RawRead took about
    2 MB a trace to read one point of each of the 3800 traces in a 1.2 MB state file, about 7 GB a bench. The

@@ -155,7 +155,7 @@ showed (Design failures, Schematics), so a bit-level comparison between the view
 | xschem/ | the nine leaf cells as xschem schematics and symbols; `make schematic-pictures` writes their pictures into doc/schematics/ |
 | layout/ | the KLayout script of the drawn core, its picture (doc/ca_core_layout.png, `make picture`) and the script that merges the parallel fingers of its extracted netlist |
 | spice/ | charge_amp, p_stage, i_stage and the macro donforcebalance, in SPICE above the leaves |
-| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, model, recovery, start-up, stability, decimator, flow), the block runs of the model fit (blocks.py, with its fixtures in bench/blocks/), the CPU ledger and the crossed-corner table printer |
+| bench/ | the bench sensor (Verilog-A), the testbenches, the command benches (loop, model, recovery, start-up, stability, decimator, flow), the macro decks that the loop and recovery benches and the fit share (macro.py), the block runs of the model fit (blocks.py, with its fixtures in bench/blocks/), the comparator weight by decisions (cmp_weight.py, outside the sign-off), the CPU ledger and the crossed-corner table printer |
 | model/ | the loop model and its fit, the sinc3 reference and the measurement code |
 | rtl/ | the sinc3 decimator in SystemVerilog |
 | tb/ | the decimator's Verilator testbench and Icarus reset test |

@@ -41,8 +41,8 @@ The charge amplifier (ca_network and the drawn core ca_core) integrates the sens
 Cint = 1 pF against two 3.0 pF reference capacitors, with correlated double sampling of the OTA offset. Its output
 is about 6.25 mV per nm of displacement. The P stage (ota_fc and two p_half cells, one a side) is an
 offset-compensated switched-capacitor amplifier with Kp = (CM - CA) / C2: kp0 doubles the sampling capacitor CM
-and the lead capacitors CA, and kp1 cuts C2 to a quarter. Its lead capacitors subtract a times the previous
-sample. The integrator (ota_fc and i_network) adds C3/C4 of the same sample every cycle, is clamped at about
+and the lead capacitors CA, and kp1 cuts C2 to a quarter. Its lead capacitors subtract a = CA / (CM - CA) = 1.5
+times the previous sample. The integrator (ota_fc and i_network) adds C3/C4 of the same sample every cycle, is clamped at about
 1.2 V, and is held in reset in P-only mode. One phase_logic cell makes the delayed sampling, auto-zero and transfer
 phases and the lead toggle for both stages. The comparator weighs the P pair against the I pair four to one
 and latches the bit in an SR latch, and fb_switches drives ep, en, pm and the Cref bottom plates from it. The bias
@@ -269,8 +269,9 @@ follows.
   and it depends only on the rail and the sensor.
 - The lead moves into the P stage. Without the electronic modulator the loop is third order (two mechanical poles
   and the integrator), and a pure proportional path with one cycle of delay rings at the sensor's 30 to 45 kHz
-  relay tone. The P stage computes Kp((1 + a) x[n] - a x[n-1]) with a about 1, which moves the tone to about 6
-  cycles and holds the worst 128-cycle window error near 0.015.
+  relay tone. The P stage computes Kp((1 + a) x[n] - a x[n-1]) with a = 1.5 by design (1.33 to 1.44 fitted),
+  which moves the tone to about 6 cycles and holds the worst 128-cycle window error near 0.008; with a near 1 it
+  was near 0.015.
 - The integrator keeps the published auto-zeroed form, so its own offset never reaches the mass, but it
   integrates the charge amplifier's sample beside the P stage rather than after it. The comparator weighs it by
   1/4 (one input finger against four), which sets the corner of the top code at Kp = 1 near 120 Hz. Its output is
