@@ -22,13 +22,11 @@ VCM = 1.5
 SAMPLE = 1699e-9  # CA output just before phi_sns falls
 DECISION = 1939e-9  # P and I outputs just before phi_cmp rises
 # Set less reset is read at breakpoints of the phi_cmp edge. The comparator is fitted at the last of them where
-# it stays within 10 mV over every row, far below the pair's overdrive, so still grows linearly with the input:
-# 1 ns into the edge at tt, 0.75 ns at fast_cold, whose latch regenerates fastest. At fast_cold the P outputs of
-# this run sat up to 2.6 mV from what the P stage's own run predicts (0.3 mV at tt), so the rows landed up to 2 mV
-# from the flip and the first breakpoint read 9.5 mV, the metric still 4 to 6 times the decision input on every
-# row.
+# it stays within 20 mV over every row, so still grows linearly with the input: 1 ns into the edge at tt, 0.75 ns
+# at fast_cold, whose latch regenerates fastest. At fast_cold the metric 1 ns into the edge was still 82 to 94
+# times the decision input over rows 0.4 to 1 mV from the flip, so 20 mV is well inside its linear range.
 REGENERATION = (1940.75e-9, 1941e-9, 1941.25e-9, 1941.5e-9)
-LINEAR_METRIC = 10e-3
+LINEAR_METRIC = 20e-3
 BIT_READ = 500e-9
 FEEDBACK_END = 1020e-9
 CODE_CHANGE = 200e-9  # gain pins move in phi_fb, while the stages auto-zero
@@ -54,14 +52,16 @@ PROPORTIONAL = (
 # bracket the flip at both ends. One row a cycle: ki code (shared), integrator input (V) and the side of the
 # flip that the P input aims at, in MARGIN steps (+ towards bit 1). The first row only sets the held bit of the
 # second; the other four take each held bit on each side once. The P inputs come from the nominal Kp, lead and
-# weight, and MARGIN covers their spread over the corners.
+# weight, and MARGIN covers their spread over the corners: at fast_cold the P outputs of the second and fourth rows
+# land up to 2.7 mV above their aim, where 0.5 mV let a row fall 0.06 mV from the flip and its bit disagree with
+# the fitted metric. Integrator inputs of 0.1 V cut that spread but left the C3/C4 of the smallest code 1.9 % out.
 STAGE_LEVELS = (25e-3, -25e-3)
 STAGE_CODES = (3, 2, 1, 0, 3)
 STAGE_ROWS = (
     ((0.4, 4), (-0.4, -1), (0.4, -1), (-0.4, 1), (0.4, 1)),
     ((-0.4, -4), (0.4, 1), (-0.4, 1), (0.4, -1), (-0.4, -1)),
 )
-MARGIN = 0.5e-3
+MARGIN = 1.5e-3
 NOMINAL = {"kp": 1.03, "lead": 1.45, "weight": 0.25, "i_gain_unit": 1.5e-3}
 
 # integrator leak and clamp: held output and input (V) of each instance

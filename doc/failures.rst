@@ -334,8 +334,15 @@ Operating points failed at fast_cold through the shared phase logic
    The fit's stages run then stopped at fast_cold: the comparator's metric at the first breakpoint of phi_cmp read
    9.5 mV on one row, past the 5 mV taken as its linear range. Its P outputs sat up to 2.6 mV away from what the P
    stage's own run predicts on the cycles where the integrator's input is 0.4 V (0.3 mV at tt), so a row landed
-   2 mV from the flip. The metric was still 4 to 6 times the decision input on every row, so the range is now
-   10 mV; at the other corners the reading stays at 1 ns into the edge.
+   2 mV from the flip. With the range at 10 mV, the whole run of commit 362cac4 stopped there again the other way:
+   a row aimed 0.5 mV from the flip landed 0.06 mV from it, and its bit disagreed with the fitted metric. 1 ns into
+   the edge the metric was still 82 to 94 times the decision input over rows 0.4 to 1 mV from the flip, so the
+   rows now aim 1.5 mV from the flip and the metric is read within 20 mV. At fast_cold the rows then land 0.35 to
+   2.7 mV from it, and at the other corners 1.2 to 1.8 mV (``signoff sim`` of the model bench at the four corners).
+   Integrator inputs of 0.1 V instead of 0.4 V brought the rows within 0.3 mV of their aim at fast_cold, but the
+   smallest code's C3/C4 then read 1.9 % off and w C3 / C4 reached 1.032 there, so the inputs stay at 0.4 V. Why the
+   P output moves with the integrator's input in this fixture at fast_cold was not traced; in the macro both
+   stages sample the same charge amplifier output.
 
 Loop bench ran out of memory reading its own state
    Four loop benches at once were killed by the kernel's out-of-memory handler: spicelib's RawRead took about

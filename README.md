@@ -56,6 +56,30 @@ and its layout fault). The open items of `signoff/pending` are the loop transien
 dynamic range (a stretch row), the comparator weight that the model fit reads and the limit-cycle window error
 that the plan budgets.
 
+### Devices in the loop
+
+The loop transient's CPU time follows the number of PSP devices that every Newton iteration evaluates (about 60 %
+of its time is the PSP model, by a profile of a four-cycle deck). The macro now has 316:
+
+| leaf | PSP devices | in the macro | before the leaner macro |
+|---|---|---|---|
+| fb_switches | 60 | 60 | 60 |
+| ota_fc | 26 | 52 (P and I stages) | 52 |
+| phase_logic | 46 | 46 (one for both stages) | in p_network and i_network |
+| p_half | 21 | 42 (one a side) | p_network, 110 |
+| ca_core, extracted, fingers merged | 33 | 33 | 128 (32 in its schematic) |
+| comparator | 31 | 31 | 31 |
+| i_network | 24 | 24 | 54 |
+| bias | 18 | 18 | 18 |
+| ca_network | 10 | 10 | 10 |
+| total | | 316 | about 490 |
+
+The loop bench's load flip-flop on bs adds 34 low-voltage devices. The plan's budget of about 300 with room for
+the power-down and self-test devices is not met, and even 300 would not bring the loop to its 15 minutes on this
+machine: a four-cycle deck cut from the loop at tt took 35.1 CPU s against 43.9 with only the fingers merged, side by
+side, the time falling with the device count, so 15 minutes needs about half the device evaluations a cycle
+(Design failures).
+
 ### CI time
 
 That run took 2678 s and 263.9 CPU minutes on 8 cores by `.ci/run`'s own count, with nothing else running. The

@@ -207,10 +207,12 @@ Integral corner (Hz) of every code, fitted model at tt:
 
 The rows marked unmet are listed with their reasons in signoff/pending: the loop transient's CPU time and the
 dynamic range (a stretch row). The settle bench first senses once at its corner and sets the sensor imbalance
-that gives a 1 V step with the measured gain (about 430 fF at tt). The fitted comparator weight, 0.27 to 0.28, is
-higher than the 0.255 that the comparator bench finds from its decisions with ideal sources, so the fitted model's
-integral corners run about 10 % above the gains bench's rows, which take the nominal 1/4. The difference has not
-been traced (Design failures).
+that gives a 1 V step with the measured gain (about 430 fF at tt). The comparator weight in the fitted values is
+the one that sets the decisions in the macro's own drive: `bench/cmp_weight.py` bisects the P input at which the
+bit flips, with the real P and I stages driving the comparator, and found 0.2493 at tt against the fit's 0.2508
+(Design failures). The comparator bench's ideal sources hold the common mode that the stages give up when phi_cmp
+rises, so its decisions weigh the I pair lower. The integral-corner rows and the table above take the fitted
+weight, and w C3 / C4 stays within 3 % of its design value at every corner.
 
 ## Curves
 
