@@ -285,7 +285,7 @@ against the built leaves, the kit's capacitor corners and the last sign-off runs
        that the real stages give up in phi_cmp (Design failures). The I pair went from 2 um to 1.82 um: 0.2493 by
        decisions and 0.2508 by the fit at tt.
      - Now: the model bench's rows integral_product_low and integral_product_high, and integral_corner_highest
-       and integral_corner_default from the fitted weight, at every corner (RUN29).
+       and integral_corner_default from the fitted weight, at every corner (whole run of commit b3e96e3).
    * - 30
      - The CPU budgets did not close: the loop at 15 minutes needed about 300 PSP devices against about 420
        after the named levers, and CI at 30 minutes needs its ledger near 175 CPU minutes.
@@ -295,8 +295,9 @@ against the built leaves, the kit's capacitor corners and the last sign-off runs
        the settle, istage and comparator decks take coarser step limits where their figures did not move. The
        crossed integrator wires stay on the recovery bench, the shortest that holds the macro's own wiring, since
        the fit's fixtures hold the stages and the comparator but not the macro's top level.
-     - Now: the ledger that CI prints and the loop_cpu row (RUN30). Not met: the loop transient still takes about
-       23 to 24 CPU minutes a corner here, and loop_cpu and CI's time stay in ``signoff/pending``.
+     - Now: the ledger that CI prints and the loop_cpu row (whole run of commit b3e96e3). Not met: the loop
+       transient still takes 22.2 to 23.4 CPU minutes a corner there, the ledger 220.9 minutes and CI 2541 s,
+       and loop_cpu and CI's time stay in ``signoff/pending``.
    * - 31
      - 12 fF of self-test capacitance gives -0.136 g against the plan's -0.15 g, and the MIM corner moves it by
        10 %, so fast_cold would read 19 % low against a 15 % window.

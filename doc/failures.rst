@@ -223,7 +223,9 @@ Loop transient over its CPU budget
    iterations: the time follows the device count. A profile of that deck (``perf``) puts about 60 % of the time in
    the PSP model's evaluation, so the time is devices times Newton iterations, with nothing else to gain. The
    whole loop at tt then took 27.4 CPU minutes beside up to eight other simulations (``signoff sim`` of the loop
-   bench on commit 03250cc), against 15. The same deck took 30.1 to 42.5 CPU s as the machine's load changed.
+   bench on commit 03250cc), against 15, and in the whole sign-off run of commit b3e96e3 the four corners took
+   22.2 to 23.4 CPU minutes with no rerun. The same four-cycle deck took 30.1 to 42.5 CPU s as the machine's load
+   changed.
 
    The edges were tried again on that macro, each in four-cycle decks side by side and then in 256-cycle runs
    where it looked worth it. Every edge one straight 1.5 ns piece, phi_cmp's too, with a 40 ns step limit took

@@ -22,39 +22,43 @@ reads a = (2d - 1) x 6.1 g, so +2 g gives about 0.664. Everything runs on sg13_h
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner with the view that it was
 simulated on, the pins, phases and gain codes, the main curves, each change from the published PI design and the
 limitations. The table below gives the range of each main row over the four corners of the locked limits (tt,
-slow_hot, slow_cold, fast_cold) from one whole sign-off run, `.ci/run` on a clean clone of commit 7316ae1 with an
+slow_hot, slow_cold, fast_cold) from one whole sign-off run, `.ci/run` on a clean clone of commit b3e96e3 with an
 empty HOME. Transistor rows simulate the leaves' schematics with the charge amplifier's core from its extracted
-layout; model rows run the loop model fitted at each corner from block simulations on the same netlists
-(`doc/loop_model.rst`).
+layout, its parallel fingers merged; model rows run the loop model fitted at each corner from block simulations on
+the same netlists (`doc/loop_model.rst`).
 
 | row | limit | four corners | view |
 |---|---|---|---|
-| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6641 to 0.6719 | schematic, extracted core |
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | 0.6562 to 0.6641 | schematic, extracted core |
 | density against the fitted model, noise off | at most 0.02 | 0.0000 to 0.0156 | schematic, extracted core |
 | power at tt (mW) | at most 3.0 | 2.29 | schematic, extracted core |
-| nonlinearity over -4 to +4 g (ppm of 4 g) | at most 300 (150 stretch) | 15.8 to 22.7 | fitted model |
-| the same in P-only mode (ppm of 4 g) | reported | 366 to 405 | fitted model |
-| mean displacement at +4 g against P-only | at most 0.2 | 0.013 to 0.054 | fitted model |
-| dynamic range in 100 Hz (dB) | at least 100 (stretch) | 79.9 to 84.7, unmet | fitted model |
-| charge amplifier settling to 0.1 % (ns) | at most 400 | 213 to 336 | schematic, extracted core |
+| nonlinearity over -4 to +4 g (ppm of 4 g) | at most 300 (150 stretch) | 15.8 to 22.9 | fitted model |
+| the same in P-only mode (ppm of 4 g) | reported | 353 to 385 | fitted model |
+| mean displacement at +4 g against P-only | at most 0.2 | 0.010 to 0.067 | fitted model |
+| dynamic range in 100 Hz (dB) | at least 100 (stretch) | 81.1 to 89.7, unmet | fitted model |
+| worst 128-cycle window error of the limit cycle at +2 g | plan: under 0.015 | 0.0082 to 0.0084 | fitted model |
+| integral corner at Kp = 0.5, top ki code (Hz) | at most 240 | 213 to 230 | fitted model |
+| comparator weight times C3/C4 over its design value | 0.97 to 1.03 | 0.995 to 1.018 | fitted model |
+| charge amplifier settling to 0.1 % (ns) | at most 400 | 96 to 142 | schematic, extracted core |
 | least phase margin of the five loops (deg) | at least 55 | 66.7 | schematic, extracted core |
 | bias start-up (us) | at most 20 | 8.39 | schematic, extracted core |
-| charge amplifier input noise at 100 kHz, slow_hot (nV/rtHz) | at most 20 | 15.5 | schematic, extracted core |
-| charge amplifier input offset, sigma of 10 mismatch samples at tt (uV) | reported | 203.6 | schematic, extracted core |
-| charge amplifier core DC gain in hold (dB) | at least 70 | 78.8 to 82.6 | extracted layout |
+| charge amplifier input noise at 100 kHz, slow_hot (nV/rtHz) | at most 20 | 15.7 | schematic, extracted core |
+| charge amplifier input offset, sigma of 10 mismatch samples at tt (uV) | reported | 214 | schematic, extracted core |
+| charge amplifier core DC gain in hold (dB) | at least 70 | 78.9 to 82.5 | extracted layout |
 | decimator words that differ from the reference, unknown bits after reset | 0, 0 | 0, 0 | RTL |
 | decimator worst setup and hold slack, 5 % derate (ns) | at least 0 | 24.94, 0.163 | routed layout |
-| loop transient CPU time a corner (min) | project: at most 15 | 23.5 to 25.5, unmet | schematic, extracted core |
+| loop transient CPU time a corner (min) | project: at most 15 | 22.2 to 23.4, unmet | schematic, extracted core |
 
 Four faults are planted, each a patch that the sign-off applies to a copy. In the run above every one was caught:
-crossing the two integrator wires at the comparator turned the recovery row to -1.16 to -1.04, a typo in one Cref
+crossing the two integrator wires at the comparator turned the recovery row to -1.03 to -0.98, a typo in one Cref
 capacitor's width moved the displacement ratio to 0.80 to 0.81 at all four corners, raising the decimator's frame
-strobe one clock early gave 488 mismatched words, and the NMOS cascode gates drawn on the PMOS cascode bias in
-the drawn core failed its LVS. The macro's configuration ended SIGNOFF OPEN with only the loop transient's CPU row failing,
-and the drawn core's own configuration, `signoff/ca_core.toml`, ended SIGNOFF PASS (DRC, LVS, its DC gain in hold
-and its layout fault). The open items of `signoff/pending` are the loop transient's CPU time, CI's time, the
-dynamic range (a stretch row), the comparator weight that the model fit reads and the limit-cycle window error
-that the plan budgets.
+strobe one clock early gave 488 mismatched words, and the NMOS cascode gates drawn on the PMOS cascode bias in the
+drawn core failed its LVS. The crossed wires stay on the recovery bench, the shortest that holds the macro's own
+wiring: the model fit's fixtures hold the stages and the comparator but not the macro's top level. The macro's
+configuration ended SIGNOFF OPEN with only the loop transient's CPU row failing (34 of 35 rows met), and the drawn
+core's own configuration, `signoff/ca_core.toml`, ended SIGNOFF PASS (DRC, LVS, its DC gain in hold and its layout
+fault). The open items of `signoff/pending` are the loop transient's CPU time, CI's time and the dynamic range (a
+stretch row).
 
 ### Devices in the loop
 
@@ -82,30 +86,33 @@ side, the time falling with the device count, so 15 minutes needs about half the
 
 ### CI time
 
-That run took 2678 s and 263.9 CPU minutes on 8 cores by `.ci/run`'s own count, with nothing else running. The
-aim is 30 minutes and 200 CPU minutes, so that a 2-core machine finishes inside CI's two hours; the item stands in
-`signoff/pending`. CI prints this ledger (`bench/ledger.py`) after every sign-off run, 247.2 minutes in all. A
-command bench gives its own CPU minutes, every simulation included; a deck gives the wall minutes of its run, which
-is its CPU time on a core of its own; a fault gives the wall minutes of its whole run, whose corners run side by
-side.
+That run took 2541 s and 243.6 CPU minutes on 8 cores by `.ci/run`'s own count, with nothing else running. The
+aim is 30 minutes and a ledger of 175 CPU minutes, so that a 2-core machine finishes inside CI's two hours; the
+item stands in `signoff/pending`, bound by the loop transients. CI prints this ledger (`bench/ledger.py`) after
+every sign-off run, 220.9 minutes in all. A command bench gives its own CPU minutes, every simulation included; a
+deck gives the wall minutes of its run, which is its CPU time on a core of its own; a fault gives the wall minutes
+of its whole run, whose corners run side by side.
 
 | bench | minutes | tt | slow_hot | slow_cold | fast_cold | total |
 |---|---|---|---|---|---|---|
-| loop (fit included) | own CPU | 26.8 | 25.1 | 25.7 | 27.4 | 104.9 |
-| recovery | own CPU | 5.9 | 5.7 | 5.8 | 6.1 | 23.6 |
-| coupling | wall | 5.8 | 5.1 | 6.0 | 5.6 | 22.6 |
-| settle | wall | 3.8 | 3.4 | 3.7 | 4.1 | 14.9 |
-| fault: crossed integrator wires (recovery) | wall |  |  |  |  | 12.8 |
-| offset, 10 samples | wall | 11.5 |  |  |  | 11.5 |
-| gains | wall | 3.0 | 2.8 | 2.7 | 3.0 | 11.4 |
-| model (fit included) | own CPU | 2.4 | 2.2 | 2.0 | 2.4 | 9.0 |
-| comparator | wall | 2.2 | 2.2 | 2.3 | 2.3 | 8.9 |
-| istage | wall | 1.6 | 1.9 | 2.0 | 2.1 | 7.5 |
-| startup | own CPU | 1.9 | 1.6 | 2.0 | 2.0 | 7.5 |
-| fault: Cref width typo (model) | wall |  |  |  |  | 4.4 |
-| flow | own CPU | 4.1 |  |  |  | 4.1 |
-| fbsw, stability, noise, decimator, its fault |  |  |  |  |  | 3.1 |
-| ca_core configuration | wall |  |  |  |  | 0.9 |
+| loop (fit included) | own CPU | 26.3 | 24.7 | 25.2 | 26.5 | 102.7 |
+| recovery | own CPU | 5.9 | 5.5 | 5.7 | 6.0 | 23.0 |
+| fault: crossed integrator wires (recovery) | wall |  |  |  |  | 15.0 |
+| model (fit included) | own CPU | 3.9 | 3.3 | 3.5 | 3.9 | 14.7 |
+| settle | wall | 3.1 | 2.6 | 2.9 | 3.3 | 11.9 |
+| istage | wall | 2.4 | 2.3 | 2.4 | 2.4 | 9.4 |
+| comparator | wall | 2.1 | 2.2 | 2.3 | 2.3 | 8.9 |
+| offset, 10 samples | wall | 8.8 |  |  |  | 8.8 |
+| fault: Cref width typo (model) | wall |  |  |  |  | 7.9 |
+| startup | own CPU | 1.9 | 1.7 | 2.0 | 2.0 | 7.7 |
+| flow | own CPU | 6.0 |  |  |  | 6.0 |
+| fbsw, stability, noise, decimator, its fault |  |  |  |  |  | 4.2 |
+| ca_core configuration | wall |  |  |  |  | 0.7 |
+
+Against the run of commit 7316ae1 (247.2 minutes) the coupling bench (22.6) went, its rows now on the model fit's
+sense runs, which gave the same offset within 0.00002 mV and the same bit error within 0.016 mV side by side; the
+gains bench (11.4) went, its rows on the fitted model; and the settle, istage and comparator decks take coarser step
+limits where their figures did not move.
 
 ## Tools and set-up
 

@@ -110,28 +110,28 @@ that a corner does not hold is left empty. The corners are tt (3.3 V, 27 C), slo
 (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
 <!-- results: written by doc/datasheet.py (make datasheet) from the run named below; edit that script -->
-Run: commit 7316ae1, .ci/run of 2026-12-21.
+Run: commit b3e96e3, .ci/run of 2026-12-22.
 
 | row | limit | view | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
 | bitstream density at +2 g, last 128 of 256 cycles, at tt | 0.637 to 0.6966 | schematic, extracted core | 0.6641 |  |  |  |
-| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | schematic, extracted core | 0.6641 | 0.6641 | 0.6719 | 0.6641 |
-| density against the fitted model, same cycles, noise off | at most 0.02 | schematic, extracted core | 0 | 0.007812 | 0.01562 | 0 |
-| mean power of every supply over the loop transient (mW) | at most 3 | schematic, extracted core | 2.287 |  |  |  |
-| charge amplifier settling to 0.1 % (ns) | at most 400 | schematic, extracted core | 262.6 | 335.8 | 268.2 | 212.7 |
-| phase margin, charge amplifier differential (deg) | at least 55 | schematic, extracted core | 70.45 | 67.95 | 69.15 | 71.08 |
-| phase margin, charge amplifier common mode (deg) | at least 55 | schematic, extracted core | 89.76 | 89.79 | 89.76 | 89.73 |
-| phase margin, P stage (deg) | at least 55 | schematic, extracted core | 90.83 | 95.49 | 92.39 | 88.75 |
+| bitstream density at +2 g, last 128 of 256 cycles | 0.637 to 0.6966 | schematic, extracted core | 0.6641 | 0.6641 | 0.6562 | 0.6562 |
+| density against the fitted model, same cycles, noise off | at most 0.02 | schematic, extracted core | 0 | 0 | 0.01562 | 0.007812 |
+| mean power of every supply over the loop transient (mW) | at most 3 | schematic, extracted core | 2.285 |  |  |  |
+| charge amplifier settling to 0.1 % (ns) | at most 400 | schematic, extracted core | 116.3 | 142.4 | 113.3 | 96.05 |
+| phase margin, charge amplifier differential (deg) | at least 55 | schematic, extracted core | 70.19 | 67.74 | 68.88 | 70.76 |
+| phase margin, charge amplifier common mode (deg) | at least 55 | schematic, extracted core | 89.76 | 89.8 | 89.77 | 89.74 |
+| phase margin, P stage (deg) | at least 55 | schematic, extracted core | 82.49 | 83.52 | 83.49 | 81.56 |
 | phase margin, integrator (deg) | at least 55 | schematic, extracted core | 71.38 | 66.72 | 70.43 | 74.12 |
 | bias start-up (us) | at most 20 | schematic, extracted core | 8.39 | 8.39 | 8.39 | 8.39 |
-| charge amplifier input noise at 100 kHz, .noise estimate (nV/rtHz) | at most 20 | schematic, extracted core |  | 15.51 |  |  |
-| nonlinearity over -4 to +4 g, 200 ms a level (ppm of 4 g) | at most 300 | fitted model | 15.81 | 22.7 | 20.62 | 19.83 |
-| the same against the stretch limit (ppm of 4 g) | at most 150 (stretch) | fitted model | 15.81 | 22.7 | 20.62 | 19.83 |
-| nonlinearity in P-only mode (ppm of 4 g) | reported (stretch) | fitted model | 405 | 366.4 | 394.2 | 381.4 |
-| mean displacement at +4 g over that in P-only mode, worst of four seeds | at most 0.2 | fitted model | 0.03709 | 0.0192 | 0.01348 | 0.05444 |
-| dynamic range in 100 Hz (dB) | at least 100 (stretch) | fitted model | 84.73, unmet | 82.43, unmet | 82, unmet | 79.9, unmet |
-| charge amplifier input offset after CDS, mean of 10 mismatch samples (uV) | reported (stretch) | schematic, extracted core | 0.1296 |  |  |  |
-| charge amplifier input offset after CDS, sigma of 10 mismatch samples (uV) | reported (stretch) | schematic, extracted core | 203.6 |  |  |  |
+| charge amplifier input noise at 100 kHz, .noise estimate (nV/rtHz) | at most 20 | schematic, extracted core |  | 15.66 |  |  |
+| nonlinearity over -4 to +4 g, 200 ms a level (ppm of 4 g) | at most 300 | fitted model | 15.81 | 22.94 | 19.81 | 20.3 |
+| the same against the stretch limit (ppm of 4 g) | at most 150 (stretch) | fitted model | 15.81 | 22.94 | 19.81 | 20.3 |
+| nonlinearity in P-only mode (ppm of 4 g) | reported (stretch) | fitted model | 379.4 | 385.2 | 353.2 | 368.6 |
+| mean displacement at +4 g over that in P-only mode, worst of four seeds | at most 0.2 | fitted model | 0.03834 | 0.01843 | 0.01043 | 0.06654 |
+| dynamic range in 100 Hz (dB) | at least 100 (stretch) | fitted model | 89.72, unmet | 81.14, unmet | 83.52, unmet | 86.93, unmet |
+| charge amplifier input offset after CDS, mean of 10 mismatch samples (uV) | reported (stretch) | schematic, extracted core | 17.43 |  |  |  |
+| charge amplifier input offset after CDS, sigma of 10 mismatch samples (uV) | reported (stretch) | schematic, extracted core | 214 |  |  |  |
 | charge amplifier core, bounding box (um2) | reported (stretch) | drawn layout | 29723 (the bounding box of ca_core) |  |  |  |
 | decimator words that differ from the reference | at most 0 | RTL | 0 |  |  |  |
 | decimator unknown output bits after reset | at most 0 | RTL | 0 |  |  |  |
@@ -141,42 +141,44 @@ Run: commit 7316ae1, .ci/run of 2026-12-21.
 | decimator setup slack, fast library, 5 % derate (ns) | at least 0 | routed layout | 24.99 |  |  |  |
 | decimator hold slack, fast library, 5 % derate (ns) | at least 0 | routed layout | 0.1632 |  |  |  |
 | phase margin, vcmi buffer (deg) | at least 55 | schematic, extracted core | 88.68 | 88.8 | 88.79 | 88.52 |
-| vcmi error at the end of phi_rst (mV) | at most 10 | schematic, extracted core | 4.477 | 4.067 | 4.638 | 3.88 |
-| bit-dependent error at the P sample (mV) | -1 to 1 | schematic, extracted core | -8.485e-05 | -2.471e-05 | -3.964e-05 | -0.0002554 |
-| integral corner at Kp = 0.5, top ki code (Hz) | at most 240 | schematic | 227 | 216.4 | 224.7 | 226.7 |
-| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | schematic | 116.2 | 112.7 | 115.4 | 116.3 |
-| integrator DC gain | at least 5000 | schematic | 110590 | 18930 | 19865 | 11577 |
+| vcmi error at the end of phi_rst (mV) | at most 10 | schematic, extracted core | 4.304 | 3.893 | 4.464 | 3.748 |
+| bit-dependent error at the P sample (mV) | -1 to 1 | fitted model | 0.0003851 | -0.01734 | 0.0005741 | -0.0002488 |
+| integral corner at Kp = 0.5, top ki code (Hz) | at most 240 | fitted model | 229.5 | 213.2 | 225.3 | 223.4 |
+| integral corner at Kp = 1, top ki code (Hz) | 30 to 120 (stretch) | fitted model | 117.9 | 112.7 | 115.8 | 116 |
+| comparator weight times C3/C4 over its design value, lowest of the ki codes | at least 0.97 | fitted model | 1.016 | 1.011 | 0.995 | 1.013 |
+| the same, highest of the ki codes | at most 1.03 | fitted model | 1.018 | 1.014 | 1 | 1.018 |
+| integrator DC gain | at least 5000 | schematic | 112582 | 18901 | 20040 | 11429 |
 | comparator decision for +1 mV from either held bit | at least 0.5 | schematic | 1 | 1 | 1 | 1 |
 | comparator decision for -1 mV from either held bit | at most 0.5 | schematic | 0 | 0 | 0 | 0 |
-| comparator resolve time (ns) | at most 5 | schematic | 1.635 | 2.491 | 1.802 | 1.037 |
+| comparator resolve time (ns) | at most 5 | schematic | 1.638 | 2.496 | 1.805 | 1.039 |
 | slowest electrode edge (ns) | at most 10 | schematic | 4.426 | 6.096 | 4.951 | 3.271 |
-| integrator error decay over 32 cycles against the model's | 0.75 to 1.25 | schematic, extracted core | 0.9896 | 0.9822 | 0.9457 | 1.018 |
-| charge amplifier output offset after CDS, no mismatch (mV) | -0.1 to 0.1 | schematic, extracted core | 0.001315 | -0.01328 | -0.0133 | 0.02171 |
-| loop transient CPU time, one thread (min) | at most 15 | schematic, extracted core | 24.93, unmet | 23.48, unmet | 24.21, unmet | 25.51, unmet |
+| integrator error decay over 32 cycles against the model's | 0.75 to 1.25 | schematic, extracted core | 1.048 | 0.951 | 1.034 | 1.129 |
+| charge amplifier output offset after CDS, no mismatch (mV) | -0.1 to 0.1 | fitted model | 0.00133 | -0.01328 | -0.0133 | 0.02169 |
+| loop transient CPU time, one thread (min) | at most 15 | schematic, extracted core | 23.43, unmet | 22.23, unmet | 22.71, unmet | 23.33, unmet |
 | loop transient chunks rerun | at most 0 | schematic, extracted core | 0 | 0 | 0 | 0 |
-| charge amplifier core open-loop DC gain in hold (dB) | at least 70 | extracted layout | 81.7 | 78.8 | 80.48 | 82.55 |
+| charge amplifier core open-loop DC gain in hold (dB) | at least 70 | extracted layout | 81.7 | 78.88 | 80.48 | 82.54 |
 
 Figures printed beside the rows in the same run:
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| first cycle at which transistor and model bitstreams part | 101 | 45 | 10 | 47 |
-| first P sample, transistors (mV) | -0.566 | -2.145 | 2.835 | -0.348 |
-| first P sample, fitted model (mV) | -0.101 | -2.511 | 2.704 | -0.815 |
-| first I sample, transistors (mV) | 4.050 | 4.106 | 4.446 | 4.249 |
-| first I sample, fitted model (mV) | 4.034 | 4.139 | 4.423 | 4.221 |
-| vcmi at the end of phi_rst, last loop cycle (V) | 1.2473 | 1.2481 | 1.2490 | 1.2474 |
-| nonlinearity over the last 50 ms of a level (ppm) | 31.8 | 40.7 | 36.7 | 27.3 |
-| nonlinearity in P-only mode, last 50 ms (ppm) | 436 | 386 | 396 | 404 |
-| displacement ratio with +2.0 mV of CA offset | 1.144 | 1.147 | 1.296 | 1.042 |
-| displacement ratio with -2.0 mV of CA offset | 0.374 | 0.370 | 0.373 | 0.384 |
-| limit-cycle period at +2 g (cycles) | 5.95 | 5.85 | 5.94 | 5.92 |
-| worst 128-cycle window error at +2 g | 0.0154 | 0.0149 | 0.0150 | 0.0153 |
-| recovery after 5 ms at +8 g (ms) | 7.52 | 8.65 | 6.71 | 6.68 |
+| first cycle at which transistor and model bitstreams part | 0 | 10 | 7 | 3 |
+| first P sample, transistors (mV) | -1.209 | -1.175 | 2.871 | -0.942 |
+| first P sample, fitted model (mV) | -1.739 | -0.721 | 2.686 | -0.546 |
+| first I sample, transistors (mV) | 5.052 | 4.959 | 4.625 | 5.324 |
+| first I sample, fitted model (mV) | 5.012 | 4.936 | 4.599 | 5.324 |
+| vcmi at the end of phi_rst, last loop cycle (V) | 1.2472 | 1.2481 | 1.2489 | 1.2474 |
+| nonlinearity over the last 50 ms of a level (ppm) | 28.3 | 41.9 | 39.6 | 28.0 |
+| nonlinearity in P-only mode, last 50 ms (ppm) | 417 | 372 | 343 | 396 |
+| displacement ratio with +2.0 mV of CA offset | 1.085 | 1.142 | 1.257 | 1.014 |
+| displacement ratio with -2.0 mV of CA offset | 0.382 | 0.373 | 0.370 | 0.392 |
+| limit-cycle period at +2 g (cycles) | 5.95 | 2.97 | 6.50 | 5.99 |
+| worst 128-cycle window error at +2 g | 0.0082 | 0.0083 | 0.0084 | 0.0082 |
+| recovery after 5 ms at +8 g (ms) | 5.60 | 7.70 | 6.48 | 7.81 |
 | full scale from the measured feedback pulse (g) | 6.108 | 6.119 | 6.118 | 6.108 |
 | settle step (V) | 1.0000 | 0.9999 | 1.0000 | 0.9999 |
 | sensor imbalance of the settle step (fF) | 428.6 | 452.4 | 452.1 | 405.0 |
-| model bench CPU time, fit included (min) | 2.39 | 2.19 | 2.01 | 2.44 |
+| model bench CPU time, fit included (min) | 3.93 | 3.32 | 3.53 | 3.88 |
 
 The loop model's values, fitted at each corner by the model bench of the same run:
 
@@ -184,25 +186,25 @@ The loop model's values, fitted at each corner by the model bench of the same ru
 |---|---|---|---|---|
 | charge amplifier gain against vrail / Cint | 0.933 | 0.884 | 0.885 | 0.988 |
 | charge amplifier output offset (uV) | 1.3 | -13.3 | -13.3 | 21.7 |
-| bit-dependent error (uV) | 0.3 | -15.7 | 0.3 | -0.5 |
-| Kp at the default code | 1.023 | 1.058 | 1.024 | 1.035 |
-| lead a at the default code | 0.960 | 0.893 | 0.955 | 0.939 |
-| C3/C4 at the top ki code (1e-3) | 5.998 | 5.976 | 5.975 | 6.026 |
-| integrator leak a cycle (1e-6) | 8.4 | -29.2 | -40.3 | 46.7 |
+| bit-dependent error (uV) | 0.4 | -17.3 | 0.6 | -0.2 |
+| Kp at the default code | 1.029 | 1.074 | 1.031 | 1.044 |
+| lead a at the default code | 1.435 | 1.331 | 1.429 | 1.403 |
+| C3/C4 at the top ki code (1e-3) | 5.998 | 5.977 | 5.979 | 6.018 |
+| integrator leak a cycle (1e-6) | 6.3 | -30.7 | -41.0 | 59.0 |
 | integrator clamp (V) | 1.185 | 1.281 | 1.241 | 1.082 |
-| comparator I weight | 0.276 | 0.278 | 0.275 | 0.273 |
-| comparator hysteresis (uV) | 1.19 | 1.69 | 0.05 | 0.48 |
-| OTA input noise at 100 kHz (nV/rtHz) | 13.7 | 15.5 | 12.0 | 11.8 |
-| fit CPU time (min) | 1.98 | 1.76 | 1.55 | 2.04 |
+| comparator I weight | 0.254 | 0.255 | 0.251 | 0.253 |
+| comparator hysteresis (uV) | -5.19 | -4.21 | -1.71 | 9.17 |
+| OTA input noise at 100 kHz (nV/rtHz) | 13.9 | 15.7 | 12.1 | 12.0 |
+| fit CPU time (min) | 2.90 | 2.28 | 2.54 | 3.02 |
 
 Integral corner (Hz) of every code, fitted model at tt:
 
 | Kp code (Kp) | ki 00 (C3 6 fF) | ki 01 (C3 12 fF) | ki 10 (C3 18 fF) | ki 11 (C3 24 fF) |
 |---|---|---|---|---|
-| 00 (0.5) | 63.0 | 126.1 | 189.2 | 252.2 |
-| 01 (1) | 32.2 | 64.4 | 96.6 | 128.8 |
-| 10 (2) | 16.3 | 32.6 | 48.9 | 65.2 |
-| 11 (4) | 8.2 | 16.4 | 24.6 | 32.8 |
+| 00 (0.5) | 57.5 | 114.7 | 172.2 | 229.5 |
+| 01 (1) | 29.5 | 58.9 | 88.4 | 117.9 |
+| 10 (2) | 14.4 | 28.8 | 43.3 | 57.7 |
+| 11 (4) | 7.4 | 14.8 | 22.2 | 29.6 |
 <!-- results: end -->
 
 The rows marked unmet are listed with their reasons in signoff/pending: the loop transient's CPU time and the
@@ -277,12 +279,12 @@ follows.
 - The integrator keeps the published auto-zeroed form, so its own offset never reaches the mass, but it
   integrates the charge amplifier's sample beside the P stage rather than after it. The comparator weighs it by
   1/4 (one input finger against four), which sets the corner of the top code at Kp = 1 near 120 Hz. Its output is
-  clamped, so after an overload the P path takes over and the integrator unwinds within a few ms (6.7 to 8.7 ms
+  clamped, so after an overload the P path takes over and the integrator unwinds within a few ms (5.6 to 7.8 ms
   after 5 ms at +8 g in the fitted model).
 - Same-cycle decision. The P stage and the integrator are valid by 1940 ns, the comparator decides at once, and the
   bit acts in the very next feedback half-period. No phase is spent on a separate quantiser.
 - vcmi buffer. Both Cref bottom plates rise by vrail in every reset while the summing nodes are held at vcmi, so
-  15 pC flows into vcmi every cycle. A follower buffer sinks it and holds vcmi within 4.6 mV of vrail/2 at the end
+  15 pC flows into vcmi every cycle. A follower buffer sinks it and holds vcmi within 4.5 mV of vrail/2 at the end
   of phi_rst (doc/vcmi_reference.rst).
 
 ## Limitations
@@ -290,15 +292,16 @@ follows.
 - The integral path centres the capacitive bridge, not the mass. A charge amplifier offset after CDS moves the
   mass by the offset over the sense gain. The mismatch run's input sigma of 204 uV is 2.0 mV at the output, set by
   the two Cref capacitors (doc/offset_sources.rst), and in the fitted model that offset in one sign leaves the mass
-  as far off as the P-only loop does (displacement ratio 1.04 to 1.30) and in the other at about a third of it
-  (0.37 to 0.38). The nonlinearity rows are unaffected, but a trim of the offset or matched sensor capacitances is
+  as far off as the P-only loop does (displacement ratio 1.01 to 1.26) and in the other at about a third of it
+  (0.37 to 0.39). The nonlinearity rows are unaffected, but a trim of the offset or matched sensor capacitances is
   needed where the mass position itself matters.
-- The dynamic range is bounded by the sensor's Brownian noise (14 ug/rtHz with the bench sensor), near 86 dB in
-  100 Hz. The fitted model gives 80 to 85 dB, short of the 100 dB stretch row.
-- The transistor loop is costly to simulate: 256 cycles take 23 to 26 CPU minutes a corner, so the long figures
-  (nonlinearity, displacement, dynamic range) rest on the fitted model, and the transistor loop checks the model's
-  density over 128 cycles at each corner.
-- The first P sample of the transistor loop differs from the fitted model's by up to 0.47 mV (about 0.08 nm), while
+- The dynamic range is set by the sensor's Brownian noise (14 ug/rtHz with the bench sensor), about 86 dB in
+  100 Hz for a 4 g sine. The fitted model gives 81 to 90 dB from one 200 ms record a corner, short of the 100 dB
+  stretch row.
+- The transistor loop is costly to simulate: 256 cycles take 22 to 24 CPU minutes a corner against the 15 of the
+  project's row, so the long figures (nonlinearity, displacement, dynamic range) rest on the fitted model, and the
+  transistor loop checks the model's density over 128 cycles at each corner.
+- The first P sample of the transistor loop differs from the fitted model's by up to 0.53 mV (about 0.085 nm), while
   the integrator agrees within 1 %. The bitstream densities agree within 0.016.
 - The extracted core's charge amplifier gain is 6.7 % below the schematic core's at tt (the fixture of the
   model fit, run with each core, Design failures), from 12.6 fF of input-to-tap coupling
