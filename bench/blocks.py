@@ -240,6 +240,17 @@ def select(conditions, keep):
     return kept
 
 
+def without_charge_amplifier(node):
+    return not node.startswith(("v(xdut.xca.", "v(xdut.ca_"))
+
+
+def copy_conditions(instance, lasting, vdd, bias, keep):
+    """The macro's .ic items for the lasting state that keep(node) selects, renamed for one copy of a fixture that
+    is instanced as instance instead of xdut."""
+    lines = select(macro.block_conditions(lasting, vdd, bias), keep)
+    return [line.replace("v(xdut.", f"v({instance}.") for line in lines]
+
+
 # deck writing
 
 def cycle_start(cycle):
@@ -289,8 +300,8 @@ def write(folder, name, fixture, settings, body, conditions, analysis, loop_tole
 
 
 def run(folder, deck):
-    """Run a deck; returns its log and CPU seconds. A failed run, an .ic on a missing node or an operating
-    point from the transient fallback stops the bench."""
+    """Run a deck; returns its log and CPU seconds. A failed run stops the bench, and so do an .ic on a missing
+    node and an operating point from the transient fallback, which macro.run_ngspice refuses."""
     log = deck.with_suffix(".log")
     try:
         finished, text, cpu = macro.run_ngspice(folder, deck, required=False)
@@ -298,8 +309,6 @@ def run(folder, deck):
         raise BlockError(f"{deck.stem}: {error}") from None
     if not finished or re.search(r"failed!|^\s*Error", text, re.M):
         raise BlockError(f"{deck.stem}: ngspice failed, see {log}")
-    if "Transient op started" in text:
-        raise BlockError(f"{deck.stem}: the operating point came from ngspice's transient fallback, see {log}")
     return text, cpu
 
 
@@ -507,9 +516,8 @@ def stages_run(folder, settings, bias):
                  f"{instance} pin_p{index} pin_n{index} iin_p{index} iin_n{index} vdd vddd vrl vcm phi_fb phi_rst "
                  "phi_sns phi_tr phi_cmp kp1 kp0 ki1 ki0 p_only blocks_stages"]
         # no charge amplifier here; the latch starts at 1
-        lines = select(macro.block_conditions(state(bit=True, integrator=level, held=held), vdd, bias),
-                       lambda node: not node.startswith(("v(xdut.xca.", "v(xdut.ca_")))
-        conditions += [line.replace("v(xdut.", f"v({instance}.") for line in lines]
+        conditions += copy_conditions(instance, state(bit=True, integrator=level, held=held), vdd, bias,
+                                      without_charge_amplifier)
         traces += [trace.replace("xdut.", f"{instance}.") for trace in STAGE_TRACES]
     deck = write(folder, name, "stages", settings, body, conditions, transient(cycles, traces, name))
     _, cpu = run(folder, deck)
@@ -560,9 +568,8 @@ def integrators(folder, settings, bias, name, instances, cycles, loop_tolerances
                  f"v{instance}_n {instance}_n 0 {stage_input([sample] * cycles, -1)}",
                  f"{instance} {instance}_p {instance}_n vdd vcm phi_fb phi_rst phi_sns phi_tr ki1 ki0 p_only "
                  "blocks_integrator"]
-        lines = select(macro.block_conditions(state(integrator=level), vdd, bias),
-                       lambda node: node.startswith("v(xdut.xi.") or phase_logic(node))
-        conditions += [line.replace("v(xdut.", f"v({instance}.") for line in lines]
+        conditions += copy_conditions(instance, state(integrator=level), vdd, bias,
+                                      lambda node: node.startswith("v(xdut.xi.") or phase_logic(node))
         traces += [f"v({instance}.i_p)", f"v({instance}.i_n)"]
     deck = write(folder, name, "integrator", settings, body, conditions, transient(cycles, traces, name),
                  loop_tolerances=loop_tolerances)

@@ -14,7 +14,6 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 
 import blocks  # noqa: E402
 import corner  # noqa: E402
-import macro  # noqa: E402
 
 LEVELS = (-40e-3, -10e-3, 10e-3, 40e-3)
 GUESS = 0.25
@@ -49,10 +48,8 @@ def deck_rows(folder, settings, bias, name, rows):
                  f"vpin_n{index} pin_n{index} 0 {blocks.stage_input([p_input] * CYCLES, -1)}",
                  f"{instance} pin_p{index} pin_n{index} iin iin vdd vddd vrl vcm phi_fb phi_rst phi_sns phi_tr "
                  "phi_cmp kp1 kp0 ki1 ki0 p_only blocks_stages"]
-        lines = blocks.select(
-            macro.block_conditions(blocks.state(bit=bool(held), integrator=level, held=p_input), vdd, bias),
-            lambda node: not node.startswith(("v(xdut.xca.", "v(xdut.ca_")))
-        conditions += [line.replace("v(xdut.", f"v({instance}.") for line in lines]
+        conditions += blocks.copy_conditions(instance, blocks.state(bit=bool(held), integrator=level, held=p_input),
+                                             vdd, bias, blocks.without_charge_amplifier)
         traces += [f"v({instance}.{node})" for node in ("p_p", "p_n", "i_p", "i_n", "bit")]
     deck = blocks.write(folder, name, "stages", settings, body, conditions,
                         blocks.transient(CYCLES, traces, name))

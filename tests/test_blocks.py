@@ -284,3 +284,29 @@ def test_bracketed_garbled_input_fails():
         blocks.bracketed([0.025] * 4 + [float("nan")] * 4, [0, 0, 1, 1, 1, 1, 0, 0])
     with pytest.raises(blocks.BlockError):
         blocks.bracketed([0.025] * 4, [0, 1, 1])
+
+
+def test_copy_conditions_rename_every_item_to_the_copy():
+    bias = {amplifier: 1.0 for amplifier in blocks.macro.AMPLIFIERS}
+    lines = blocks.copy_conditions("xdut1", blocks.state(bit=True, integrator=0.025), 3.3, bias,
+                                   blocks.without_charge_amplifier)
+    items = [item for line in lines for item in line.split()[1:]]
+    assert items and all(item.startswith("v(xdut1.") for item in items)
+    assert not any(item.startswith(("v(xdut1.xca.", "v(xdut1.ca_")) for item in items)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Note: Transient op started\nNote: Transient op finished successfully\n", "transient fallback"),
+    ("Warning : IC on non-existent node xdut.nope, ignored\n", "does not exist"),
+])
+def test_block_run_refuses_a_fallback_or_a_missing_node(tmp_path, monkeypatch, log, message):
+    deck = tmp_path / "fake.sp"
+    deck.write_text("* a deck that the fake ngspice does not read\n")
+
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write(log)
+        return blocks.macro.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(blocks.macro.subprocess, "run", fake_ngspice)
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.run(tmp_path, deck)
