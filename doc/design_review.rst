@@ -280,8 +280,8 @@ against the built leaves, the kit's capacitor corners and the last sign-off runs
        integral corner at Kp = 0.5 and the top ki code reached 252 Hz at tt against 240 Hz.
      - major
      - The budget is w C3 / C4 within 3 % of its design value at every corner, with the weight that sets the
-       decisions. Measured by decisions from the real P and I stages (``bench/cmp_weight.py``) it was 0.2754 at tt
-       against the fit's 0.2760, so the fit was right; the comparator bench's ideal sources hold the common mode
+       decisions. Measured by decisions from the real P and I stages (``bench/cmp_weight.py`` at tt, schematic
+       leaves, before the lead change of 413efee) it was 0.2754 against the fit's 0.2760, so the fit was right; the comparator bench's ideal sources hold the common mode
        that the real stages give up in phi_cmp (Design failures). The I pair went from 2 um to 1.82 um: 0.2493 by
        decisions and 0.2508 by the fit at tt.
      - Now: the model bench's rows integral_product_low and integral_product_high, and integral_corner_highest

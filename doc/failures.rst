@@ -218,8 +218,9 @@ Loop transient over its CPU budget
    A fifth attempt made the macro leaner: ca_core's parallel fingers merged in its extracted view (33 devices
    from Magic's 128), one phase_logic leaf for the P and I stages, and the P network as two p_half leaves with a
    two-switch gain bank, 316 PSP devices in all against about 490 (the bench's load flip-flop adds 34). Side by side
-   on the same machine, a four-cycle deck cut from the loop bench's first chunk at tt took 35.1 CPU s against 43.9
-   for the macro with only the fingers merged, the same 1786 and 1799 time points and 6597 and 6733 Newton
+   on the same machine, a four-cycle deck cut from the loop bench's first chunk at tt (plain ngspice, schematic
+   leaves with the extracted core, commit 03250cc) took 35.1 CPU s against 43.9 for the macro with only the fingers
+   merged, the same 1786 and 1799 time points and 6597 and 6733 Newton
    iterations: the time follows the device count. A profile of that deck (``perf``) puts about 60 % of the time in
    the PSP model's evaluation, so the time is devices times Newton iterations, with nothing else to gain. The
    whole loop at tt then took 27.4 CPU minutes beside up to eight other simulations (``signoff sim`` of the loop
@@ -227,8 +228,8 @@ Loop transient over its CPU budget
    22.2 to 23.4 CPU minutes with no rerun. The same four-cycle deck took 30.1 to 42.5 CPU s as the machine's load
    changed.
 
-   The edges were tried again on that macro, each in four-cycle decks side by side and then in 256-cycle runs
-   where it looked worth it. Every edge one straight 1.5 ns piece, phi_cmp's too, with a 40 ns step limit took
+   The edges were tried again on that macro, each in four-cycle decks of the same kind side by side, and then in
+   256-cycle ``signoff sim`` loop runs on copies of commit 03250cc where it looked worth it. Every edge one straight 1.5 ns piece, phi_cmp's too, with a 40 ns step limit took
    275 points a cycle instead of 445, but at slow_cold two of six chunks stopped 0.5 ns into phi_cmp rising and
    1.7 ns into its fall, the fit's sense run stopped at fast_cold 0.45 ns into phi_sns rising, and at tt and
    slow_hot the fit's stages run lost the comparator's linear metric. phi_cmp in six pieces and the others
@@ -469,6 +470,13 @@ Charge amplifier gain 6.7 % low with the extracted core
    The settle bench's 0.4 pF imbalance gave a step of 0.88 to 0.99 V with this gain rather than the row's 1 V. It
    now senses once at its corner and sets the imbalance that gives 1 V: at tt 428.6 fF, a step of 0.99996 V, and
    settling in 262.6 ns against 262.2 ns with the old step (``signoff sim`` of the settle bench at tt).
+
+Sense runs refused their own last time point
+   With straight phase edges (a loop trial on a copy of commit 03250cc) every sense run of the fit stopped the
+   bench: "5.03e-06 to 6.01e-06 s is not inside the simulated time". The feedback pulse's window ends on the run's
+   stop time, and the two differed by a rounding error, the window's end above the last time point written. The
+   integral of the pulse now takes its window within 1 fs of the simulated span and clips it there; a window that is
+   really outside still stops the bench.
 
 Held integrator output grew with the loop bench's tolerances
    An integrator held at 0.5 V with no input rose by about 20 uV a cycle at tt with ``reltol = 1e-3``,

@@ -80,7 +80,8 @@ of its time is the PSP model, by a profile of a four-cycle deck). The macro now 
 
 The loop bench's load flip-flop on bs adds 34 low-voltage devices. The plan's budget of about 300 with room for
 the power-down and self-test devices is not met, and even 300 would not bring the loop to its 15 minutes on this
-machine: a four-cycle deck cut from the loop at tt took 35.1 CPU s against 43.9 with only the fingers merged, side by
+machine: a four-cycle deck cut from the loop bench's first chunk at tt (plain ngspice, schematic leaves with the
+extracted core, commit 03250cc) took 35.1 CPU s against 43.9 for the same deck with only the fingers merged, side by
 side, the time falling with the device count, so 15 minutes needs about half the device evaluations a cycle
 (Design failures).
 

@@ -212,7 +212,7 @@ dynamic range (a stretch row). The settle bench first senses once at its corner 
 that gives a 1 V step with the measured gain (about 430 fF at tt). The comparator weight in the fitted values is
 the one that sets the decisions in the macro's own drive: `bench/cmp_weight.py` bisects the P input at which the
 bit flips, with the real P and I stages driving the comparator, and found 0.2493 at tt against the fit's 0.2508
-(Design failures). The comparator bench's ideal sources hold the common mode that the stages give up when phi_cmp
+(schematic leaves, before the lead change of commit 413efee; Design failures). The comparator bench's ideal sources hold the common mode that the stages give up when phi_cmp
 rises, so its decisions weigh the I pair lower. The integral-corner rows and the table above take the fitted
 weight, and w C3 / C4 stays within 3 % of its design value at every corner.
 
