@@ -92,7 +92,9 @@ aim is 30 minutes and a ledger of 175 CPU minutes, so that a 2-core machine fini
 item stands in `signoff/pending`, bound by the loop transients. CI prints this ledger (`bench/ledger.py`) after
 every sign-off run, 220.9 minutes in all. A command bench gives its own CPU minutes, every simulation included; a
 deck gives the wall minutes of its run, which is its CPU time on a core of its own; a fault gives the wall minutes
-of its whole run, whose corners run side by side.
+of its whole run, whose corners run side by side. A later whole run of commit 18c1925, with the same figures and
+verdicts, took 2819 s and 284.5 CPU minutes, its ledger 263.7 and the loop 28.2 to 29.4 CPU minutes a corner: the
+same machine's speed moved every time by about a fifth between the two runs.
 
 | bench | minutes | tt | slow_hot | slow_cold | fast_cold | total |
 |---|---|---|---|---|---|---|
